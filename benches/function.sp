@@ -1,0 +1,18 @@
+kemdelta function: signal gain of the whole modulator at -3 dBFS
+* 64 cycles to settle, then 1024 bits with the tone in bin 3 (146.5 kHz)
+.param settle=64 cycles=1024 bin=3
+.include include/modulator_bench.sp
+.save v(clk) v(dout) v(inp) v(inn) v(xmod.yp) v(xmod.yn)
+
+.control
+* (settle + cycles + 1) periods
+tran 0.5n 21.8u 0 0.2n
+let clk = v(clk)
+let dout = v(dout)
+let u = v(inp) - v(inn)
+let y = v(xmod.yp) - v(xmod.yn)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt clk dout u y
+.endc
+.end

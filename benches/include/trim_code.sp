@@ -1,0 +1,51 @@
+* RC trim search through the trim replica's test pins, as a production trim would do it
+*
+* The deck connects a trim_replica between trim_rtop and 0 (resistor) and trim_ctop and 0
+* (capacitor): the modulator's own test pins, or a lone replica for a block bench.
+* The replica is measured at 27 C on the corner's process, the code is chosen so that
+* Rin C1 lands nearest its nominal value, and the code is then held at the corner's own
+* temperature, so the resistor's drift after trimming shows in every bench.
+* The code reaches the loop filter on nodes trim0..trim3 (0 or vdd, trim0 is the LSB).
+
+.param trimcode=6
+.param trim_b0={trimcode-2*floor(trimcode/2)}
+.param trim_b1={floor(trimcode/2)-2*floor(trimcode/4)}
+.param trim_b2={floor(trimcode/4)-2*floor(trimcode/8)}
+.param trim_b3={floor(trimcode/8)}
+vtrim0 trim0 0 {vdd*trim_b0}
+vtrim1 trim1 0 {vdd*trim_b1}
+vtrim2 trim2 0 {vdd*trim_b2}
+vtrim3 trim3 0 {vdd*trim_b3}
+
+* replica test pins, 1 V across the resistor and 1 V ac across the capacitor
+vtrimr trim_rtop 0 1
+vtrimc trim_ctop 0 dc 0 ac 1
+
+.control
+* tt, 27 C values of the replica's resistor and MIM unit
+let trim_rnom = 4999.18
+let trim_cnom = 180.1e-15
+
+set trim_temp = "$temp"
+option temp=27
+op
+let trim_r = 1/abs(i(vtrimr))
+set trim_rv = "$&trim_r"
+ac lin 1 1meg 1meg
+let trim_c = abs(i(vtrimc))/(2*pi*1e6)
+let trim_ratio = $trim_rv*trim_c/(trim_rnom*trim_cnom)
+
+* C = Cnom (0.73 + 0.045 code) must cancel the ratio
+let trim_code = floor((1/trim_ratio - 0.73)/0.045 + 0.5)
+let trim_residual_pct = ((0.73 + 0.045*trim_code)*trim_ratio - 1)*100
+echo "trim_code = $&trim_code"
+echo "trim_residual_pct = $&trim_residual_pct"
+if trim_code <= 0 | trim_code >= 15
+  echo "Error: the trim search ended on code $&trim_code, outside the range it can correct"
+  quit 1
+end
+
+option temp=$trim_temp
+alterparam trimcode = $&trim_code
+reset
+.endc

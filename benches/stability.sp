@@ -1,0 +1,157 @@
+Loop gains of both integrators and their CMFB loops at the balanced operating point
+.include ../cells/loop_filter.spice
+.include ../cells/dac_resistor.spice
+.include ../cells/trim_replica.spice
+
+* Loop filter with each loop broken in place. The break sources are 0 V at DC and carry
+* the voltage or current injection of one loop at a time (Tian's method).
+.subckt stability_filter inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd vss
+xnetwork inp inn vg1p vg1n x1p x1n vg2p vg2n yp yn vcm vrefp vrefn trim0 trim1 trim2 trim3 vdd vss loop_network
+
+* first OTA, differential break at its outputs, common-mode break on its cmfb net
+xamp1 vg1p vg1n o1p o1n cm1load ib1 vdd vss ota1_amplifier
+xcmfb1 o1p o1n vcm cm1drive ib1 vdd vss ota1_cmfb
+vbreak1p x1p o1p dc 0 ac 0
+vbreak1n x1n o1n dc 0 ac 0 180
+iinject1p 0 x1p dc 0 ac 0
+iinject1n 0 x1n dc 0 ac 0 180
+vbreakcm1 cm1load cm1drive dc 0 ac 0
+iinjectcm1 0 cm1load dc 0 ac 0
+
+* second OTA
+xamp2 vg2p vg2n o2p o2n cm2load ib2 vdd vss ota2_amplifier
+xcmfb2 o2p o2n vcm cm2drive ib2 vdd vss ota2_cmfb
+vbreak2p yp o2p dc 0 ac 0
+vbreak2n yn o2n dc 0 ac 0 180
+iinject2p 0 yp dc 0 ac 0
+iinject2n 0 yn dc 0 ac 0 180
+vbreakcm2 cm2load cm2drive dc 0 ac 0
+iinjectcm2 0 cm2load dc 0 ac 0
+.ends stability_filter
+
+.include include/trim_search.sp
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+
+* input through the charge amplifier's output impedance
+vinp sourcep 0 dc 1.4 ac 0
+vinn sourcen 0 dc 0.4 ac 0
+rsourcep sourcep inp 100
+rsourcen sourcen inn 100
+csourcep inp 0 1p
+csourcen inn 0 1p
+
+* DACs held with dout = 1, so the p-side far ends sit at vrefn
+vd1p d1p 0 {vrefn}
+vd1n d1n 0 {vrefp}
+vd2p d2p 0 {vrefn}
+vd2n d2n 0 {vrefp}
+xdac d1p d1n d2p d2n vg1p vg1n vg2p vg2n 0 dac_resistor
+
+ib1 vdd ib1 25u
+ib2 vdd ib2 25u
+xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd 0 stability_filter
+
+.include include/balance.sp
+
+.control
+* Tian's method: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv from the voltage run and Ti from
+* the current run, each on differential or common-mode quantities
+define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
+
+* first OTA, differential break
+alter @v.xlf.vbreak1p[acmag] = 1
+alter @v.xlf.vbreak1n[acmag] = 1
+ac dec 20 1k 10g
+let tv = -(v(xlf.o1p) - v(xlf.o1n))/(v(xlf.x1p) - v(xlf.x1n))
+set voltage_plot = $curplot
+alter @v.xlf.vbreak1p[acmag] = 0
+alter @v.xlf.vbreak1n[acmag] = 0
+alter @i.xlf.iinject1p[acmag] = 1
+alter @i.xlf.iinject1n[acmag] = 1
+ac dec 20 1k 10g
+let ibreak = i(v.xlf.vbreak1p) - i(v.xlf.vbreak1n)
+let ti = ibreak/(2 - ibreak)
+let t = tian({$voltage_plot}.tv, ti)
+alter @i.xlf.iinject1p[acmag] = 0
+alter @i.xlf.iinject1n[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ota1_ugf when tdb=0 fall=last
+meas ac ota1_phase find tph when tdb=0 fall=last
+let ota1_pm_deg = 180 + ota1_phase - 360*floor((360 + ota1_phase)/360)
+let ota1_ugf_mhz = ota1_ugf/1e6
+echo "ota1_pm_deg = $&ota1_pm_deg"
+echo "ota1_ugf_mhz = $&ota1_ugf_mhz"
+
+* second OTA, differential break
+alter @v.xlf.vbreak2p[acmag] = 1
+alter @v.xlf.vbreak2n[acmag] = 1
+ac dec 20 1k 10g
+let tv = -(v(xlf.o2p) - v(xlf.o2n))/(v(yp) - v(yn))
+set voltage_plot = $curplot
+alter @v.xlf.vbreak2p[acmag] = 0
+alter @v.xlf.vbreak2n[acmag] = 0
+alter @i.xlf.iinject2p[acmag] = 1
+alter @i.xlf.iinject2n[acmag] = 1
+ac dec 20 1k 10g
+let ibreak = i(v.xlf.vbreak2p) - i(v.xlf.vbreak2n)
+let ti = ibreak/(2 - ibreak)
+let t = tian({$voltage_plot}.tv, ti)
+alter @i.xlf.iinject2p[acmag] = 0
+alter @i.xlf.iinject2n[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ota2_ugf when tdb=0 fall=last
+meas ac ota2_phase find tph when tdb=0 fall=last
+let ota2_pm_deg = 180 + ota2_phase - 360*floor((360 + ota2_phase)/360)
+let ota2_ugf_mhz = ota2_ugf/1e6
+echo "ota2_pm_deg = $&ota2_pm_deg"
+echo "ota2_ugf_mhz = $&ota2_ugf_mhz"
+
+* first OTA, common-mode break
+alter @v.xlf.vbreakcm1[acmag] = 1
+ac dec 20 1k 10g
+let tv = -v(xlf.cm1drive)/v(xlf.cm1load)
+set voltage_plot = $curplot
+alter @v.xlf.vbreakcm1[acmag] = 0
+alter @i.xlf.iinjectcm1[acmag] = 1
+ac dec 20 1k 10g
+let ibreak = i(v.xlf.vbreakcm1)
+let ti = ibreak/(1 - ibreak)
+let t = tian({$voltage_plot}.tv, ti)
+alter @i.xlf.iinjectcm1[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac cmfb1_ugf when tdb=0 fall=last
+meas ac cmfb1_phase find tph when tdb=0 fall=last
+let cmfb1_pm_deg = 180 + cmfb1_phase - 360*floor((360 + cmfb1_phase)/360)
+let cmfb1_ugf_mhz = cmfb1_ugf/1e6
+echo "cmfb1_pm_deg = $&cmfb1_pm_deg"
+echo "cmfb1_ugf_mhz = $&cmfb1_ugf_mhz"
+
+* second OTA, common-mode break
+alter @v.xlf.vbreakcm2[acmag] = 1
+ac dec 20 1k 10g
+let tv = -v(xlf.cm2drive)/v(xlf.cm2load)
+set voltage_plot = $curplot
+alter @v.xlf.vbreakcm2[acmag] = 0
+alter @i.xlf.iinjectcm2[acmag] = 1
+ac dec 20 1k 10g
+let ibreak = i(v.xlf.vbreakcm2)
+let ti = ibreak/(1 - ibreak)
+let t = tian({$voltage_plot}.tv, ti)
+alter @i.xlf.iinjectcm2[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac cmfb2_ugf when tdb=0 fall=last
+meas ac cmfb2_phase find tph when tdb=0 fall=last
+let cmfb2_pm_deg = 180 + cmfb2_phase - 360*floor((360 + cmfb2_phase)/360)
+let cmfb2_ugf_mhz = cmfb2_ugf/1e6
+echo "cmfb2_pm_deg = $&cmfb2_pm_deg"
+echo "cmfb2_ugf_mhz = $&cmfb2_ugf_mhz"
+.endc
+.end

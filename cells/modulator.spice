@@ -1,0 +1,37 @@
+* kemdelta: second-order single-bit CT delta-sigma modulator
+.subckt modulator inp inn clk vrefp vrefn trim0 trim1 trim2 trim3 rtest_a rtest_b ctest_a ctest_b dout vdd vss
+
+* bias and loop filter
+xbias ib1 ib2 vdd vss bias
+xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd vss loop_filter
+
+* quantiser
+xcmp yp yn clk sb rb vdd vss comparator
+xlatch sb rb q qb dout vdd vss sr_latch
+
+* feedback DACs, one switch per resistor end
+xdrv q qb drvp drvn vdd vss dac_driver
+xsw1p drvp dac1p vrefp vrefn vdd vss dac_switch
+xsw1n drvn dac1n vrefp vrefn vdd vss dac_switch
+xsw2p drvp dac2p vrefp vrefn vdd vss dac_switch
+xsw2n drvn dac2n vrefp vrefn vdd vss dac_switch
+xrd dac1p dac1n dac2p dac2n vg1p vg1n vg2p vg2n vss dac_resistor
+
+* trim replica on its own test pins
+xtrim rtest_a rtest_b ctest_a ctest_b vss trim_replica
+
+* estimated wire loads, until the path is drawn
+cw_yp yp vss 10f
+cw_yn yn vss 10f
+cw_sb sb vss 4f
+cw_rb rb vss 4f
+cw_q q vss 4f
+cw_qb qb vss 4f
+cw_drvp drvp vss 15f
+cw_drvn drvn vss 15f
+cw_dac1p dac1p vss 8f
+cw_dac1n dac1n vss 8f
+cw_dac2p dac2p vss 8f
+cw_dac2n dac2n vss 8f
+cw_clk clk vss 10f
+.ends modulator

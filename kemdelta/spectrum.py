@@ -1,0 +1,157 @@
+"""Coherent spectra, in-band SNDR, signal gain and the realised NTF near fs/4.
+
+The methods follow "Simulation Techniques in Data Converter Design" by Shanthi Pavan,
+sections "Choice of f_in", "Windowing", "Simulating Inband SNDR in Sigma-Delta ADCs", "How many
+samples do I need?" and "Estimating NTF".
+"""
+
+import numpy as np
+
+FS = 50e6
+FB = 500e3
+MIN_SNDR_RECORD = 8192
+
+# DC and its Hann neighbour
+FIRST_NOISE_BIN = 2
+
+
+def is_power_of_two(n):
+    return isinstance(n, (int, np.integer)) and n > 0 and (n & (n - 1)) == 0
+
+
+def check_record(n):
+    """Refuse a record length that is not a power of two."""
+    if not is_power_of_two(n):
+        raise ValueError(f"record length {n} is not a power of two")
+
+
+def check_tone_bin(m, n):
+    """Refuse a tone bin that is not an odd integer between DC and fs/2."""
+    if isinstance(m, (bool, np.bool_)) or not isinstance(m, (int, np.integer)):
+        raise ValueError(f"tone bin {m!r} is not an integer, so the tone is not coherent")
+    if m % 2 == 0:
+        raise ValueError(f"tone bin {m} is even; a coherent tone needs an odd bin")
+    if not 0 < m < n // 2:
+        raise ValueError(f"tone bin {m} lies outside 1 to {n // 2 - 1} for a {n}-point record")
+
+
+def tone_frequency(m, n, fs=FS):
+    """Coherent tone frequency m/N fs, for an odd m and a power-of-two N."""
+    check_record(n)
+    check_tone_bin(m, n)
+    return m / n * fs
+
+
+def hann(n):
+    """Periodic Hann window, so that a coherent tone fills exactly three bins."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)
+
+
+def hann_spectrum(x):
+    """One-sided DFT of a Hann-windowed power-of-two record."""
+    x = np.asarray(x, dtype=float)
+    check_record(len(x))
+    return np.fft.rfft(x * hann(len(x)))
+
+
+def band_edge_bin(n, fs=FS, fb=FB):
+    """Highest bin whose frequency does not exceed the band edge."""
+    return int(np.floor(fb / fs * n + 1e-9))
+
+
+def in_band_powers(v, m, fs=FS, fb=FB):
+    """Signal and noise powers of a Hann-windowed record, in the same arbitrary unit.
+
+    The signal is the three bins m - 1 to m + 1 inside the tone's Hann main lobe. The noise is
+    every other bin from bin 2 to the band edge, so DC (bin 0) and its Hann neighbour (bin 1)
+    are left out. Harmonics in the band count as noise.
+    """
+    v = np.asarray(v, dtype=float)
+    n = len(v)
+    check_record(n)
+    if n < MIN_SNDR_RECORD:
+        raise ValueError(f"an SNDR needs at least {MIN_SNDR_RECORD} samples, this record has {n}")
+    check_tone_bin(m, n)
+    edge = band_edge_bin(n, fs, fb)
+    if m - 1 < FIRST_NOISE_BIN or m + 1 > edge:
+        raise ValueError(f"tone bin {m} does not fit in the band, bins {FIRST_NOISE_BIN + 1} to {edge - 1}")
+
+    power = np.abs(hann_spectrum(v)) ** 2
+    signal = power[m - 1:m + 2].sum()
+    noise = power[FIRST_NOISE_BIN:edge + 1].sum() - signal
+    return signal, noise
+
+
+def sndr_db(v, m, fs=FS, fb=FB):
+    """In-band SNDR of a record holding a coherent tone at bin m, in dB."""
+    signal, noise = in_band_powers(v, m, fs, fb)
+    if noise <= 0:
+        raise ValueError("the band holds no noise, so the SNDR is unbounded")
+    return 10 * np.log10(signal / noise)
+
+
+def single_bin(x, m):
+    """Complex amplitude of bin m over exactly N samples, rectangular window.
+
+    The magnitude is the peak amplitude of a coherent cosine at bin m.
+    """
+    x = np.asarray(x, dtype=float)
+    n = len(x)
+    check_record(n)
+    check_tone_bin(m, n)
+    phasor = np.exp(-2j * np.pi * m * np.arange(n) / n)
+    return 2 / n * np.dot(x, phasor)
+
+
+def coherent_fraction(x, m):
+    """Share of the record's AC power that sits in bin m (1.0 for a coherent tone)."""
+    x = np.asarray(x, dtype=float)
+    ac_power = np.mean((x - x.mean()) ** 2)
+    if ac_power == 0:
+        raise ValueError("the record is flat, so it holds no tone")
+    return abs(single_bin(x, m)) ** 2 / 2 / ac_power
+
+
+def signal_gain(v, u, m):
+    """Complex gain from u to v at bin m, each a single-bin DFT over the same N samples."""
+    reference = single_bin(u, m)
+    if reference == 0:
+        raise ValueError(f"the input has no component at bin {m}")
+    return single_bin(v, m) / reference
+
+
+def fs4_bins(n):
+    """Bins k with abs(k/N - 1/4) at most 1/32, both ends included."""
+    check_record(n)
+    if n < 32:
+        raise ValueError(f"a {n}-point record has no bins around fs/4")
+    return np.arange(n // 4 - n // 32, n // 4 + n // 32 + 1)
+
+
+def realised_ntf_db(v, y, g):
+    """Realised NTF magnitude near fs/4, in dB.
+
+    From V = STF U + NTF (V - Y/g), where v is the bit (+1/-1), y the comparator input in
+    volts and g the comparator volts per DAC unit, so E = V - Y/g is the quantisation error
+    in DAC units. Near fs/4 the STF U term is negligible. Both v and E are Hann-windowed over
+    the same power-of-two record. At each of the K bins k within fs/32 of fs/4 (fs4_bins) we
+    take the power ratio abs(V[k])^2 / abs(E[k])^2, and the result is the plain mean of these
+    K ratios in dB, 10 log10(sum(abs(V[k] / E[k])^2) / K). For the ideal (1 - z^-1)^2 loop this
+    is the mean of abs(NTF)^2 over those bins (6.08 dB at 256 points) whatever the colour of E.
+    A ratio of summed powers would instead weight the bins by the spectrum of E, which a
+    single-bit loop leaves far from flat over a 256-point record.
+    """
+    v = np.asarray(v, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(v) != len(y):
+        raise ValueError(f"the bits ({len(v)}) and comparator samples ({len(y)}) differ in length")
+    if not g > 0:
+        raise ValueError(f"comparator gain {g} is not positive")
+    bins = fs4_bins(len(v))
+    error = v - y / g
+
+    output = hann_spectrum(v)[bins]
+    quantisation = hann_spectrum(error)[bins]
+    if np.any(quantisation == 0):
+        raise ValueError("the quantiser input equals the bits near fs/4, so the NTF is undefined")
+    return 10 * np.log10(np.mean(np.abs(output / quantisation) ** 2))
