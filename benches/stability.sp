@@ -2,6 +2,7 @@ Loop gains of both integrators and their CMFB loops at the balanced operating po
 .include ../cells/loop_filter.spice
 .include ../cells/dac_resistor.spice
 .include ../cells/trim_replica.spice
+.include ../cells/bias.spice
 
 * Loop filter with each loop broken in place. The break sources are 0 V at DC and carry
 * the voltage or current injection of one loop at a time (Tian's method).
@@ -51,8 +52,7 @@ vd2p d2p 0 {vrefn}
 vd2n d2n 0 {vrefp}
 xdac d1p d1n d2p d2n vg1p vg1n vg2p vg2n 0 dac_resistor
 
-ib1 vdd ib1 25u
-ib2 vdd ib2 25u
+xbias ib1 ib2 vdd 0 bias
 xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd 0 stability_filter
 
 .include include/balance.sp

@@ -16,8 +16,10 @@ xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 xmt tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=12 as=12 pd=82 ps=82
 xm1p midp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=6 as=6 pd=42 ps=42
 xm1n midn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=6 as=6 pd=42 ps=42
-xm3p midp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=2.4 as=2.4 pd=18 ps=18
-xm3n midn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=2.4 as=2.4 pd=18 ps=18
+xm3p midp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm3n midn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm4p midp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm4n midn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * second stage
 xm5p outp midp vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=7.5 as=7.5 pd=52 ps=52
@@ -26,9 +28,9 @@ xm6p outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 ad=16.8 as=16.8
 xm6n outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 ad=16.8 as=16.8 pd=114 ps=114
 
 * Miller compensation
-xccp midp zp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xccp midp zp sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 xrcp zp outp vss sky130_fd_pr__res_high_po_2p85 l=2
-xccn midn zn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xccn midn zn sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 xrcn zn outn vss sky130_fd_pr__res_high_po_2p85 l=2
 .ends ota1_amplifier
 
