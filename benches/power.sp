@@ -2,9 +2,10 @@ kemdelta power: supply and DAC reference power of the whole modulator
 * 64 cycles to settle, then 200 cycles averaged, -3 dBFS tone at 250 kHz
 .param settle=64 cycles=200 bin=1
 .include include/modulator_bench.sp
-.save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp) i(vrefn)
 
 .control
+* saved after the trim search, which reads its own currents
+save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp) i(vrefn)
 tran 0.5n 5.3u 0 0.2n
 let p_vdd = -v(vdd)*i(vdd)
 let p_vrefp = -v(vrefp)*i(vrefp)

@@ -22,15 +22,15 @@ xm4p midp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd
 xm4n midn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * second stage
-xm5p outp midp vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=7.5 as=7.5 pd=52 ps=52
-xm5n outn midn vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=7.5 as=7.5 pd=52 ps=52
-xm6p outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 ad=16.8 as=16.8 pd=114 ps=114
-xm6n outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 ad=16.8 as=16.8 pd=114 ps=114
+xm5p outp midp vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.7 as=5.7 pd=40 ps=40
+xm5n outn midn vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.7 as=5.7 pd=40 ps=40
+xm6p outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=12.6 as=12.6 pd=86 ps=86
+xm6n outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=12.6 as=12.6 pd=86 ps=86
 
 * Miller compensation
-xccp midp zp sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xccp midp zp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrcp zp outp vss sky130_fd_pr__res_high_po_2p85 l=2
-xccn midn zn sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xccn midn zn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrcn zn outn vss sky130_fd_pr__res_high_po_2p85 l=2
 .ends ota2_amplifier
 
@@ -43,8 +43,8 @@ xcsp outp sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * error amplifier
-xm9 cmtail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=3 as=3 pd=22 ps=22
-xm7 cmfb sense cmtail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xm8 vdd vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xm10 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 cmtail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=4.8 as=4.8 pd=34 ps=34
+xm7 cmfb sense cmtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=2.4 as=2.4 pd=18 ps=18
+xm8 vdd vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=2.4 as=2.4 pd=18 ps=18
+xm10 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.5 ad=1.86 as=1.86 pd=13.4 ps=13.4
 .ends ota2_cmfb

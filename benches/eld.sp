@@ -1,0 +1,186 @@
+eld: excess loop delay from the clock edge to the DAC currents
+.include include/trim_search.sp
+.include ../cells/trim_replica.spice
+.include ../cells/comparator.spice
+.include ../cells/sr_latch.spice
+.include ../cells/dac_driver.spice
+.include ../cells/dac_switch.spice
+.include ../cells/dac_resistor.spice
+.include ../cells/bias.spice
+.include ../cells/loop_filter.spice
+
+.param vdd=1.8 vrefp=1.4 vrefn=0.4
+
+* supplies and references
+vsupply vdd 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+
+* clock, 50 MHz through 50 Ohm with 100 ps edges
+* The first cycle is 10 ns long, so the first integrator then swings evenly about its start.
+vclkfirst clkfirst 0 pulse(0 {vdd} 1n 100p 100p 3.9n 1)
+vclkrun clksrc clkfirst pulse(0 {vdd} 11n 100p 100p 9.9n 20n)
+rclk clksrc clk 50
+
+* comparator input, alternating in sign each cycle
+* Six decisions at 10 mV (the first two only settle the loop filter), four at 0.1 mV, four at 300 mV.
+.param a10=10m a0p1=0.1m a300=300m
+vycm ycm 0 0.9
+vyp ypsrc ycm pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2})
+vyn ycm ynsrc pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2})
+
+* second OTA output impedance at the comparator's kickback frequencies
+ryp ypsrc cmpp 500
+ryn ynsrc cmpn 500
+
+* comparator to DACs
+xcomparator cmpp cmpn clk sb rb vdd 0 comparator
+xlatch sb rb q qb dout vdd 0 sr_latch
+xdriver q qb drvp drvn vdd 0 dac_driver
+xswitch1p drvp d1p vrefp vrefn vdd 0 dac_switch
+xswitch1n drvn d1n vrefp vrefn vdd 0 dac_switch
+xswitch2p drvp d2p vrefp vrefn vdd 0 dac_switch
+xswitch2n drvn d2n vrefp vrefn vdd 0 dac_switch
+xresistor d1p d1n d2p d2n g1p g1n g2p g2n 0 dac_resistor
+
+* DAC current ammeters
+vdac1p g1p vg1p 0
+vdac1n g1n vg1n 0
+vdac2p g2p vg2p 0
+vdac2n g2n vg2n 0
+
+* loop filter and its bias, input held at the common mode behind the charge amplifier
+vincm incm 0 {(vrefp+vrefn)/2}
+rinp incm inp 100
+rinn incm inn 100
+cinp inp 0 1p
+cinn inn 0 1p
+xloopfilter inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd 0 loop_filter
+xbias ib1 ib2 vdd 0 bias
+
+* dout into a flip-flop clocked on the falling edge, with 20 fF of wire
+vclkflop clkflop 0 pulse({vdd} 0 1n 100p 100p 9.9n 20n)
+xflop clkflop dout 0 0 vdd vdd doutq sky130_fd_sc_hd__dfxtp_1
+cwdout dout 0 20f
+
+* estimated wire loads
+cwyp yp 0 10f
+cwyn yn 0 10f
+cwcmpp cmpp 0 10f
+cwcmpn cmpn 0 10f
+cwclk clk 0 10f
+cwsb sb 0 4f
+cwrb rb 0 4f
+cwq q 0 4f
+cwqb qb 0 4f
+cwdrvp drvp 0 15f
+cwdrvn drvn 0 15f
+cwd1p d1p 0 8f
+cwd1n d1n 0 8f
+cwd2p d2p 0 8f
+cwd2n d2n 0 8f
+
+* Start the latch between its states, so the two DAC halves match and the integrators, which
+* have no DC feedback, find a balanced operating point. The virtual grounds start at the common
+* mode, because the DAC common mode at this point is not the one it has in operation.
+.ic v(q)={vdd/2} v(qb)={vdd/2}
+.ic v(vg1p)={(vrefp+vrefn)/2} v(vg1n)={(vrefp+vrefn)/2} v(vg2p)={(vrefp+vrefn)/2} v(vg2n)={(vrefp+vrefn)/2}
+
+.control
+save v(vdd) v(vrefp) v(vrefn) v(clk) v(sb) v(rb) v(q) v(qb) v(drvp) v(drvn) v(d1p) v(d1n) v(d2p) v(d2n) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n)
+tran 10p 256n 0 50p
+let half = v(vdd)[0]/2
+let cmpdiff = v(rb) - v(sb)
+
+* worst delays per input level, and the stages at 10 mV
+let worst10 = 0
+let worst0p1 = 0
+let worst300 = 0
+let cmp10 = 0
+let cmp0p1 = 0
+let latworst = 0
+let drvworst = 0
+let dacworst = 0
+let ronworst = 0
+let k = 2
+while k < 14
+  let edge = k + 1
+  meas tran tclk when v(clk)=$&half rise=$&edge
+
+  * even cycles have inp > inn, so sb falls, q rises and qb falls after it
+  let par = k - 2*floor(k/2)
+  if par = 0
+    meas tran tcmp when cmpdiff=$&half rise=1 td=$&tclk
+    meas tran tlat when v(qb)=$&half fall=1 td=$&tclk
+    meas tran tdrv when v(drvn)=$&half fall=1 td=$&tclk
+  else
+    meas tran tcmp when cmpdiff=-$&half fall=1 td=$&tclk
+    meas tran tlat when v(q)=$&half fall=1 td=$&tclk
+    meas tran tdrv when v(drvp)=$&half fall=1 td=$&tclk
+  end
+
+  * each DAC current at half way between its settled values
+  let tbefore = tclk - 0.1n
+  let tafter = tclk + 4n
+  let tdac = 0
+  foreach dac 1p 1n 2p 2n
+    meas tran ibefore find i(vdac$dac) at=$&tbefore
+    meas tran iafter find i(vdac$dac) at=$&tafter
+    let level = (ibefore + iafter)/2
+    meas tran thalf when i(vdac$dac)=$&level cross=1 td=$&tclk
+    let tdac = max(tdac, thalf)
+
+    * switch on resistance from the settled current
+    meas tran vfar find v(d$dac) at=$&tafter
+    meas tran vhigh find v(vrefp) at=$&tafter
+    meas tran vlow find v(vrefn) at=$&tafter
+    if iafter > 0
+      let ron = (vhigh - vfar)/iafter
+    else
+      let ron = (vfar - vlow)/(-iafter)
+    end
+    let ronworst = max(ronworst, ron)
+  end
+
+  let delay = tdac - tclk
+  if k < 6
+    let worst10 = max(worst10, delay)
+    let cmp10 = max(cmp10, tcmp - tclk)
+    let latworst = max(latworst, tlat - tcmp)
+    let drvworst = max(drvworst, tdrv - tlat)
+    let dacworst = max(dacworst, tdac - tdrv)
+  end
+  if k >= 6 & k < 10
+    let worst0p1 = max(worst0p1, delay)
+    let cmp0p1 = max(cmp0p1, tcmp - tclk)
+  end
+  if k >= 10
+    let worst300 = max(worst300, delay)
+  end
+  let k = k + 1
+end
+
+* tau_r from the delay law between 10 mV and 0.1 mV
+let delay_ns = worst10*1e9
+let delay_0p1mv_ns = worst0p1*1e9
+let delay_300mv_ns = worst300*1e9
+let tau_r_ps = (worst0p1 - worst10)/ln(100)*1e12
+let comparator_tau_r_ps = (cmp0p1 - cmp10)/ln(100)*1e12
+let comparator_ns = cmp10*1e9
+let latch_ns = latworst*1e9
+let driver_ns = drvworst*1e9
+let switch_resistor_ns = dacworst*1e9
+let switch_ron_ohm = ronworst
+echo "delay_ns = $&delay_ns"
+echo "delay_0p1mv_ns = $&delay_0p1mv_ns"
+echo "delay_300mv_ns = $&delay_300mv_ns"
+echo "tau_r_ps = $&tau_r_ps"
+echo "comparator_tau_r_ps = $&comparator_tau_r_ps"
+echo "comparator_ns = $&comparator_ns"
+echo "latch_ns = $&latch_ns"
+echo "driver_ns = $&driver_ns"
+echo "switch_resistor_ns = $&switch_resistor_ns"
+echo "switch_ron_ohm = $&switch_ron_ohm"
+.endc
+
+.end
