@@ -3,16 +3,19 @@ CONFIG := signoff/kemdelta.toml
 CORNER ?= tt
 BENCHES := noise eld stability startup offset power ntf function
 
-.PHONY: test signoff modulator spectrum $(BENCHES) clean
+.PHONY: deps test signoff modulator spectrum $(BENCHES) clean
 
-test:
+deps:
+	python3 -m pip install --quiet --no-cache-dir numpy pytest
+
+test: deps
 	python3 -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
 # the whole modulator at tt, printing its figures
-modulator:
+modulator: deps
 	signoff sim $(CONFIG) function ntf power --corner tt --out build/sim/modulator
 
 # one bench at one corner: make eld CORNER=ss_cold

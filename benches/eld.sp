@@ -87,10 +87,11 @@ cwd2n d2n 0 8f
 .ic v(vg1p)={(vrefp+vrefn)/2} v(vg1n)={(vrefp+vrefn)/2} v(vg2p)={(vrefp+vrefn)/2} v(vg2n)={(vrefp+vrefn)/2}
 
 .control
-save v(vdd) v(vrefp) v(vrefn) v(clk) v(sb) v(rb) v(q) v(qb) v(drvp) v(drvn) v(d1p) v(d1n) v(d2p) v(d2n) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n)
+save v(ypsrc) v(ynsrc) v(cmpp) v(cmpn) v(vdd) v(vrefp) v(vrefn) v(clk) v(sb) v(rb) v(q) v(qb) v(drvp) v(drvn) v(d1p) v(d1n) v(d2p) v(d2n) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n)
+option reltol=1e-4
 tran 10p 256n 0 50p
 let half = v(vdd)[0]/2
-let cmpdiff = v(rb) - v(sb)
+let cmpdiff = abs(v(rb) - v(sb))
 
 * worst delays per input level, and the stages at 10 mV
 let worst10 = 0
@@ -102,85 +103,126 @@ let latworst = 0
 let drvworst = 0
 let dacworst = 0
 let ronworst = 0
+let missed = 0
+let n10 = 0
+let n0p1 = 0
+let n300 = 0
 let k = 2
 while k < 14
   let edge = k + 1
   meas tran tclk when v(clk)=$&half rise=$&edge
-
-  * even cycles have inp > inn, so sb falls, q rises and qb falls after it
-  let par = k - 2*floor(k/2)
-  if par = 0
-    meas tran tcmp when cmpdiff=$&half rise=1 td=$&tclk
-    meas tran tlat when v(qb)=$&half fall=1 td=$&tclk
-    meas tran tdrv when v(drvn)=$&half fall=1 td=$&tclk
-  else
-    meas tran tcmp when cmpdiff=-$&half fall=1 td=$&tclk
-    meas tran tlat when v(q)=$&half fall=1 td=$&tclk
-    meas tran tdrv when v(drvp)=$&half fall=1 td=$&tclk
-  end
-
-  * each DAC current at half way between its settled values
   let tbefore = tclk - 0.1n
   let tafter = tclk + 4n
-  let tdac = 0
-  foreach dac 1p 1n 2p 2n
-    meas tran ibefore find i(vdac$dac) at=$&tbefore
-    meas tran iafter find i(vdac$dac) at=$&tafter
-    let level = (ibefore + iafter)/2
-    meas tran thalf when i(vdac$dac)=$&level cross=1 td=$&tclk
-    let tdac = max(tdac, thalf)
 
-    * switch on resistance from the settled current
-    meas tran vfar find v(d$dac) at=$&tafter
-    meas tran vhigh find v(vrefp) at=$&tafter
-    meas tran vlow find v(vrefn) at=$&tafter
-    if iafter > 0
-      let ron = (vhigh - vfar)/iafter
-    else
-      let ron = (vfar - vlow)/(-iafter)
+  * A cycle whose decision repeats the last one (an offset above the input) has no edge to time.
+  meas tran ibefore find i(vdac1p) at=$&tbefore
+  meas tran iafter find i(vdac1p) at=$&tafter
+  if abs(iafter - ibefore) < 10u
+    let missed = missed + 1
+  else
+
+    * stages, each timed to its later output
+    meas tran tcmp when cmpdiff=$&half rise=1 td=$&tclk
+    meas tran tq when v(q)=$&half cross=1 td=$&tclk
+    meas tran tqb when v(qb)=$&half cross=1 td=$&tclk
+    meas tran tdrvp when v(drvp)=$&half cross=1 td=$&tclk
+    meas tran tdrvn when v(drvn)=$&half cross=1 td=$&tclk
+    let tlat = max(tq, tqb)
+    let tdrv = max(tdrvp, tdrvn)
+
+    * each DAC current at half way between its settled values
+    let tdac = 0
+    foreach dac 1p 1n 2p 2n
+      meas tran ibefore find i(vdac$dac) at=$&tbefore
+      meas tran iafter find i(vdac$dac) at=$&tafter
+      let level = (ibefore + iafter)/2
+      meas tran thalf when i(vdac$dac)=$&level cross=1 td=$&tclk
+      let tdac = max(tdac, thalf)
+
+      * switch on resistance from the settled current
+      meas tran vfar find v(d$dac) at=$&tafter
+      meas tran vhigh find v(vrefp) at=$&tafter
+      meas tran vlow find v(vrefn) at=$&tafter
+      if iafter > 0
+        let ron = (vhigh - vfar)/iafter
+      else
+        let ron = (vfar - vlow)/(-iafter)
+      end
+      let ronworst = max(ronworst, ron)
     end
-    let ronworst = max(ronworst, ron)
-  end
 
-  let delay = tdac - tclk
-  if k < 6
-    let worst10 = max(worst10, delay)
-    let cmp10 = max(cmp10, tcmp - tclk)
-    let latworst = max(latworst, tlat - tcmp)
-    let drvworst = max(drvworst, tdrv - tlat)
-    let dacworst = max(dacworst, tdac - tdrv)
-  end
-  if k >= 6 & k < 10
-    let worst0p1 = max(worst0p1, delay)
-    let cmp0p1 = max(cmp0p1, tcmp - tclk)
-  end
-  if k >= 10
-    let worst300 = max(worst300, delay)
+    let delay = tdac - tclk
+    if k < 6
+      let n10 = n10 + 1
+      let worst10 = max(worst10, delay)
+      let cmp10 = max(cmp10, tcmp - tclk)
+      let latworst = max(latworst, tlat - tcmp)
+      let drvworst = max(drvworst, tdrv - tlat)
+      let dacworst = max(dacworst, tdac - tdrv)
+    end
+    if k >= 6 & k < 10
+      let n0p1 = n0p1 + 1
+      let worst0p1 = max(worst0p1, delay)
+      let cmp0p1 = max(cmp0p1, tcmp - tclk)
+    end
+    if k >= 10
+      let n300 = n300 + 1
+      let worst300 = max(worst300, delay)
+    end
   end
   let k = k + 1
 end
 
-* tau_r from the delay law between 10 mV and 0.1 mV
+* kickback at the comparator pins over the 10 mV cycles, differential and per side
+let kickdiff = v(cmpp) - v(ypsrc) - v(cmpn) + v(ynsrc)
+let kickcm = (v(cmpp) - v(ypsrc) + v(cmpn) - v(ynsrc))/2
+meas tran kickdiffmax max kickdiff from=30n to=110n
+meas tran kickdiffmin min kickdiff from=30n to=110n
+meas tran kickcmmax max kickcm from=30n to=110n
+meas tran kickcmmin min kickcm from=30n to=110n
+let kickback_mv = max(kickdiffmax, -kickdiffmin)*1000
+let kickback_cm_mv = max(kickcmmax, -kickcmmin)*1000
+
+* the higher of sb and rb at its lowest, to show they never fall together
+let sbrbhigh = (v(sb) + v(rb) + abs(v(sb) - v(rb)))/2
+meas tran sbrbmin min sbrbhigh from=20n
+let sb_rb_high_min_v = sbrbmin
+
+* A level with no timed edge prints no figure.
 let delay_ns = worst10*1e9
 let delay_0p1mv_ns = worst0p1*1e9
 let delay_300mv_ns = worst300*1e9
-let tau_r_ps = (worst0p1 - worst10)/ln(100)*1e12
-let comparator_tau_r_ps = (cmp0p1 - cmp10)/ln(100)*1e12
 let comparator_ns = cmp10*1e9
 let latch_ns = latworst*1e9
 let driver_ns = drvworst*1e9
 let switch_resistor_ns = dacworst*1e9
 let switch_ron_ohm = ronworst
-echo "delay_ns = $&delay_ns"
-echo "delay_0p1mv_ns = $&delay_0p1mv_ns"
-echo "delay_300mv_ns = $&delay_300mv_ns"
-echo "tau_r_ps = $&tau_r_ps"
-echo "comparator_tau_r_ps = $&comparator_tau_r_ps"
-echo "comparator_ns = $&comparator_ns"
-echo "latch_ns = $&latch_ns"
-echo "driver_ns = $&driver_ns"
-echo "switch_resistor_ns = $&switch_resistor_ns"
-echo "switch_ron_ohm = $&switch_ron_ohm"
+if n10 > 0
+  echo "delay_ns = $&delay_ns"
+  echo "comparator_ns = $&comparator_ns"
+  echo "latch_ns = $&latch_ns"
+  echo "driver_ns = $&driver_ns"
+  echo "switch_resistor_ns = $&switch_resistor_ns"
+  echo "switch_ron_ohm = $&switch_ron_ohm"
+end
+if n0p1 > 0
+  echo "delay_0p1mv_ns = $&delay_0p1mv_ns"
+end
+if n300 > 0
+  echo "delay_300mv_ns = $&delay_300mv_ns"
+end
+
+* tau_r from the delay law between 10 mV and 0.1 mV, for the whole path and the comparator alone
+if n10 > 0 & n0p1 > 0
+  let tau_r_ps = (worst0p1 - worst10)/ln(100)*1e12
+  let comparator_tau_r_ps = (cmp0p1 - cmp10)/ln(100)*1e12
+  echo "tau_r_ps = $&tau_r_ps"
+  echo "comparator_tau_r_ps = $&comparator_tau_r_ps"
+end
+echo "kickback_mv = $&kickback_mv"
+echo "kickback_cm_mv = $&kickback_cm_mv"
+echo "sb_rb_high_min_v = $&sb_rb_high_min_v"
+echo "missed_decisions = $&missed"
 .endc
 
 .end

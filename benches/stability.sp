@@ -3,6 +3,7 @@ Loop gains of both integrators and their CMFB loops at the balanced operating po
 .include ../cells/dac_resistor.spice
 .include ../cells/trim_replica.spice
 .include ../cells/bias.spice
+.include ../cells/comparator.spice
 
 * Loop filter with each loop broken in place. The break sources are 0 V at DC and carry
 * the voltage or current injection of one loop at a time (Tian's method).
@@ -53,13 +54,19 @@ vd2n d2n 0 {vrefp}
 xdac d1p d1n d2p d2n vg1p vg1n vg2p vg2n 0 dac_resistor
 
 xbias ib1 ib2 vdd 0 bias
+
+* comparator on y as its input load, clock held low in reset
+vclk clk 0 0
+xcmp yp yn clk sb rb vdd 0 comparator
 xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd 0 stability_filter
 
 .include include/balance.sp
 
 .control
-* Tian's method: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv from the voltage run and Ti from
-* the current run, each on differential or common-mode quantities
+* Tian's method: T = (Tv Ti - 1)/(Tv + Ti + 2). Each break source runs from the driving
+* side to the load side and each current source feeds the load side, so Tv is minus the
+* driving-side voltage over the load-side voltage and Ti is i(break)/(Iinjected - i(break)),
+* both on differential or common-mode quantities.
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 
 * first OTA, differential break

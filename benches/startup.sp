@@ -33,6 +33,9 @@ if target1 < 1e-6 | target2 < 1e-6
   echo "Error: the operating point at full supply carries no bias current"
   quit 1
 end
+
+* Each ramp is timed from its end to the last entry of the worse current into its 5% band.
+* A current already inside the band when the ramp ends counts as 0 us.
 let settle_worst = 0
 
 * 1 us ramp
@@ -50,6 +53,8 @@ end
 meas tran settled when error=0.05 fall=last
 set run_plot = $curplot
 setplot const
+let band_entry_fast_us = {$run_plot}.settled*1e6
+echo "band_entry_fast_us = $&band_entry_fast_us"
 let settle = ({$run_plot}.settled - 1u)*1e6
 if settle > settle_worst
   let settle_worst = settle
@@ -70,6 +75,8 @@ end
 meas tran settled when error=0.05 fall=last
 set run_plot = $curplot
 setplot const
+let band_entry_slow_us = {$run_plot}.settled*1e6
+echo "band_entry_slow_us = $&band_entry_slow_us"
 let settle = ({$run_plot}.settled - 1m)*1e6
 if settle > settle_worst
   let settle_worst = settle

@@ -2,9 +2,8 @@
 
 .subckt sr_latch sb rb q qb dout vdd vss
 
-* The NANDs are skewed for the decision edge. A wide PMOS on the comparator input lets q rise
-* while sb is still falling slowly, and a wide top NMOS then pulls qb down. The PMOS on the
-* other output only holds the state.
+* The NANDs are skewed for the decision edge. A wide PMOS on the comparator input pulls q up,
+* and a wide top NMOS then pulls qb down. The PMOS on the other output only holds the state.
 
 * set side, q = nand(sb, qb)
 xsetpa q sb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

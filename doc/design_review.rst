@@ -86,7 +86,7 @@ which bench, test or run in this project covers it now.
        four test pins. Every bench measures it at 27 C on the corner's process and then holds
        that code at the corner's temperature. At 27 C the slow corner needs 0.78 of nominal C,
        which landed on the end code 0 of the old 0.76 + 0.04·trim range, so the range is now
-       C = Cnom·(0.73 + 0.045·trim), code 6 nominal, giving codes 1 to 13 over the corners.
+       C = Cnom·(16 + trim)/22, code 6 nominal, giving codes 1 to 13 over the corners.
      - Every bench that runs the loop filter (printed trim_code and trim_residual_pct).
    * - S2
      - Once the sndr row stands as out of reach, nothing limits the circuit's own SNDR loss,

@@ -1,16 +1,21 @@
 * Balancing input DC for the loop filter with its DACs held
 *
-* The integrators have no DC feedback, so the deck's DAC far ends must be held in one NRZ
-* state and the input must cancel DAC1 for an operating point to exist. This bisects the
-* differential DC of the input sources until y crosses zero, then checks both OTAs.
+* The integrators have no DC feedback, so with the DAC far ends held in one NRZ state an
+* operating point exists only where the input cancels DAC1. This fragment bisects the
+* differential DC of the input sources on the sign of y, then checks that both OTAs sit
+* within 50 mV of their balanced outputs (x1 cancelling DAC2 through R21, and y at zero).
+* It takes 23 op runs and prints x1_mv and y_mv.
 *
 * The deck must provide:
-*   vinp, vinn    input sources, DC only altered here, common mode kept from the deck
-*   xlf           the loop_filter instance, its yp and yn ports on nodes yp and yn
-*   d1p d1n       DAC1 far ends, held at vrefp or vrefn (dac_switch cells or sources)
-*   d2p d2n       DAC2 far ends, held the same way
-* Rin = Rd1 and R21/Rd2 = 20/53.4 are assumed. It leaves balance_vin (the differential
-* input in V), x1_mv and y_mv as vectors, and the circuit at that operating point.
+*   vinp, vinn     input sources (behind the source impedance), DC altered here; the
+*                  common mode is kept from their DC values in the deck
+*   xlf            the loop filter instance, with x1p and x1n inside it and its yp and yn
+*                  ports on top-level nodes yp and yn
+*   d1p d1n        DAC1 far ends, held at vrefp or vrefn by plain sources or dac_switch cells
+*   d2p d2n        DAC2 far ends, held the same way
+* The search window is 50 mV either side of v(d1n) - v(d1p), which assumes Rin = Rd1, and
+* the x1 check assumes R21/Rd2 = 20/53.4. The result is left in the const plot as
+* balance_vin (differential input, V), with the circuit at that operating point.
 .control
 * The search state lives in the const plot, since each op makes a new plot and a string
 * variable would keep only six digits.

@@ -24,7 +24,7 @@ vtrimc trim_ctop 0 dc 0 ac 1
 .control
 * tt, 27 C values of the replica's resistor and MIM unit
 let trim_rnom = 4999.18
-let trim_cnom = 180.1e-15
+let trim_cnom = 182.023e-15
 
 set trim_temp = "$temp"
 option temp=27
@@ -35,9 +35,9 @@ ac lin 1 1meg 1meg
 let trim_c = abs(i(vtrimc))/(2*pi*1e6)
 let trim_ratio = $trim_rv*trim_c/(trim_rnom*trim_cnom)
 
-* C = Cnom (0.73 + 0.045 code) must cancel the ratio
-let trim_code = floor((1/trim_ratio - 0.73)/0.045 + 0.5)
-let trim_residual_pct = ((0.73 + 0.045*trim_code)*trim_ratio - 1)*100
+* C = Cnom (16 + code)/22 must cancel the ratio
+let trim_code = floor(22/trim_ratio - 16 + 0.5)
+let trim_residual_pct = ((16 + trim_code)/22*trim_ratio - 1)*100
 echo "trim_code = $&trim_code"
 echo "trim_residual_pct = $&trim_residual_pct"
 if trim_code <= 0 | trim_code >= 15

@@ -7,7 +7,7 @@ The trim search measures the replica at 27 C, so that one static code serves the
 temperature range. With C = Cnom·(0.76 + 0.04·trim), the slow corner's replica read RC 1.286 times
 nominal at 27 C, which needs 0.778 of nominal C and rounds to the end code 0. The old search at
 the corner's own temperature had hidden this, because at -40 C the same corner reads only 1.251.
-The range is now C = Cnom·(0.73 + 0.045·trim) with code 6 nominal. The corners land on codes 1
+The range is now C = Cnom·(16 + trim)/22 with code 6 nominal. The corners land on codes 1
 (ss_cold), 6 (tt) and 13 (ff_hot), with a residual of at most 2.3 % at 27 C.
 
 ## Bench vectors missing in the trim search

@@ -1,0 +1,85 @@
+# kemdelta
+
+kemdelta is a second-order, single-bit, continuous-time delta-sigma modulator on SKY130's 1.8 V
+devices. It digitises a 500 kHz band at a 50 MHz clock (OSR 50) for the wideband piezoelectric
+readout channel of a sensor chip. The channel's charge amplifier drives the two input resistors
+directly, so the converter presents a resistive input with implicit anti-aliasing and needs no
+filter in front of it.
+
+The loop filter is a chain of two active-RC integrators in feedback form, each built on a fully
+differential two-stage Miller OTA with resistive-sensing common-mode feedback. A StrongARM
+comparator and an SR latch quantise the second integrator's output on the rising clock edge, and
+two NRZ resistive DACs feed the bit back to both summing nodes. The clock-to-DAC delay is
+compensated by a resistor Rz in series with the second integrating capacitor. The DAC2 current
+then also reaches the comparator through Rz as a direct path, and the noise transfer function stays
+(1 - z^-1)^2 with the excess loop delay included.
+
+```
+ inp/inn ─Rin─┬─────────┐              ┌─R21─┬────────────┐
+              │  ┌─C1─┐ │              │     │ ┌─C2──Rz─┐ │
+              └──┤OTA1├─┴── x1 ────────┘  ┌──┴─┤  OTA2  ├─┴── y ──► StrongARM ──► SR latch ──┬──► dout
+   DAC1 ─Rd1─────┘    └─────────────────  │    └────────┘             ▲ clk                 │
+   DAC2 ─Rd2──────────────────────────────┘                                                 │
+        ▲ switches on vrefp/vrefn ◄── drivers ◄──────────────────────────────────────────────┘
+   bias: beta multiplier with start-up ─► OTA1, OTA2     vcm = (vrefp + vrefn)/2 by divider
+```
+
+RESULTS_HERE
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | analog in | differential input, 1 V peak differential full scale, common mode 0.9 V; resistive (Rin = 20 kOhm to a virtual ground) |
+| clk | in | 50 MHz, 50 % duty; the comparator decides on the rising edge |
+| vrefp, vrefn | in | DAC reference, 1.4 V and 0.4 V; their midpoint is the OTAs' common-mode reference |
+| trim3..trim0 | in | RC trim code, static, 0 to 15, 6 nominal (trim0 is the LSB) |
+| rtest_a, rtest_b | analog | test pins of the replica resistor |
+| ctest_a, ctest_b | analog | test pins of the replica MIM capacitor |
+| dout | out | bitstream, 1 when the DAC subtracts +full scale; valid from the loop delay after a rising edge to the next rising edge, so sample it on the falling edge |
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
+
+## Trimming the RC product
+
+Both integrating capacitors are a fixed MIM part plus a 4-bit binary array of MIM units, switched
+at the virtual-ground side, so C = Cnom·(16 + trim)/22 with code 6 nominal. The code is a
+static input and must be found once per chip at room temperature. The replica resistor (one unit
+of Rin) and the replica MIM unit (one LSB unit of the C1 array) sit on their own test pins for
+this purpose.
+
+To trim a part, measure at 27 C the replica's resistance R between rtest_a and rtest_b (a DC
+measurement, for example 1 V across it) and its capacitance C between ctest_a and ctest_b (an AC
+measurement, for example at 1 MHz). With the tt values R0 = 4999.18 Ohm and C0 = 182.0 fF, the
+ratio is r = R·C/(R0·C0), and the code is round(22/r - 16). The result must lie
+between 1 and 14. An end code means that the part is outside the range that the array can
+correct. Every bench that runs the loop filter performs exactly this search on its own replica at
+27 C and the corner's process, and then holds the code at the corner's temperature, so the
+resistor's drift after a static trim is included in every figure. The corners land on codes 1
+(ss_cold), 6 (tt) and 13 (ff_hot).
+
+## Running it
+
+The project needs ngspice, the sky130A PDK under $PDK_ROOT, Python 3 with NumPy, and
+`signoff`, the sign-off command installed on this machine. signoff's last line is the verdict, and
+only SIGNOFF PASS means signed off (SIGNOFF OPEN means that everything that failed is on the
+pending list).
+
+On a fresh machine two commands do the work:
+
+    make modulator    # the whole modulator at tt: function, ntf and power benches, printing their figures
+    make test         # the measurement code's tests
+
+Each bench can be run alone at one corner, for example `make eld CORNER=ss_cold`. `make signoff`
+runs every bench at every corner, as CI does (`bash .ci/run`). `make spectrum` runs an 8192-cycle
+transistor spectrum at tt (outside CI, about 45 minutes) and prints its SNDR.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one block a file, as SPICE subcircuits: ota1, ota2, bias, loop_filter, trim_replica, comparator, sr_latch, dac_driver, dac_switch, dac_resistor, modulator |
+| benches/ | ngspice testbenches, one for each figure, and shared fragments in benches/include |
+| kemdelta/ | Python measurement code (spectra, SNDR, realised NTF, waveform reader, bench post-processing) |
+| tests/ | tests of the measurement code, and the inputs they write in tests/cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design failures |
