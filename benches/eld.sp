@@ -25,7 +25,7 @@ rclk clksrc clk 50
 * comparator input, alternating in sign each cycle
 * Six decisions at 10 mV (the first two only settle the loop filter), four at 0.1 mV, four at 300 mV.
 .param a10=10m a0p1=0.1m a300=300m
-vycm ycm 0 0.9
+vycm ycm 0 {(vrefp+vrefn)/2}
 vyp ypsrc ycm pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2})
 vyn ycm ynsrc pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2})
 
@@ -59,7 +59,7 @@ xloopfilter inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim
 xbias ib1 ib2 vdd 0 bias
 
 * dout into a flip-flop clocked on the falling edge, with 20 fF of wire
-vclkflop clkflop 0 pulse({vdd} 0 1n 100p 100p 9.9n 20n)
+vclkflop clkflop 0 pulse({vdd} 0 11n 100p 100p 9.9n 20n)
 xflop clkflop dout 0 0 vdd vdd doutq sky130_fd_sc_hd__dfxtp_1
 cwdout dout 0 20f
 
@@ -88,6 +88,8 @@ cwd2n d2n 0 8f
 
 .control
 save v(ypsrc) v(ynsrc) v(cmpp) v(cmpn) v(vdd) v(vrefp) v(vrefn) v(clk) v(sb) v(rb) v(q) v(qb) v(drvp) v(drvn) v(d1p) v(d1n) v(d2p) v(d2n) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n)
+* The switch drops only a few mV, under the default tolerance, so the run takes reltol=1e-4.
+* This also holds tau_r to about 1 ps against finer steps.
 option reltol=1e-4
 tran 10p 256n 0 50p
 let half = v(vdd)[0]/2
@@ -109,6 +111,7 @@ let n0p1 = 0
 let n300 = 0
 let k = 2
 while k < 14
+  * clock edge at the comparator pin
   let edge = k + 1
   meas tran tclk when v(clk)=$&half rise=$&edge
   let tbefore = tclk - 0.1n

@@ -1,0 +1,56 @@
+import pytest
+
+from kemdelta import loop
+
+
+def sampled_pulse_response(k, tau, samples=6):
+    """Samples n = 1.. of L(s) driven by one NRZ pulse from tau to 1 + tau (T = 1)."""
+    values = []
+    for n in range(1, samples + 1):
+        single = min(max(n - tau, 0), 1)
+        double = (n - tau) ** 2 / 2 if n < 1 + tau else n - tau - 0.5
+        direct = 1.0 if tau <= n < 1 + tau else 0.0
+        values.append(k.k2 * double + k.k1 * single + k.k0 * direct)
+    return values
+
+
+@pytest.mark.parametrize("tau", [0.0, 0.035, 0.05, 0.1, 0.3])
+def test_ideal_coefficients_give_the_second_order_ntf(tau):
+    # (1 - NTF)/NTF = (2 z^-1 - z^-2)/(1 - z^-1)^2 has the pulse response n + 1
+    assert sampled_pulse_response(loop.ideal(tau), tau) == pytest.approx([n + 1 for n in range(1, 7)], abs=1e-12)
+
+
+def test_a_wrong_direct_path_is_seen():
+    k = loop.ideal(0.05)
+    wrong = loop.Coefficients(k.k2, k.k1, 2 * k.k0)
+    assert sampled_pulse_response(wrong, 0.05)[0] == pytest.approx(2 + k.k0)
+
+
+def test_plan_values_at_one_nanosecond():
+    # the plan's first cut: 1 ns of delay gives Rz = 407 Ohm and Rd2 = 53.4 kOhm
+    rz, rd2 = loop.rz_and_rd2(0.05)
+    assert rz == pytest.approx(407, abs=1)
+    assert rd2 == pytest.approx(53.4e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau", [0.02, 0.035, 0.05, 0.08])
+def test_elements_realise_g_times_the_ideal_loop(tau):
+    g, rin, c1, r21, c2, period = 0.10, 20e3, 4.0e-12, 20e3, 2.5e-12, 20e-9
+    rz, rd2 = loop.rz_and_rd2(tau, g, rin, c1, r21, c2, period)
+    a1 = period / (rin * c1)
+    k = loop.ideal(tau)
+    assert a1 * rz / r21 + period / (rd2 * c2) == pytest.approx(g * k.k1, rel=1e-9)
+    assert rz / rd2 == pytest.approx(g * k.k0, rel=1e-9)
+
+
+def test_rz_grows_with_the_delay():
+    shorter, _ = loop.rz_and_rd2(0.03)
+    longer, _ = loop.rz_and_rd2(0.06)
+    assert longer > 1.9 * shorter
+
+
+def test_refuses_an_unrealisable_gain():
+    with pytest.raises(ValueError):
+        loop.rz_and_rd2(0.05, g=0.2)
+    with pytest.raises(ValueError):
+        loop.ideal(1.5)
