@@ -14,3 +14,50 @@ The range is now C = Cnom·(16 + trim)/22 with code 6 nominal. The corners land 
 A .save card in the modulator benches kept only the vectors that the post script reads, so the
 trim search's operating point had no replica current and the search failed. The benches now save
 their vectors with a save command after the search.
+
+## Balancing search landed tens of millivolts off
+The bisection that balances the input DC against the held DACs kept its state in string
+variables, which hold six digits, so the last steps of 95 nV were lost and y landed 42 to 72 mV
+from balance. The search state now lives in ngspice's const plot as vectors, and two
+false-position steps finish the search.
+
+## CMFB loop could not be broken at the OTA pins
+The common-mode sense resistors sit inside the OTA, so no break at its ports opens the CMFB loop
+alone. Each OTA is now written as an amplifier half and a CMFB half in its own file, and the
+stability bench breaks the net between them in place, with the same subcircuits.
+
+## Loop unity-gain frequency 308 MHz at ss_cold
+With 0.59 pF Miller capacitors the first cut met its GBW at tt only, since the bias current drops
+by a third at ss_cold while the capacitors grow. The Miller capacitors are now 0.32 pF (OTA1) and
+0.27 pF (OTA2), which gives 537 MHz at ss_cold (stability bench).
+
+## OTA1 gain 48 dB
+The short second-stage devices had an output conductance close to that of the 20 kOhm R21 load.
+Longer second-stage devices (80/0.3 and 200/1), a 70/0.6 input pair and 150 kOhm sense
+resistors raised the gain to 63 dB at tt.
+
+## CMFB margins of 29 and 32 degrees at ff_hot
+Making the first-stage loads 1 um long lowered the pole of OTA1's cmfb net, and giving OTA2 the
+same long devices as OTA1 cost its differential margin. OTA1's cmfb-driven loads went back to
+0.5 um, with a fixed share of the load on pbias and an 80 uA CMFB tail, and OTA2 kept a short input
+pair and a 0.2 um second stage.
+
+## Comparator memory
+The SR latch loaded sb and rb differently depending on its state, which gave the comparator about
+1.7 mV of memory in favour of a toggle. The 0.1 mV delay, and with it tau_r, read better than the
+truth (8.5 ps at tt against 15 ps). Two-inverter buffers inside the comparator now isolate sb and
+rb from the latch.
+
+## Regeneration time constant 36 ps at ss_cold
+The first comparator missed its 25 ps budget at ss_cold. lvt NMOS in the latch, a wider tail and
+input pair, a stronger clock buffer and NAND gates skewed for the decision edge bring it to 20 ps
+(eld bench, ss_cold).
+
+## DAC switch on resistance 182 Ohm at ss, 85 C
+An 8 um NMOS in the DAC switch came close to 1 % of Rd1 at the hot slow crossing. The NMOS is now
+10 um and the PMOS 48 um, which gives at most 145 Ohm.
+
+## Model bins missing for some finger splits
+The kit's models stop with a fatal error for some finger splits (nfet_01v8 w=6 nf=2 at ff_hot,
+w=6 nf=3 at tt, nfet_01v8_lvt w=4 nf=2 at ff_hot). Every split in the design was run at every
+corner and temperature.
