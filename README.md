@@ -24,7 +24,44 @@ then also reaches the comparator through Rz as a direct path, and the noise tran
    bias: beta multiplier with start-up ─► OTA1, OTA2     vcm = (vrefp + vrefn)/2 by divider
 ```
 
-RESULTS_HERE
+## Results
+
+Every figure below is on the schematic netlists (kind models in sign-off), from `signoff sim`
+runs of 2026-12-23 on this commit's circuits: the tt column from one run of every bench at tt,
+the other two from one run at ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot (ff, 1.89 V, 85 C,
+RC low), and offset from the 30-sample mismatch run at tt. Nothing is drawn or extracted yet, and
+the loop model is not built, so no figure is from a model. Power and signal gain are rows at tt
+only, and their other corners are shown in parentheses.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 31.5 | 29.7 | 32.3 | noise |
+| excess loop delay at 10 mV (ns) | at most 3 (stretch 2) | 0.755 | 0.844 | 0.681 | eld |
+| OTA1 phase margin in the loop (deg) | at least 55 | 69.5 | 75.2 | 61.0 | stability |
+| OTA2 phase margin in the loop (deg) | at least 45 | 64.1 | 71.6 | 54.6 | stability |
+| CMFB1 phase margin (deg) | at least 45 | 62.9 | 68.5 | 55.0 | stability |
+| CMFB2 phase margin (deg) | at least 45 | 57.6 | 64.6 | 49.2 | stability |
+| bias start-up after the ramp (us) | at most 5 | 0 | 0 | 0 | startup |
+| input-referred offset sigma, 30 samples (mV) | at most 5 | 2.73 | | | offset |
+| power, supply and references (mW) | at most 12 at tt | 6.10 | (3.84) | (9.26) | power |
+| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.081 | (0.033) | (0.041) | function |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.34 | 6.48 | 6.15 | ntf |
+| SNDR at -3 dBFS on the loop model (dB) | at least 66 (stretch 72) | not built | not built | not built | model |
+| model NTF against transistors near fs/4 (dB) | at most 2 | not built | not built | not built | model |
+
+The bias current is already within 5 % of its full-supply value when each ramp ends (it enters
+the band 0.90 us into the 1 us ramp and 907 us into the 1 ms ramp at tt), so the start-up figure is
+0 us. Other figures that the benches print:
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| trim code (residual at 27 C, %) | 6 (0.00) | 1 (-0.77) | 13 (-1.11) | every loop bench |
+| OTA1 / OTA2 loop unity-gain frequency (MHz) | 708 / 740 | 535 / 592 | 894 / 872 | stability |
+| comparator regeneration tau_r (ps) | 15.0 | 19.9 | 12.8 | eld |
+| loop delay at 0.1 mV / 300 mV (ns) | 0.824 / 0.702 | 0.936 / 0.780 | 0.740 / 0.632 | eld |
+| DAC switch on resistance (Ohm) | 113 | 112 | 113 | eld |
+
+SPECTRUM_HERE
 
 ## Ports
 
