@@ -1,21 +1,7 @@
 * Balancing input DC for the loop filter with its DACs held
 *
-* The integrators have no DC feedback, so with the DAC far ends held in one NRZ state an
-* operating point exists only where the input cancels DAC1. This fragment bisects the
-* differential DC of the input sources on the sign of y, then checks that both OTAs sit
-* within 50 mV of their balanced outputs (x1 cancelling DAC2 through R21, and y at zero).
-* It takes 23 op runs and prints x1_mv and y_mv.
-*
-* The deck must provide:
-*   vinp, vinn     input sources (behind the source impedance), DC altered here; the
-*                  common mode is kept from their DC values in the deck
-*   xlf            the loop filter instance, with x1p and x1n inside it and its yp and yn
-*                  ports on top-level nodes yp and yn
-*   d1p d1n        DAC1 far ends, held at vrefp or vrefn by plain sources or dac_switch cells
-*   d2p d2n        DAC2 far ends, held the same way
-* The search window is 50 mV either side of v(d1n) - v(d1p), which assumes Rin = Rd1, and
-* the x1 check assumes R21/Rd2 = 20/53.4. The result is left in the const plot as
-* balance_vin (differential input, V), with the circuit at that operating point.
+* The deck names its input sources vinp and vinn and its loop filter xlf (yp and yn on
+* top-level nodes), and holds the DAC far ends d1p, d1n, d2p and d2n at the references.
 .control
 * The search state lives in the const plot, since each op makes a new plot and a string
 * variable would keep only six digits.
@@ -25,6 +11,7 @@ op
 let balance_now = v(d1n) - v(d1p)
 set balance_plot = $curplot
 setplot const
+* a 100 mV window about the DAC1 level, since Rin = Rd1
 let balance_lo = {$balance_plot}.balance_now - 0.05
 let balance_hi = balance_lo + 0.1
 let balance_ylo = -1
@@ -58,7 +45,7 @@ repeat 22
 end
 setplot $balance_plot
 
-* x1 that cancels DAC2 through R21
+* x1 that cancels DAC2 through R21 (20 kOhm) against Rd2 (53.4 kOhm)
 let x1_mv = 1000*(v(xlf.x1p) - v(xlf.x1n))
 let y_mv = 1000*(v(yp) - v(yn))
 let balance_x1_mv = 1000*(v(d2n) - v(d2p))*20/53.4

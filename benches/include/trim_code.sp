@@ -1,11 +1,4 @@
-* RC trim search through the trim replica's test pins, as a production trim would do it
-*
-* The deck connects a trim_replica between trim_rtop and 0 (resistor) and trim_ctop and 0
-* (capacitor): the modulator's own test pins, or a lone replica for a block bench.
-* The replica is measured at 27 C on the corner's process, the code is chosen so that
-* Rin C1 lands nearest its nominal value, and the code is then held at the corner's own
-* temperature, so the resistor's drift after trimming shows in every bench.
-* The code reaches the loop filter on nodes trim0..trim3 (0 or vdd, trim0 is the LSB).
+* RC trim search on the trim replica's test pins
 
 .param trimcode=6
 .param trim_b0={trimcode-2*floor(trimcode/2)}
@@ -18,6 +11,7 @@ vtrim2 trim2 0 {vdd*trim_b2}
 vtrim3 trim3 0 {vdd*trim_b3}
 
 * replica test pins, 1 V across the resistor and 1 V ac across the capacitor
+* The deck puts the modulator's replica, or a lone trim_replica, on these pins.
 vtrimr trim_rtop 0 1
 vtrimc trim_ctop 0 dc 0 ac 1
 
@@ -26,6 +20,8 @@ vtrimc trim_ctop 0 dc 0 ac 1
 let trim_rnom = 4999.18
 let trim_cnom = 182.023e-15
 
+* One static code must serve -40 to 85 C, so the search runs at 27 C and the code is then
+* held at the corner's temperature, where the resistor's drift shows.
 set trim_temp = "$temp"
 option temp=27
 op
