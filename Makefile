@@ -3,7 +3,7 @@ CONFIG := signoff/kemdelta.toml
 CORNER ?= tt
 BENCHES := noise eld stability startup offset power ntf function
 
-.PHONY: deps test signoff modulator spectrum $(BENCHES) clean
+.PHONY: deps test signoff modulator spectrum crossings $(BENCHES) clean
 
 deps:
 	python3 -m pip install --quiet --no-cache-dir numpy pytest
@@ -25,6 +25,11 @@ $(BENCHES):
 # 8192-cycle transistor spectrum at tt, about 100 minutes; record the result in the README
 spectrum:
 	signoff sim $(CONFIG) spectrum --corner tt --out build/sim/spectrum
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_hot_lowv,ff_hot_lowv,ff_cold_rchigh,ss_cold_rclow,ss_hot_rclow
+crossings:
+	signoff sim benches/crossings.toml eld stability startup noise ntf --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
 
 clean:
 	rm -rf build

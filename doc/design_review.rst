@@ -76,7 +76,11 @@ which bench, test or run in this project covers it now.
        saturation voltages are largest where y swings most.
      - medium
      - Each block's shortest bench runs once at the crossings before the corners close.
-     - Not run yet; listed as pending.
+     - make crossings, run on 2026-12-23 (eld, stability, startup, noise and ntf at slow and fast hot at 1.71 V,
+       and three crossings of passives against transistors). Every row held there. The worst
+       figures were 0.981 ns of loop delay and 6.96 dB of NTF (ss_hot_lowv), 59.2 and 47.7
+       degrees of OTA1 and CMFB2 margin (ss_hot_rclow) and 36.7 uVrms of noise (ss_hot_lowv).
+       Slow transistors with low RC land on trim code 14, one step from the end code.
    * - S1
      - The benches found the trim code on a replica that no cell contained, so a chip's user
        had no way to find it, and the search ran at each corner's temperature, hiding the
