@@ -8,12 +8,6 @@ kemdelta ntf: realised NTF near fs/4 of the whole modulator
 save v(clk) v(dout) v(inp) v(inn) v(xmod.yp) v(xmod.yn)
 * (settle + cycles + 1) periods
 tran 0.5n 6.45u 0 0.2n
-let clk = v(clk)
-let dout = v(dout)
-let u = v(inp) - v(inn)
-let y = v(xmod.yp) - v(xmod.yn)
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt clk dout u y
 .endc
+.include include/write_wave.sp
 .end
