@@ -61,7 +61,23 @@ the band 0.90 us into the 1 us ramp and 907 us into the 1 ms ramp at tt), so the
 | loop delay at 0.1 mV / 300 mV (ns) | 0.824 / 0.702 | 0.936 / 0.780 | 0.740 / 0.632 | eld |
 | DAC switch on resistance (Ohm) | 113 | 112 | 113 | eld |
 
-SPECTRUM_HERE
+## Long transistor spectrum
+
+`make spectrum` was run once at tt on 2026-12-23: 8192 bits after 64 settling cycles, with a
+-3 dBFS tone at bin 41 (250.2 kHz). It gave an SNDR of 69.0 dB in the 500 kHz band, in about
+50 minutes of CPU. Devices are silent in ngspice's transient, so this figure holds quantisation
+noise and distortion only (the noise bench's 31.5 uVrms would limit the SNR to 84 dB). The ideal
+error-feedback loop of the tests gives 66.3 dB at the same tone, so one record at one tone says
+little about the 66 dB row, which is judged on the loop model at several tones once the model is
+built.
+
+## Continuous integration
+
+`bash .ci/run` installs NumPy and pytest, prints the pending list, runs the tests and then
+`signoff run` on every configuration in signoff/. Its last full run on a clean clone took
+9.6 minutes on 8 cores (2026-12-23), ending in SIGNOFF OPEN: every transistor row passed, and the
+two rows of the loop model (sndr and ntf_match) are open on the pending list because the model
+is not built yet.
 
 ## Ports
 
@@ -108,7 +124,7 @@ On a fresh machine two commands do the work:
 
 Each bench can be run alone at one corner, for example `make eld CORNER=ss_cold`. `make signoff`
 runs every bench at every corner, as CI does (`bash .ci/run`). `make spectrum` runs an 8192-cycle
-transistor spectrum at tt (outside CI, about 45 minutes) and prints its SNDR.
+transistor spectrum at tt (outside CI, about 50 minutes) and prints its SNDR.
 
 ## Layout of the repository
 
