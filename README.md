@@ -92,6 +92,18 @@ is not built yet.
 | dout | out | bitstream, 1 when the DAC subtracts +full scale; valid from the loop delay after a rising edge to the next rising edge, so sample it on the falling edge |
 | vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
 
+## Loop coefficients
+
+The circuit realises g·L(s), with g = 0.10 comparator volts per DAC unit and
+L(s) = k2/(sT)^2 + k1/(sT) + k0. With the excess loop delay a fraction tau of the clock period T,
+the NTF is exactly (1 - z^-1)^2 for k2 = 1, k1 = 1.5 + tau and k0 = tau·(1.5 + tau/2). The
+elements are Rin = Rd1 = 20 kOhm, C1 = 4.0 pF, R21 = 20 kOhm, C2 = 2.5 pF, Rd2 = 53.4 kOhm, and
+Rz = g·k0·Rd2. The eld bench measures 0.755 ns from the clock edge to the DAC current at tt
+(tau = 0.038), which gives Rz = 306 Ohm (kemdelta/loop.py holds the equations, so
+`python3 -c "from kemdelta import loop; print(loop.rz_and_rd2(0.755/20))"` gives both values).
+The OTAs' closed-loop lag is not in Rz and shows in the realised NTF near fs/4, 6.3 dB at tt
+against 6.0 dB for the ideal loop.
+
 ## Trimming the RC product
 
 Both integrating capacitors are a fixed MIM part plus a 4-bit binary array of MIM units, switched
@@ -131,8 +143,8 @@ transistor spectrum at tt (outside CI, about 50 minutes) and prints its SNDR.
 | folder | contents |
 |---|---|
 | cells/ | one block a file, as SPICE subcircuits: ota1, ota2, bias, loop_filter, trim_replica, comparator, sr_latch, dac_driver, dac_switch, dac_resistor, modulator |
-| benches/ | ngspice testbenches, one for each figure, and shared fragments in benches/include |
-| kemdelta/ | Python measurement code (spectra, SNDR, realised NTF, waveform reader, bench post-processing) |
+| benches/ | ngspice testbenches, one for each figure, shared fragments in benches/include, and the crossing corners (crossings.toml) for make crossings |
+| kemdelta/ | Python measurement code (spectra, SNDR, realised NTF, waveform reader, bench post-processing) and the loop coefficient equations that size Rz |
 | tests/ | tests of the measurement code, and the inputs they write in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design failures |
