@@ -2,27 +2,8 @@ kemdelta offset: input-referred offset of the loop filter, one mismatch sample
 * The balancing input DC is found with the DACs held in each state; their mean is the
 * offset. A static estimate, since the DAC edges' dynamic offset is systematic and small.
 .include ../cells/loop_filter.spice
-.include include/trim_search.sp
+.include include/held_loop_filter.sp
 
-vdd vdd 0 {vdd}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
-
-vinp sourcep 0 dc 1.4
-vinn sourcen 0 dc 0.4
-rsourcep sourcep inp 100
-rsourcen sourcen inn 100
-csourcep inp 0 1p
-csourcen inn 0 1p
-
-* DAC far ends held at the references, dout = 1 first
-vd1p d1p 0 {vrefn}
-vd1n d1n 0 {vrefp}
-vd2p d2p 0 {vrefn}
-vd2n d2n 0 {vrefp}
-xdac d1p d1n d2p d2n vg1p vg1n vg2p vg2n 0 dac_resistor
-
-xbias ib1 ib2 vdd 0 bias
 xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd 0 loop_filter
 
 .include include/balance.sp

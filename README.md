@@ -42,7 +42,7 @@ only, and their other corners are shown in parentheses.
 | CMFB1 phase margin (deg) | at least 45 | 62.9 | 68.5 | 55.0 | stability |
 | CMFB2 phase margin (deg) | at least 45 | 57.6 | 64.6 | 49.2 | stability |
 | bias start-up after the ramp (us) | at most 5 | 0 | 0 | 0 | startup |
-| input-referred offset sigma, 30 samples (mV) | at most 5 | 2.73 | | | offset |
+| input-referred offset sigma, 30 samples (mV) | at most 5 | 3.26 | | | offset |
 | power, supply and references (mW) | at most 12 at tt | 6.10 | (3.84) | (9.26) | power |
 | signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.081 | (0.033) | (0.041) | function |
 | realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.34 | 6.48 | 6.15 | ntf |

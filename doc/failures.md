@@ -61,3 +61,14 @@ An 8 um NMOS in the DAC switch came close to 1 % of Rd1 at the hot slow crossing
 The kit's models stop with a fatal error for some finger splits (nfet_01v8 w=6 nf=2 at ff_hot,
 w=6 nf=3 at tt, nfet_01v8_lvt w=4 nf=2 at ff_hot). Every split in the design was run at every
 corner and temperature.
+
+## DAC start-up imbalance in the eld bench
+The operating point of the open loop left the virtual grounds at 1.15 V, and they took about
+40 ns to recover, so the first decisions of the eld bench were timed on an unsettled loop filter.
+The bench now starts q and qb at vdd/2 and the four virtual grounds at the common mode with .ic,
+and its first clock cycle is 10 ns long so that x1 swings evenly about its start.
+
+## DAC switch drop under the solver's tolerance
+The few millivolts across a DAC switch were below ngspice's default relative tolerance, so its on
+resistance and the DAC current's half-value time were not resolved. The eld bench runs with
+reltol=1e-4, which also holds tau_r to about 1 ps against finer time steps.
