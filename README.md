@@ -75,7 +75,7 @@ built.
 
 `bash .ci/run` installs NumPy and pytest, prints the pending list, runs the tests and then
 `signoff run` on every configuration in signoff/. Its last full run on a clean clone took
-7.2 minutes on 8 cores (2026-12-23), ending in SIGNOFF OPEN: every transistor row passed, and the
+7.4 minutes on 8 cores (2026-12-23), ending in SIGNOFF OPEN: every transistor row passed, and the
 two rows of the loop model (sndr and ntf_match) are open on the pending list because the model
 is not built yet.
 
