@@ -3,7 +3,7 @@ CONFIG := signoff/kemdelta.toml
 CORNER ?= tt
 BENCHES := noise eld stability startup offset power ntf function
 
-.PHONY: deps test signoff modulator spectrum crossings $(BENCHES) clean
+.PHONY: deps test layout signoff modulator spectrum crossings $(BENCHES) clean
 
 deps:
 	python3 -m pip install --quiet --no-cache-dir numpy pytest
@@ -11,8 +11,21 @@ deps:
 test: deps
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# drawn cells, one Magic script each
+LAYOUTS := comparator sr_latch dac_driver dac_switch dac_resistor
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# Magic goes on after a Tcl error, so the GDS is removed first and must be written again.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) $< > build/gds/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "$< wrote no GDS; see build/gds/$*.log"; exit 1; }
+
+signoff: layout
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 # the whole modulator at tt, printing its figures
 modulator: deps

@@ -23,11 +23,12 @@ vclkrun clksrc clkfirst pulse(0 {vdd} 11n 100p 100p 9.9n 20n)
 rclk clksrc clk 50
 
 * comparator input, alternating in sign each cycle
-* Six decisions at 10 mV (the first two only settle the loop filter), four at 0.1 mV, four at 300 mV.
+* Six decisions at 10 mV (the first two only settle the loop filter), four at 0.1 mV, four at 300 mV,
+* then four held decisions of the last sign, two at 10 mV and two at 0.1 mV.
 .param a10=10m a0p1=0.1m a300=300m
 vycm ycm 0 {(vrefp+vrefn)/2}
-vyp ypsrc ycm pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2})
-vyn ycm ynsrc pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2})
+vyp ypsrc ycm pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2} 266n {-a300/2} 266.2n {-a10/2} 306n {-a10/2} 306.2n {-a0p1/2})
+vyn ycm ynsrc pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 46n {a10/2} 46.2n {-a10/2} 66n {-a10/2} 66.2n {a10/2} 86n {a10/2} 86.2n {-a10/2} 106n {-a10/2} 106.2n {a0p1/2} 126n {a0p1/2} 126.2n {-a0p1/2} 146n {-a0p1/2} 146.2n {a0p1/2} 166n {a0p1/2} 166.2n {-a0p1/2} 186n {-a0p1/2} 186.2n {a300/2} 206n {a300/2} 206.2n {-a300/2} 226n {-a300/2} 226.2n {a300/2} 246n {a300/2} 246.2n {-a300/2} 266n {-a300/2} 266.2n {-a10/2} 306n {-a10/2} 306.2n {-a0p1/2})
 
 * second OTA output impedance at the comparator's kickback frequencies
 ryp ypsrc cmpp 500
@@ -91,7 +92,7 @@ save v(ypsrc) v(ynsrc) v(cmpp) v(cmpn) v(vdd) v(vrefp) v(vrefn) v(clk) v(sb) v(r
 * The switch drops only a few mV, under the default tolerance, so the run takes reltol=1e-4.
 * This also holds tau_r to about 1 ps against finer steps.
 option reltol=1e-4
-tran 10p 256n 0 50p
+tran 10p 352n 0 50p
 let half = v(vdd)[0]/2
 let cmpdiff = abs(v(rb) - v(sb))
 
@@ -176,6 +177,35 @@ while k < 14
   let k = k + 1
 end
 
+* largest disturbance at the switch gates and at q while the decision holds
+* A cycle whose decision flips (0.1 mV against the path's own offset) is not a held one.
+let held_gate = 0
+let held_q = 0
+let held = 0
+let k = 14
+while k < 18
+  let edge = k + 1
+  meas tran tclk when v(clk)=$&half rise=$&edge
+  let tbefore = tclk - 0.1n
+  let tend = tclk + 19n
+  meas tran qbefore find v(q) at=$&tbefore
+  meas tran qafter find v(q) at=$&tend
+  if abs(qafter - qbefore) < half
+    let held = held + 1
+    foreach node drvp drvn q qb
+      meas tran vbefore find v($node) at=$&tbefore
+      meas tran vmax max v($node) from=$&tbefore to=$&tend
+      meas tran vmin min v($node) from=$&tbefore to=$&tend
+      let swing_$node = max(vmax - vbefore, vbefore - vmin)
+    end
+    let held_gate = max(held_gate, max(swing_drvp, swing_drvn))
+    let held_q = max(held_q, max(swing_q, swing_qb))
+  end
+  let k = k + 1
+end
+let held_gate_mv = held_gate*1000
+let held_q_mv = held_q*1000
+
 * kickback at the comparator pins over the 10 mV cycles, differential and per side
 let kickdiff = v(cmpp) - v(ypsrc) - v(cmpn) + v(ynsrc)
 let kickcm = (v(cmpp) - v(ypsrc) + v(cmpn) - v(ynsrc))/2
@@ -225,6 +255,11 @@ end
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_cm_mv = $&kickback_cm_mv"
 echo "sb_rb_high_min_v = $&sb_rb_high_min_v"
+if held > 0
+  echo "held_gate_disturbance_mv = $&held_gate_mv"
+  echo "held_q_disturbance_mv = $&held_q_mv"
+end
+echo "held_decisions = $&held"
 echo "missed_decisions = $&missed"
 .endc
 

@@ -47,15 +47,19 @@ let error2 = abs(i(vsense2) - target2)/target2
 let error = (error1 + error2 + abs(error1 - error2))/2
 let error_end = error[length(error) - 1]
 if error_end > 0.05
-  echo "Error: the bias current is still off by $&error_end at the end of the 1 us ramp run"
-  quit 1
+  let settle = (time[length(time) - 1] - 1u)*1e6
+  echo "the bias current is still off by $&error_end at the end of the 1 us ramp run, so it settles no sooner than the $&settle us that the run lasts after the ramp"
+  set run_plot = $curplot
+  setplot const
+  let settle = {$run_plot}.settle
+else
+  meas tran settled when error=0.05 fall=last
+  set run_plot = $curplot
+  setplot const
+  let band_entry_fast_us = {$run_plot}.settled*1e6
+  echo "band_entry_fast_us = $&band_entry_fast_us"
+  let settle = ({$run_plot}.settled - 1u)*1e6
 end
-meas tran settled when error=0.05 fall=last
-set run_plot = $curplot
-setplot const
-let band_entry_fast_us = {$run_plot}.settled*1e6
-echo "band_entry_fast_us = $&band_entry_fast_us"
-let settle = ({$run_plot}.settled - 1u)*1e6
 if settle > settle_worst
   let settle_worst = settle
 end
@@ -69,15 +73,19 @@ let error2 = abs(i(vsense2) - target2)/target2
 let error = (error1 + error2 + abs(error1 - error2))/2
 let error_end = error[length(error) - 1]
 if error_end > 0.05
-  echo "Error: the bias current is still off by $&error_end at the end of the 1 ms ramp run"
-  quit 1
+  let settle = (time[length(time) - 1] - 1m)*1e6
+  echo "the bias current is still off by $&error_end at the end of the 1 ms ramp run, so it settles no sooner than the $&settle us that the run lasts after the ramp"
+  set run_plot = $curplot
+  setplot const
+  let settle = {$run_plot}.settle
+else
+  meas tran settled when error=0.05 fall=last
+  set run_plot = $curplot
+  setplot const
+  let band_entry_slow_us = {$run_plot}.settled*1e6
+  echo "band_entry_slow_us = $&band_entry_slow_us"
+  let settle = ({$run_plot}.settled - 1m)*1e6
 end
-meas tran settled when error=0.05 fall=last
-set run_plot = $curplot
-setplot const
-let band_entry_slow_us = {$run_plot}.settled*1e6
-echo "band_entry_slow_us = $&band_entry_slow_us"
-let settle = ({$run_plot}.settled - 1m)*1e6
 if settle > settle_worst
   let settle_worst = settle
 end
