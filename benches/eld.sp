@@ -64,7 +64,7 @@ vclkflop clkflop 0 pulse({vdd} 0 11n 100p 100p 9.9n 20n)
 xflop clkflop dout 0 0 vdd vdd doutq sky130_fd_sc_hd__dfxtp_1
 cwdout dout 0 20f
 
-* estimated wire loads
+* estimated loads of the wires between cells, which are not drawn
 cwyp yp 0 10f
 cwyn yn 0 10f
 cwcmpp cmpp 0 10f

@@ -20,7 +20,7 @@ xrd dac1p dac1n dac2p dac2n vg1p vg1n vg2p vg2n vss dac_resistor
 * trim replica on its own test pins
 xtrim rtest_a rtest_b ctest_a ctest_b vss trim_replica
 
-* estimated wire loads, until the path is drawn
+* estimated loads of the wires between cells, which are not drawn
 cw_yp yp vss 10f
 cw_yn yn vss 10f
 cw_sb sb vss 4f

@@ -1,0 +1,81 @@
+dac_resistor: p/n match and values of the DAC resistors, from one operating point
+.include ../cells/dac_resistor.spice
+.include ../cells/dac_switch.spice
+
+.param vdd=1.8 vrefp=1.4 vrefn=0.4
+
+* supplies and references
+vsupply vdd 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+
+* DAC switches in one output state, p ends at vrefp and n ends at vrefn
+* A switch input at 0 selects vrefp.
+vselectp selectp 0 0
+vselectn selectn 0 {vdd}
+xswitch1p selectp d1p vrefp vrefn vdd 0 dac_switch
+xswitch1n selectn d1n vrefp vrefn vdd 0 dac_switch
+xswitch2p selectp d2p vrefp vrefn vdd 0 dac_switch
+xswitch2n selectn d2n vrefp vrefn vdd 0 dac_switch
+
+* virtual grounds held at the reference midpoint, currents by ammeters
+vground vg 0 {(vrefp+vrefn)/2}
+vam1p g1p vg 0
+vam1n g1n vg 0
+vam2p g2p vg 0
+vam2n g2n vg 0
+
+xresistor d1p d1n d2p d2n g1p g1n g2p g2n 0 dac_resistor
+
+* References built like the schematic's halves, so that the corner cancels in R/Rref.
+* A single 82 um device would read 4 % low, since it has one head resistance instead of four.
+xref1a vrefp ref1a 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xref1b ref1a ref1b 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xref1c ref1b ref1c 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xref1d ref1c ref1 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+vamref1 ref1 vg 0
+xref2a vrefp ref2a 0 sky130_fd_pr__res_high_po_0p69 l=27.23
+xref2b ref2a ref2b 0 sky130_fd_pr__res_high_po_0p69 l=27.23
+xref2c ref2b ref2c 0 sky130_fd_pr__res_high_po_0p69 l=27.23
+xref2d ref2c ref2 0 sky130_fd_pr__res_high_po_0p69 l=27.23
+vamref2 ref2 vg 0
+
+.control
+op
+
+* resistance of each half from its own pins, so the switch resistance drops out
+let r1p = (v(d1p) - v(g1p))/i(vam1p)
+let r1n = (v(d1n) - v(g1n))/i(vam1n)
+let r2p = (v(d2p) - v(g2p))/i(vam2p)
+let r2n = (v(d2n) - v(g2n))/i(vam2n)
+let rref1 = (v(vrefp) - v(ref1))/i(vamref1)
+let rref2 = (v(vrefp) - v(ref2))/i(vamref2)
+
+let rd1_mismatch_pct = 200*(r1p - r1n)/(r1p + r1n)
+let rd2_mismatch_pct = 200*(r2p - r2n)/(r2p + r2n)
+let rd1_kohm = (r1p + r1n)/2e3
+let rd2_kohm = (r2p + r2n)/2e3
+
+* worst value error over the four halves
+let error_1p = 100*abs(r1p/rref1 - 1)
+let error_1n = 100*abs(r1n/rref1 - 1)
+let error_2p = 100*abs(r2p/rref2 - 1)
+let error_2n = 100*abs(r2n/rref2 - 1)
+let value_error_pct = error_1p
+if error_1n > value_error_pct
+  let value_error_pct = error_1n
+end
+if error_2p > value_error_pct
+  let value_error_pct = error_2p
+end
+if error_2n > value_error_pct
+  let value_error_pct = error_2n
+end
+
+echo "rd1_kohm = $&rd1_kohm"
+echo "rd2_kohm = $&rd2_kohm"
+echo "rd1_mismatch_pct = $&rd1_mismatch_pct"
+echo "rd2_mismatch_pct = $&rd2_mismatch_pct"
+echo "value_error_pct = $&value_error_pct"
+.endc
+.end

@@ -1,0 +1,169 @@
+# sr_latch layout, set half on the left and reset half mirrored on the right
+
+load sr_latch -silent
+snap internal
+
+# The PMOS row hangs from the vdd rail and the NMOS row stands on the vss rail, one column per
+# gate, with each device in its own guard ring as the body tap.
+set top 13.6
+set bottom_jog 4.8
+set track_qb_cross 5.4
+set track_q_cross 6.1
+set track_main 6.8
+set top_jog 7.5
+
+# painting helpers, coordinates in um
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc wire {layer width points} {
+    set margin [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        rect $layer [expr {min($x1, $x2) - $margin}] [expr {min($y1, $y2) - $margin}] \
+            [expr {max($x1, $x2) + $margin}] [expr {max($y1, $y2) + $margin}]
+    }
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc label_at {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+
+# Devices are placed by their ring's lower left corner. The diffusion sits 0.475 um inside the ring
+# on the rail side and the gate contact 0.275 um (NMOS) or 0.32 um (PMOS) outside the diffusion.
+proc nmos {name w x} {
+    set params [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+        [list w $w l 0.15 nf 1 botc 0 viagb 100]]
+    box [format %.3fum [expr {$x - 0.79}]] 0um [format %.3fum [expr {$x - 0.79}]] 0um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params
+}
+
+proc pmos {name w x} {
+    set params [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] \
+        [list w $w l 0.35 nf 1 topc 0 viagt 100]]
+    set y [expr {$::top - $w - 1.31}]
+    box [format %.3fum [expr {$x - 0.89}]] [format %.3fum $y] [format %.3fum [expr {$x - 0.89}]] [format %.3fum $y]
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name {*}$params
+}
+
+proc nmos_gate {w} {expr {$w + 0.75}}
+proc pmos_gate {w} {expr {$::top - $w - 0.795}}
+proc nmos_mid {w} {expr {$w / 2.0 + 0.475}}
+proc pmos_mid {w} {expr {$::top - $w / 2.0 - 0.475}}
+
+# source strips run on into the rail side of their ring
+proc nmos_source {x} {rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] 0.5}
+proc pmos_source {x} {rect metal1 [expr {$x - 0.115}] [expr {$::top - 0.5}] [expr {$x + 0.115}] $::top}
+
+proc gate_line {x wp wn} {
+    wire metal1 0.2 [list $x [pmos_gate $wp] $x [nmos_gate $wn]]
+}
+
+# drain line from a PMOS strip to an NMOS strip, clear of the gate line in the channel
+proc drain_line {xp yp xc xn yn} {
+    via1 $xp $yp
+    via1 $xn $yn
+    wire metal2 0.2 [list $xp $yp $xp $::top_jog $xc $::top_jog $xc $::bottom_jog $xn $::bottom_jog $xn $yn]
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# one latch half, s = -1 for the set side and +1 for the reset side
+proc half {s prefix input output load} {
+    set column_b [expr {$s * 1.14}]
+    set column_a [expr {$s * 3.42}]
+    set column_load [expr {$s * 5.70}]
+    pmos ${prefix}pb 1 $column_b
+    pmos ${prefix}pa 4 $column_a
+    pmos ${load}p 0.84 $column_load
+    nmos ${prefix}nb 3 $column_b
+    nmos ${prefix}na 2 $column_a
+    nmos ${load}n 0.42 $column_load
+
+    pmos_source [expr {$column_b - $s * 0.32}]
+    pmos_source [expr {$column_a + $s * 0.32}]
+    pmos_source [expr {$column_load - $s * 0.32}]
+    nmos_source [expr {$column_a + $s * 0.22}]
+    nmos_source [expr {$column_load - $s * 0.22}]
+
+    # parallel PMOS drains and the NMOS stack node
+    set ybar [pmos_mid 1]
+    via1 [expr {$column_b + $s * 0.32}] $ybar
+    via1 [expr {$column_a - $s * 0.32}] $ybar
+    wire metal2 0.26 [list [expr {$column_b + $s * 0.32}] $ybar [expr {$column_a - $s * 0.32}] $ybar]
+    set ymid [nmos_mid 2]
+    via1 [expr {$column_b + $s * 0.22}] $ymid
+    via1 [expr {$column_a - $s * 0.22}] $ymid
+    wire metal2 0.26 [list [expr {$column_b + $s * 0.22}] $ymid [expr {$column_a - $s * 0.22}] $ymid]
+
+    gate_line $column_b 1 3
+    gate_line $column_a 4 2
+    gate_line $column_load 0.84 0.42
+
+    # output node, and the first stage of the dout buffer or its dummy
+    set output_x [expr {$column_b + $s * 0.55}]
+    drain_line [expr {$column_b + $s * 0.32}] $ybar $output_x [expr {$column_b - $s * 0.22}] [expr {[nmos_mid 3] + 1}]
+    drain_line [expr {$column_load + $s * 0.32}] [pmos_mid 0.84] [expr {$column_load + $s * 0.55}] \
+        [expr {$column_load + $s * 0.22}] [nmos_mid 0.42]
+
+    # output to the load gate on its own side
+    via2 $output_x $::track_main
+    stack $column_load $::track_main
+    wire metal3 0.3 [list $output_x $::track_main $column_load $::track_main]
+
+    label_at $input metal1 $column_a $::track_q_cross
+    label_at $output metal2 $output_x 5.75
+}
+
+half -1 xset sb q xout1
+half 1 xrst rb qb xdum
+
+# cross-coupling, the only part of the latch that is not mirrored
+via2 -1.69 $track_q_cross
+stack 1.14 $track_q_cross
+wire metal3 0.3 [list -1.69 $track_q_cross 1.14 $track_q_cross]
+via2 1.69 $track_qb_cross
+stack -1.14 $track_qb_cross
+wire metal3 0.3 [list 1.69 $track_qb_cross -1.14 $track_qb_cross]
+
+# second stage of the dout buffer
+pmos xout2p 2 -7.98
+nmos xout2n 1 -7.98
+pmos_source -7.66
+nmos_source -7.76
+gate_line -7.98 2 1
+drain_line -8.30 [pmos_mid 2] -8.53 -8.20 [nmos_mid 1]
+via1 -6.25 $track_q_cross
+wire metal1 0.2 [list -7.98 $track_q_cross -6.25 $track_q_cross]
+label_at dout metal2 -8.53 5.75
+
+# one well over the PMOS row, so that the ragged ends leave no notches
+rect nwell -9.135 [expr {$top - 5.575}] 6.855 [expr {$top + 0.265}]
+
+# rails
+rect metal1 -8.87 [expr {$top - 0.115}] 6.59 [expr {$top + 0.365}]
+rect metal1 -8.87 -0.365 6.59 0.115
+label_at vdd metal1 0 [expr {$top + 0.125}]
+label_at vss metal1 0 -0.125
+
+file mkdir build/gds
+gds write build/gds/sr_latch.gds
+quit -noprompt
