@@ -72,3 +72,22 @@ and its first clock cycle is 10 ns long so that x1 swings evenly about its start
 The few millivolts across a DAC switch were below ngspice's default relative tolerance, so its on
 resistance and the DAC current's half-value time were not resolved. The eld bench runs with
 reltol=1e-4, which also holds tau_r to about 1 ps against finer time steps.
+
+## Start-up bench stopped instead of reporting a dead bias
+The startup bench ended with an error when the bias current never reached its band, so a bias
+that never starts read as a crashed run rather than a missed start-up time. It now reports the
+time that the run lasts after the ramp (20 us) as the settling time, a lower bound, and says so.
+With the start-up injector left out, the bias still starts by itself at tt and ff_hot (0.44 us
+after the 1 us ramp at tt), from subthreshold loop gain and leakage, but it stays at zero current
+for the whole 20 us at ss_cold, which is what the planted fault shows.
+
+## Rd1 p/n matching 0.34 % against 0.3 %
+The offset budget leaves 0.5 mV to resistor mismatch. At an input common mode of 0.6 V the
+first virtual grounds sit 0.15 V from the DAC's mean level, so 1 % of Rd1 p/n mismatch gives
+1.5 mV of input offset and Rd1 must match to 0.3 %. Four 1.41 x 20.5 um units per half give
+0.327 % on the schematic and 0.339 % on the extracted layout (30 samples). The sigma is set by the
+unit area alone. Two parallel strings of eight units per half (four times the area) would give
+about 0.17 %, but the extra poly capacitance delays the DAC1 current by 95 ps at tt (eld bench,
+schematic), so the unit stays and the row stays on the pending list. The input common-mode range
+of the datasheet decides how much of this matters. At 0.9 V the first virtual grounds sit at the
+DAC's mean level and Rd1's mismatch gives no offset.
