@@ -1,17 +1,21 @@
-# DAC resistor layout, Rd1 and Rd2 rows mirrored about x = 0
+# DAC resistor layout, Rd1 and Rd2 rows, p and n halves mirrored about x = 0
 
 set cell dac_resistor
 load $cell -silent
 units internal
 snap internal
 
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
+# Units of a half in chain order, p at these positions and n at their mirror images.
+# Of the orders that leave x1 and x3 as short bridges, this one gives the fastest current.
+set order {2 1 5 6}
 
-proc via1_at {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# Extra space between unit pairs, which puts the guard rings of neighbouring pairs on one line
+set gap 0.65
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um \
+        [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
+    paint $layer
 }
 
 proc mcon_at {x y} {
@@ -19,7 +23,17 @@ proc mcon_at {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
-# generated device, origin at (x, y)
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# The generator draws the li1 pads over 2.16 um beyond the body, whose drawn length is
+# l - 0.16, the guard ring 0.565 um beyond the pads and the cell's edge 0.21 um further.
+proc half_height {length} {
+    return [expr {($length - 0.16) / 2 + 2.16 + 0.775}]
+}
+
+# Generated device centred at (x, y)
 proc place {device name x y params} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}[dict merge [sky130::${device}_defaults] $params]
@@ -31,86 +45,125 @@ proc place {device name x y params} {
     select clear
 }
 
-# Horizontal metal2 track between two pads, with a via on each
-proc track {x0 x1 y} {
-    rect metal2 [expr {$x0 - 0.2}] [expr {$y - 0.16}] [expr {$x1 + 0.2}] [expr {$y + 0.16}]
-    via1_at $x0 $y
-    via1_at $x1 $y
+# Column of contacts from li1 up to metal1 on a pad, starting depth um inside its end
+proc pad_contact {x y_end outer depth count} {
+    set y_top [expr {$y_end - $outer * $depth}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$y_top - $outer * (0.2 + 0.36 * $i)}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    rect metal1 [expr {$x - 0.16}] [expr {$y_top - $outer * 0.055}] \
+        [expr {$x + 0.16}] [expr {$y - $outer * 0.145}]
 }
 
-# Metal2 port strap from a pad out past the guard ring, labelled at its end
-proc port_strap {name x y_via y_end} {
-    set y0 [expr {min($y_via, $y_end) - 0.2}]
-    set y1 [expr {max($y_via, $y_end) + 0.2}]
-    rect metal2 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
-    via1_at $x $y_via
-    box values [expr {$x - 0.2}]um [expr {$y_end - 0.2}]um [expr {$x + 0.2}]um [expr {$y_end + 0.2}]um
-    label $name c metal2
+# Metal2 link across the pad ends between two pads
+proc link {x0 x1 y_pad outer depth} {
+    set y [expr {$y_pad - $outer * ($depth + 0.56)}]
+    foreach x [list $x0 $x1] {
+        pad_contact $x $y_pad $outer $depth 3
+        via1_at $x $y
+    }
+    rect metal2 [expr {min($x0, $x1) - 0.2}] [expr {$y - 0.165}] \
+        [expr {max($x0, $x1) + 0.2}] [expr {$y + 0.165}]
 }
 
-# Wire one row of ten units: dummies at 0 and 9, p at 1 3 5 7, n at 8 6 4 2.
-# A side is +1 (top pads) or -1 (bottom pads); pads span |y| from pad_in to pad_out about the row centre.
-# The ports leave on the outer side, and the two middle links of each half cross there, so the p
-# link takes the track nearer the ring and the n link the one nearer the body.
-proc wire_row {yc pitch pad_in pad_out ring_x ring_out outer ports} {
+# Port contacts run the whole pad, so that each x2 link crosses the same ports' metal.
+proc port {name x y_pad y_end outer} {
+    pad_contact $x $y_pad $outer 0 6
+    rect metal1 [expr {$x - 0.16}] [expr {$y_pad - $outer * 0.2}] [expr {$x + 0.16}] $y_end
+    rect metal1 [expr {$x - 0.16}] [expr {$y_end - $outer * 0.4}] [expr {$x + 0.16}] $y_end
+    label $name c metal1
+}
+
+# One row of ten units, a dummy at each end and p p n n p p n n between them.
+# Each pair is a generated device of its own, the end pairs with their dummy. The p and n
+# halves switch in opposite directions, so a guard ring side stands between them wherever
+# they would face each other. The pads carry no metal of their own.
+# A half runs d, unit 1, x1, unit 2, x2, unit 3, x3, unit 4, g. The ports and the x2 link
+# sit on the outer side, and x1 and x3 are li1 bridges on the inner side.
+proc draw_row {name device yc width length pitch gap outer order ports} {
     set inner [expr {-$outer}]
-    set far [expr {$pad_out - 0.3}]
-    set near [expr {$pad_in + 0.3}]
+    set groups {{0 1 2} {3 4} {5 6} {7 8 9}}
     for {set k 0} {$k < 10} {incr k} {
         set x($k) [expr {($k - 4.5) * $pitch}]
     }
+    foreach group $groups shift {-1.5 -0.5 0.5 1.5} {
+        foreach k $group {
+            set x($k) [expr {$x($k) + $shift * $gap}]
+        }
+    }
+    for {set k 0} {$k < 10} {incr k} {
+        set xm($k) [expr {-$x($k)}]
+    }
 
-    # first and last links of each half, on the inner side
-    track $x(1) $x(3) [expr {$yc + $inner * $far}]
-    track $x(6) $x(8) [expr {$yc + $inner * $far}]
-    track $x(5) $x(7) [expr {$yc + $inner * $near}]
-    track $x(2) $x(4) [expr {$yc + $inner * $near}]
+    # devices
+    set index 0
+    foreach group $groups {
+        set center [expr {($x([lindex $group 0]) + $x([lindex $group end])) / 2}]
+        set params [list l $length nx [llength $group] vias 0]
+        place $device ${name}_$index $center $yc $params
+        incr index
+    }
 
-    # middle links, on the outer side
-    track $x(3) $x(5) [expr {$yc + $outer * $far}]
-    track $x(4) $x(6) [expr {$yc + $outer * $near}]
+    # pads and ring
+    set pad_in [expr {($length - 0.16) / 2}]
+    set pad_out [expr {$pad_in + 2.16}]
+    set ring_x [expr {$x(9) + $width / 2 + 0.565}]
+    set ring_y [expr {$pad_out + 0.565}]
+    set w [expr {$width / 2}]
+
+    # x1 and x3 bridges, p and n
+    lassign $order u1 u2 u3 u4
+    set y0 [expr {$yc + $inner * $pad_in}]
+    set y1 [expr {$yc + $inner * $pad_out}]
+    foreach {a b} [list $u1 $u2 $u3 $u4] {
+        foreach xs {x xm} {
+            set x0 [set ${xs}($a)]
+            set x1 [set ${xs}($b)]
+            rect li [expr {min($x0, $x1) - $w}] $y0 [expr {max($x0, $x1) + $w}] $y1
+        }
+    }
+
+    # x2 links, p near the pad ends and n 1 um further in, as the two overlap at the centre
+    set y_pad [expr {$yc + $outer * $pad_out}]
+    link $x($u2) $x($u3) $y_pad $outer 0
+    link $xm($u2) $xm($u3) $y_pad $outer 1.0
 
     # ports
-    set y_via [expr {$yc + $outer * $far}]
-    set y_end [expr {$yc + $outer * ($ring_out + 1.0)}]
-    foreach k {1 7 8 2} name $ports {
-        port_strap $name $x($k) $y_via $y_end
+    set y_end [expr {$yc + $outer * ($ring_y + 1.5)}]
+    foreach x_port [list $x($u1) $x($u4) $xm($u1) $xm($u4)] name $ports {
+        port $name $x_port $y_pad $y_end $outer
     }
 
     # dummies, both ends to the guard ring
     foreach k {0 9} sign {-1 1} {
         foreach side {1 -1} {
-            set y0 [expr {$yc + $side * $pad_in}]
-            set y1 [expr {$yc + $side * $pad_out}]
-            set ym [expr {($y0 + $y1) / 2}]
-            rect metal1 [expr {min($x($k), $sign * $ring_x)}] [expr {min($y0, $y1)}] \
-                [expr {max($x($k), $sign * $ring_x)}] [expr {max($y0, $y1)}]
-            mcon_at [expr {$sign * $ring_x}] $ym
+            rect li [expr {$x($k) - $sign * $w}] [expr {$yc + $side * $pad_in}] \
+                [expr {$sign * ($ring_x + 0.085)}] [expr {$yc + $side * $pad_out}]
         }
     }
+    return $ring_x
 }
 
 # rows
 # Rd2 sits at the origin and Rd1 above it, 1 um apart between the rings' implants.
-set rd2_y 0.0
-set rd1_y 30.575
-place sky130_fd_pr__res_high_po_0p69 rd2 0.0 $rd2_y {l 27.23 nx 10}
-place sky130_fd_pr__res_high_po_1p41 rd1 0.0 $rd1_y {l 20.5 nx 10}
-
-# Pad and ring geometry below is what the generator draws for these sizes.
-wire_row $rd1_y 1.89 10.195 12.3 9.775 13.105 1 {d1p g1p d1n g1n}
-wire_row $rd2_y 1.17 13.56 15.665 6.175 16.47 -1 {d2p g2p d2n g2n}
+set ring_x2 [draw_row rd2 sky130_fd_pr__res_high_po_0p69 0.0 0.69 27.23 1.17 $gap -1 \
+    $order {d2p g2p d2n g2n}]
+set rd1_y [expr {[half_height 27.23] + 1.0 + [half_height 20.5]}]
+draw_row rd1 sky130_fd_pr__res_high_po_1p41 $rd1_y 1.41 20.5 1.89 $gap 1 \
+    $order {d1p g1p d1n g1n}
 
 # rings joined on both sides, vss labelled on the left strap
-set y_low 16.26
-set y_high [expr {$rd1_y - 12.895}]
+set y_low [expr {[half_height 27.23] - 0.21}]
+set y_high [expr {$rd1_y - [half_height 20.5] + 0.21}]
 foreach sign {-1 1} {
-    set x [expr {$sign * 6.175}]
+    set x [expr {$sign * $ring_x2}]
     mcon_at $x $y_low
     mcon_at $x $y_high
     rect metal1 [expr {$x - 0.145}] [expr {$y_low - 0.115}] [expr {$x + 0.145}] [expr {$y_high + 0.115}]
 }
-box values -6.32um [expr {$y_low + 0.4}]um -6.03um [expr {$y_low + 0.8}]um
+set x [expr {-$ring_x2}]
+box values [expr {$x - 0.145}]um [expr {$y_low + 0.4}]um [expr {$x + 0.145}]um [expr {$y_low + 0.8}]um
 label vss c metal1
 
 # GDS

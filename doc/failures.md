@@ -84,10 +84,24 @@ for the whole 20 us at ss_cold, which is what the planted fault shows.
 ## Rd1 p/n matching 0.34 % against 0.3 %
 The offset budget leaves 0.5 mV to resistor mismatch. At an input common mode of 0.6 V the
 first virtual grounds sit 0.15 V from the DAC's mean level, so 1 % of Rd1 p/n mismatch gives
-1.5 mV of input offset and Rd1 must match to 0.3 %. Four 1.41 x 20.5 um units per half give
-0.327 % on the schematic and 0.339 % on the extracted layout (30 samples). The sigma is set by the
+1.5 mV of input offset and Rd1 must match to 0.3 %. Four 1.41 x 20.5 um units per half gave
+0.327 % on the schematic and 0.339 % on the first layout (30 samples). The sigma is set by the
 unit area alone. Two parallel strings of eight units per half (four times the area) would give
 about 0.17 %, but the extra poly capacitance delays the DAC1 current by 95 ps at tt (eld bench,
-schematic), so the unit stays and the row stays on the pending list. The input common-mode range
-of the datasheet decides how much of this matters. At 0.9 V the first virtual grounds sit at the
-DAC's mean level and Rd1's mismatch gives no offset.
+schematic), so the unit stays. The second layout, with the same devices in another order, reads
+0.233 % over the row's 30 fixed-seed samples and passes, but a 200-sample run of the same bench
+gives 0.302 %, so the true sigma sits at the limit. The input common-mode range of the datasheet
+decides how much of this matters. At 0.9 V the first virtual grounds sit at the DAC's mean level
+and Rd1's mismatch gives no offset.
+
+## DAC current delay doubled by the resistor layout
+The first DAC resistor layout interleaved the halves unit by unit (p n p n) and linked each half
+with metal2 tracks over the other half's pads. The p and n halves move in opposite directions on
+every edge, so the 1.1 to 1.3 fF between their internal nodes counted twice, and the DAC2 current
+reached half value 159 ps after a step instead of the schematic's 60 ps. That added 0.1 ns to the
+loop delay. The halves are now interleaved in pairs (p p n n p p n n between the dummies), each
+pair in its own guard ring, so a grounded ring line stands wherever the halves meet. Short links
+are li1 bridges inside a pair and the pads carry no metal. The step now takes 50 ps (Rd1) and
+86 ps (Rd2). With every coupling removed the extracted ground capacitance alone gives 84 ps for
+Rd2, because the extractor counts the pad poly that the kit model already holds in its end
+capacitors.
