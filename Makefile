@@ -3,7 +3,7 @@ CONFIG := signoff/kemdelta.toml
 CORNER ?= tt
 BENCHES := noise eld stability startup offset power ntf function
 
-.PHONY: deps test layout signoff modulator spectrum crossings $(BENCHES) clean
+.PHONY: deps test layout pictures signoff modulator spectrum crossings $(BENCHES) clean
 
 deps:
 	python3 -m pip install --quiet --no-cache-dir numpy pytest
@@ -23,6 +23,11 @@ build/gds/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) $< > build/gds/$*.log 2>&1 </dev/null
 	@test -s $@ || { echo "$< wrote no GDS; see build/gds/$*.log"; exit 1; }
+
+# layout pictures for doc/, generated from the GDS by a Python with the klayout module
+PYTHON_EXE ?= python3
+pictures: layout
+	$(PYTHON_EXE) layout/render.py
 
 signoff: layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done

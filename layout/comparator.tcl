@@ -68,29 +68,25 @@ proc mcon_row {y x1 x2} {
     }
 }
 
-# A device from the kit's generator, centred on x y, mirrored left to right if asked.
-proc place {name device params x y {mirror 0}} {
+# A device from the kit's generator, its diffusion centred on x y, mirrored left to right if
+# asked. A device drawn with gate contacts on one side only sits off its cell's centre, so the
+# cell centre goes to y + shift.
+proc place {name device params x y {mirror 0} {shift 0}} {
     box 0 0 0 0
     set defaults [sky130::sky130_fd_pr__${device}_defaults]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}[dict merge $defaults $params]
     select cell $name
     lassign [box values] llx lly urx ury
     set dx [expr {$x - ($llx + $urx) * 0.0025}]
-    set dy [expr {$y - ($lly + $ury) * 0.0025}]
+    set dy [expr {$y + $shift - ($lly + $ury) * 0.0025}]
     move to [um [expr {$llx * 0.005 + $dx}]] [um [expr {$lly * 0.005 + $dy}]]
     if {$mirror} {sideways}
     select clear
+}
 
-    # The generator's gate pads are under metal1's minimum area, so each is widened.
-    set w [dict get $params w]
-    set fingers [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-    set pad [expr {[string match pfet* $device] ? $w / 2.0 + 0.32 : $w / 2.0 + 0.275}]
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        set px [expr {$x + ($finger - ($fingers - 1) / 2.0) * 0.64}]
-        foreach py [list [expr {$y - $pad}] [expr {$y + $pad}]] {
-            rect metal1 [expr {$px - 0.185}] [expr {$py - 0.115}] [expr {$px + 0.185}] [expr {$py + 0.115}]
-        }
-    }
+# The generator's gate pads are under metal1's minimum area, so an unused one is widened.
+proc pad {x y} {
+    rect metal1 [expr {$x - 0.185}] [expr {$y - 0.115}] [expr {$x + 0.185}] [expr {$y + 0.115}]
 }
 
 proc pin {name layer x y} {
@@ -99,277 +95,354 @@ proc pin {name layer x y} {
 }
 
 # device sizes
-# The generator puts a device's diffusion strips l/2 + 0.145 from its centre and the middle
-# of its ring 0.715 + l/2 (nfet) or 0.89 (pfet) out. The coordinates below follow from that.
+# The generator puts a single-finger device's diffusion strips l/2 + 0.165 from its centre.
+# Fingers of the two-finger latch devices are l + 0.33 apart, the drain strip in the middle.
 set input {w 6 l 0.18}
-set latch_n {w 6 l 0.15}
-set latch_p {w 5 l 0.35}
+set latch_n {w 3 l 0.15 nf 2}
+set latch_p {w 2.5 l 0.35 nf 2 topc 0}
 
 # row centres
 set y_q1 -3.785
 set y_q2 3.785
-set y_tail -12.6
-set y_latch_n 12.6
-set y_latch_p 21.0
-set y_reset 26.33
+set y_tail -11.185
+set y_band 8.85
+set y_latch_n 13.05
+set y_latch_p 18.0
+
+# The second buffer stage's NMOS sits lower, clear of the PMOS well above it.
+set y_second_n [expr {$y_latch_n - 0.4}]
+
+# the drain crossing lines, and the cross-coupling lines between the latch rows
+set y_cross_p 5.11
+set y_cross_n 4.46
+set y_lower [expr {$y_latch_n + 2.05}]
+set y_upper [expr {$y_latch_n + 2.7}]
 
 # input cross-quad with a dummy at each end of both rows
 # The set side (drain_p, set_latch, sb) is on the left. xinp1 and xinp2 sit on one diagonal,
-# xinn1 and xinn2 on the other, with their drains on the strips next to the axis.
-place xinp1 nfet_01v8_lvt $input -0.805 $y_q2
-place xinn1 nfet_01v8_lvt $input 0.805 $y_q2 1
-place xinn2 nfet_01v8_lvt $input -0.805 $y_q1
-place xinp2 nfet_01v8_lvt $input 0.805 $y_q1 1
-foreach {name x y} {xdummy1 -2.415 3.785 xdummy2 2.415 3.785 xdummy3 -2.415 -3.785 xdummy4 2.415 -3.785} {
-    place $name nfet_01v8_lvt $input $x $y [expr {$x > 0}]
+# xinn1 and xinn2 on the other. Drains are the strips next to the axis, and each row keeps
+# only the gate contacts that face the other row, where the inputs cross.
+set top {topc 0}
+set bottom {botc 0}
+place xinp1 nfet_01v8_lvt [dict merge $input $top] -0.805 $y_q2 0 -0.155
+place xinn1 nfet_01v8_lvt [dict merge $input $top] 0.805 $y_q2 1 -0.155
+place xinn2 nfet_01v8_lvt [dict merge $input $bottom] -0.805 $y_q1 0 0.155
+place xinp2 nfet_01v8_lvt [dict merge $input $bottom] 0.805 $y_q1 1 0.155
+foreach side {-1 1} {
+    set x [expr {$side * 2.415}]
+    set mirror [expr {$side > 0}]
+    place xdummy_top$side nfet_01v8_lvt [dict merge $input $top] $x $y_q2 $mirror -0.155
+    place xdummy_bottom$side nfet_01v8_lvt [dict merge $input $bottom] $x $y_q1 $mirror 0.155
 }
 
 # dummies tied to the ring, gate and both diffusions
 foreach x {-2.415 2.415} {
-    foreach y [list $y_q1 $y_q2] {
+    foreach {y toward} [list $y_q2 -1 $y_q1 1] {
         rect locali [expr {$x - 0.89}] [expr {$y - 3.02}] [expr {$x - 0.15}] [expr {$y + 3.02}]
         rect locali [expr {$x + 0.15}] [expr {$y - 3.02}] [expr {$x + 0.89}] [expr {$y + 3.02}]
-        rect locali [expr {$x - 0.085}] [expr {$y + 3.19}] [expr {$x + 0.085}] [expr {$y + 3.87}]
+        rect locali [expr {$x - 0.085}] [expr {$y + $toward * 3.2}] [expr {$x + 0.085}] [expr {$y + $toward * 3.75}]
+        pad $x [expr {$y + $toward * 3.275}]
     }
 }
 
-# tail pair, sources tied to the outer ring strips
-place xtail1 nfet_01v8 $latch_n -0.79 $y_tail
-place xtail2 nfet_01v8 $latch_n 0.79 $y_tail 1
+# tail pair, drains on the outer strips under the quad's sources, sources tied to the centre ring
+place xtail1 nfet_01v8 {w 6 l 0.15 topc 0} -0.79 $y_tail 0 -0.155
+place xtail2 nfet_01v8 {w 6 l 0.15 topc 0} 0.79 $y_tail 1 -0.155
+rect locali -0.655 [expr {$y_tail - 3.02}] 0.655 [expr {$y_tail + 3.02}]
+
+# latch NMOS, sources outside, set_latch or reset_latch on the middle strip
+# Poly bars join the two fingers' gates at both ends, since the generator contacts them on
+# alternate sides.
+place xlatn1 nfet_01v8_lvt $latch_n -1.05 $y_latch_n
+place xlatn2 nfet_01v8_lvt $latch_n 1.05 $y_latch_n 1
 foreach side {-1 1} {
-    rect locali [expr {$side * 0.925}] [expr {$y_tail - 3.02}] [expr {$side * 1.665}] [expr {$y_tail + 3.02}]
+    set x [expr {$side * 1.05}]
+    rect poly [expr {$x + $side * 0.315}] [expr {$y_latch_n + 1.61}] [expr {$x - $side * 0.405}] [expr {$y_latch_n + 1.94}]
+    rect poly [expr {$x + $side * 0.405}] [expr {$y_latch_n - 1.94}] [expr {$x - $side * 0.315}] [expr {$y_latch_n - 1.61}]
+    rect metal1 [expr {$x + $side * 0.665}] [expr {$y_latch_n + 1.66}] [expr {$x - $side * 0.385}] [expr {$y_latch_n + 1.89}]
+    rect metal1 [expr {$x + $side * 0.385}] [expr {$y_latch_n - 1.89}] [expr {$x + $side * 0.015}] [expr {$y_latch_n - 1.66}]
 }
 
-# latch NMOS
-place xlatn1 nfet_01v8_lvt $latch_n -0.79 $y_latch_n
-place xlatn2 nfet_01v8_lvt $latch_n 0.79 $y_latch_n 1
-
-# latch PMOS, sources tied to the outer ring strips
-place xlatp1 pfet_01v8_lvt $latch_p -0.89 $y_latch_p
-place xlatp2 pfet_01v8_lvt $latch_p 0.89 $y_latch_p 1
+# latch PMOS, sources tied to the rings
+place xlatp1 pfet_01v8_lvt $latch_p -1.21 $y_latch_p 0 -0.18
+place xlatp2 pfet_01v8_lvt $latch_p 1.21 $y_latch_p 1 -0.18
 foreach side {-1 1} {
-    rect locali [expr {$side * 1.125}] [expr {$y_latch_p - 2.52}] [expr {$side * 1.865}] [expr {$y_latch_p + 2.52}]
+    rect locali [expr {$side * 2.42}] [expr {$y_latch_p - 1.27}] [expr {$side * 1.765}] [expr {$y_latch_p + 1.27}]
+    rect locali [expr {$side * 0.655}] [expr {$y_latch_p - 1.27}] 0 [expr {$y_latch_p + 1.27}]
+    rect metal1 [expr {$side * 1.685}] [expr {$y_latch_p - 1.685}] [expr {$side * 0.735}] [expr {$y_latch_p - 1.455}]
 }
 
-# reset PMOS, drain_p and drain_n near the axis, the latch nodes outside them
-place xrst3 pfet_01v8_lvt {w 1 l 0.35} -0.89 $y_reset
-place xrst4 pfet_01v8_lvt {w 1 l 0.35} 0.89 $y_reset 1
-place xrst1 pfet_01v8_lvt {w 0.6 l 0.35} -3.24 $y_reset
-place xrst2 pfet_01v8_lvt {w 0.6 l 0.35} 3.24 $y_reset 1
+# reset PMOS in a band between the quad and the latch, drain_p and drain_n near the axis
+place xrst3 pfet_01v8_lvt {w 1 l 0.35 botc 0} -0.89 $y_band 0 0.18
+place xrst4 pfet_01v8_lvt {w 1 l 0.35 botc 0} 0.89 $y_band 1 0.18
+place xrst1 pfet_01v8_lvt {w 0.6 l 0.35 botc 0} -2.67 $y_band 0 0.18
+place xrst2 pfet_01v8_lvt {w 0.6 l 0.35 botc 0} 2.67 $y_band 1 0.18
 foreach side {-1 1} {
-    rect locali [expr {$side * 1.125}] [expr {$y_reset - 0.52}] [expr {$side * 1.865}] [expr {$y_reset + 0.52}]
-    rect locali [expr {$side * 3.475}] [expr {$y_reset - 0.32}] [expr {$side * 4.215}] [expr {$y_reset + 0.32}]
-    rect locali [expr {$side * 1.78}] [expr {$y_reset - 0.6}] [expr {$side * 2.35}] [expr {$y_reset - 0.2}]
+    rect locali [expr {$side * 1.78}] [expr {$y_band - 0.52}] [expr {$side * 1.125}] [expr {$y_band + 0.52}]
+    rect locali [expr {$side * 3.56}] [expr {$y_band - 0.32}] [expr {$side * 2.905}] [expr {$y_band + 0.32}]
 }
 
-# output buffers, first stage near the latch, sb and rb at the outer edges
+# output buffers, first stage next to the latch, sb and rb outside it
+# Most keep only the gate contacts that face the other row.
 foreach {side chain} {-1 set 1 reset} {
-    place x${chain}1n nfet_01v8 {w 1 l 0.15} [expr {$side * 3.2}] 15.0 [expr {$side > 0}]
-    place x${chain}1p pfet_01v8_lvt {w 2 l 0.35} [expr {$side * 3.2}] 19.6 [expr {$side > 0}]
-    place x${chain}2n nfet_01v8 {w 3 l 0.15} [expr {$side * 5.6}] 14.0 [expr {$side > 0}]
-    place x${chain}2p pfet_01v8_lvt {w 3 l 0.35} [expr {$side * 5.6}] 20.1 [expr {$side > 0}]
+    set mirror [expr {$side > 0}]
+    place x${chain}1n nfet_01v8 {w 1 l 0.15} [expr {$side * 2.89}] $y_latch_n $mirror
+    pad [expr {$side * 2.89}] [expr {$y_latch_n - 0.775}]
+    place x${chain}1p pfet_01v8_lvt {w 2 l 0.35 topc 0} [expr {$side * 3.76}] $y_latch_p $mirror -0.18
+    place x${chain}2n nfet_01v8 {w 3 l 0.15 botc 0} [expr {$side * 5.09}] $y_second_n $mirror 0.155
+    place x${chain}2p pfet_01v8_lvt {w 3 l 0.35 topc 0} [expr {$side * 5.54}] $y_latch_p $mirror -0.18
 
     # sources tied to their rings
-    rect locali [expr {$side * 3.065}] 14.48 [expr {$side * 2.325}] 15.52
-    rect locali [expr {$side * 2.965}] 18.58 [expr {$side * 2.225}] 20.62
-    rect locali [expr {$side * 6.475}] 12.48 [expr {$side * 5.735}] 15.52
-    rect locali [expr {$side * 6.575}] 18.58 [expr {$side * 5.835}] 21.62
+    rect locali [expr {$side * 2.1}] [expr {$y_latch_n - 0.52}] [expr {$side * 2.755}] [expr {$y_latch_n + 0.52}]
+    rect locali [expr {$side * 2.87}] [expr {$y_latch_p - 1.02}] [expr {$side * 3.525}] [expr {$y_latch_p + 1.02}]
+    rect locali [expr {$side * 4.3}] [expr {$y_second_n - 1.52}] [expr {$side * 4.955}] [expr {$y_second_n + 1.52}]
+    rect locali [expr {$side * 4.65}] [expr {$y_latch_p - 1.52}] [expr {$side * 5.305}] [expr {$y_latch_p + 1.52}]
 
-    # rings joined to the latch rings
-    rect locali [expr {$side * 2.41}] 13.7 [expr {$side * 1.58}] 14.2
-    rect locali [expr {$side * 4.8}] 13.7 [expr {$side * 3.99}] 14.2
-    rect locali [expr {$side * 4.71}] 19.0 [expr {$side * 4.09}] 19.5
+    # second stage ring joined to the first
+    foreach offset {-0.7 0.7} {
+        rect locali [expr {$side * 3.68}] [expr {$y_latch_n + $offset - 0.25}] [expr {$side * 4.3}] [expr {$y_latch_n + $offset + 0.25}]
+    }
 }
 
 # clock buffer, below the vss rail
-place xbuf1n nfet_01v8 {w 2 l 0.15} -3.0 -19.8
-place xbuf1p pfet_01v8_lvt {w 4 l 0.35} -3.0 -29.2
-place xbuf2n nfet_01v8 {w 5 l 0.15} 0 -21.2
-place xbuf2p pfet_01v8_lvt {w 5 l 0.35 nf 2} 0 -28.7
-rect locali -3.875 -20.82 -3.135 -18.78
-rect locali -3.975 -31.22 -3.235 -27.18
-rect locali -0.875 -23.72 -0.135 -18.68
-rect locali -1.295 -31.22 -0.555 -26.18
-rect locali 0.555 -31.22 1.295 -26.18
-rect nwell -4.2 -32.3 1.5 -25.1
-
-# one n-well over the latch, reset and buffer PMOS
-rect nwell -6.8 17.4 6.8 28.0
-
-# ring network: quad to tail and latch rows
-foreach side {-1 1} {
-    rect locali [expr {$side * 1.51}] -8.8 [expr {$side * 1.68}] -7.6
-    rect locali [expr {$side * 1.51}] 7.6 [expr {$side * 1.68}] 8.8
-    rect locali [expr {$side * 1.695}] 24.3 [expr {$side * 1.865}] 25.0
+set dy [expr {$y_tail + 12.6}]
+place xbuf1n nfet_01v8 {w 2 l 0.15} -3.0 [expr {-19.8 + $dy}]
+place xbuf1p pfet_01v8_lvt {w 4 l 0.35} -3.0 [expr {-29.2 + $dy}]
+place xbuf2n nfet_01v8 {w 5 l 0.15} 0 [expr {-21.2 + $dy}]
+place xbuf2p pfet_01v8_lvt {w 5 l 0.35 nf 2} 0 [expr {-28.7 + $dy}]
+foreach {x y} {-3.0 -19.8 -3.0 -29.2 0 -21.2} {
+    foreach side {-1 1} {
+        set offset [dict get {-19.8 1.275 -29.2 2.32 -21.2 2.775} $y]
+        pad $x [expr {$y + $dy + $side * $offset}]
+    }
 }
-
-# drain_p and drain_n
-# The lower quad row crosses to the far trunk, drain_p at one height and drain_n at another,
-# so each net has the same metal. Each trunk runs over a strip of the other net there.
-foreach {side y_cross} {-1 -4.385 1 -3.185} {
-    set x [expr {$side * 0.57}]
-    vwire metal3 $x -4.57 [expr {$y_reset + 0.015}] 0.3
-    stack $x $y_q2
-    stack $x $y_latch_n
-    stack $x $y_reset
-    via1 [expr {-$x}] $y_cross
-    hwire metal2 $y_cross [expr {-$x}] $x 0.26
-    via2 $x $y_cross
+foreach x {-0.32 0.32} {
+    foreach side {-1 1} {
+        pad $x [expr {-28.7 + $dy + $side * 2.82}]
+    }
 }
+rect locali -3.875 [expr {-20.82 + $dy}] -3.135 [expr {-18.78 + $dy}]
+rect locali -3.975 [expr {-31.22 + $dy}] -3.235 [expr {-27.18 + $dy}]
+rect locali -0.875 [expr {-23.72 + $dy}] -0.135 [expr {-18.68 + $dy}]
+rect locali -1.295 [expr {-31.22 + $dy}] -0.555 [expr {-26.18 + $dy}]
+rect locali 0.555 [expr {-31.22 + $dy}] 1.295 [expr {-26.18 + $dy}]
+rect nwell -4.2 [expr {-32.3 + $dy}] 1.5 [expr {-25.1 + $dy}]
 
-# tail: outer strips of the quad and inner strips of the tail pair
+# n-wells over the latch PMOS and buffer PMOS, and over the reset band
+rect nwell -6.8 [expr {$y_latch_p - 2.35}] 6.8 [expr {$y_latch_p + 2.6}]
+rect nwell -3.75 [expr {$y_band - 1.24}] 3.75 [expr {$y_band + 1.6}]
+
+# tail: quad sources and tail drains on one vertical each side
 foreach side {-1 1} {
-    set trunk [expr {$side * 1.5}]
-    vwire metal3 $trunk [expr {$y_tail - 1.5}] $y_q2 0.3
+    set x [expr {$side * 1.025}]
+    vwire metal2 $x [expr {$y_tail - 2.0}] -0.95 0.26
+    vwire metal2 $x 0.95 [expr {$y_q2 + 2.0}] 0.26
+    via2 $x -0.95
+    via2 $x 0.95
+    vwire metal3 $x -0.95 0.95 0.33
     foreach y [list $y_q1 $y_q2] {
-        via1 [expr {$side * 1.04}] $y
-        hwire metal2 $y [expr {$side * 1.04}] $trunk 0.26
-        via2 $trunk $y
+        foreach offset {-2.0 0 2.0} {
+            via1 [expr {$side * 1.04}] [expr {$y + $offset}]
+        }
     }
-    foreach offset {-1.5 0 1.5} {
-        set y [expr {$y_tail + $offset}]
-        via1 [expr {$side * 0.57}] $y
-        via2 $trunk $y
+    foreach offset {-2.0 0 2.0} {
+        via1 [expr {$side * 1.01}] [expr {$y_tail + $offset}]
     }
 }
-foreach offset {-1.5 0 1.5} {
-    hwire metal2 [expr {$y_tail + $offset}] -1.5 1.5 0.26
+foreach offset {-2.0 0 2.0} {
+    hwire metal2 [expr {$y_tail + $offset}] -1.025 1.025 0.26
 }
 
 # inputs
-# Both inputs take the line at 8.1 above the quad. Below it they cross at the axis, inp on
-# metal2 and inn over it on metal3, and each reaches its lower gate on the line at -8.55.
-foreach {side top_gate} {-1 -0.805 1 0.805} {
-    set trunk [expr {$side * 3.7}]
-    set bottom_gate [expr {-$top_gate}]
-    vwire metal3 $trunk -8.1 8.1 0.3
-    via2 $trunk 8.1
-    via2 $trunk -8.1
-    hwire metal2 8.1 $top_gate $trunk 0.26
-    rect metal1 [expr {$top_gate - 0.145}] 7.06 [expr {$top_gate + 0.145}] 8.1
-    via1 $top_gate 8.1
-    rect metal1 [expr {$bottom_gate - 0.145}] -8.55 [expr {$bottom_gate + 0.145}] -7.06
-    via1 $bottom_gate -8.55
+# They cross between the quad rows, inp on metal1 through the middle track and inn over it on
+# metal2, and leave on metal2 to the pins at each side. The tail lines pass this gap on metal3,
+# since a metal2 tail line beside inn's step coupled 0.1 fF more to inn than to inp.
+hwire metal1 0.51 -1.5 -0.4 0.23
+vwire metal1 -0.4 0.51 0 0.23
+hwire metal1 0 -0.4 0.4 0.23
+vwire metal1 0.4 0 -0.51 0.23
+hwire metal1 -0.51 0.4 0.95 0.23
+hwire metal1 0.51 0 1.5 0.23
+via1 0 0.51
+vwire metal2 0 0.51 -0.51 0.26
+via1 0 -0.51
+hwire metal1 -0.51 -0.95 0 0.23
+foreach side {-1 1} {
+    via1 [expr {$side * 1.5}] 0.51
+    hwire metal2 0.51 [expr {$side * 1.5}] [expr {$side * 3.4}] 0.26
 }
-hwire metal2 -8.1 -3.7 0 0.26
-vwire metal2 0 -8.1 -8.55 0.26
-hwire metal2 -8.55 0 0.805 0.26
-hwire metal2 -8.1 0.6 3.7 0.26
-via2 0.6 -8.1 horizontal
-hwire metal3 -8.1 -0.6 0.6 0.33
-vwire metal3 -0.6 -8.55 -8.1 0.33
-via2 -0.6 -8.55 horizontal
-hwire metal2 -8.55 -0.805 -0.6 0.26
-pin inp metal3 -3.7 0
-pin inn metal3 3.7 0
+pin inp metal2 -3.3 0.51
+pin inn metal2 3.3 0.51
 
-# set_latch and reset_latch trunks
-# The cross-coupling lines run between the latch rows at two heights.
-foreach {side chain y_line} {-1 set 17.0 1 reset 17.45} {
-    set trunk [expr {$side * 1.5}]
-    vwire metal3 $trunk [expr {$y_latch_n + 1.0}] $y_reset 0.3
-    via1 [expr {$side * 1.01}] [expr {$y_latch_n + 1.0}]
-    hwire metal2 [expr {$y_latch_n + 1.0}] [expr {$side * 1.01}] $trunk 0.26
-    via2 $trunk [expr {$y_latch_n + 1.0}]
-    via1 [expr {$side * 0.57}] $y_latch_p
-    hwire metal2 $y_latch_p [expr {$side * 0.57}] $trunk 0.26
-    via2 $trunk $y_latch_p
-    via1 [expr {$side * 2.92}] $y_reset
-    hwire metal2 $y_reset [expr {$side * 2.92}] $trunk 0.26
-    via2 $trunk $y_reset
-
-    # gate link of this side's latch pair, driven from the other side's trunk
-    rect metal1 [expr {$side * 0.985}] 15.76 [expr {$side * 0.695}] 18.295
-    via1 [expr {-$side * 0.84}] $y_line
-    hwire metal2 $y_line $trunk [expr {-$side * 0.84}] 0.26
-    via2 $trunk $y_line
-
-    # first buffer stage
-    rect metal1 [expr {$side * 3.355}] 15.66 [expr {$side * 3.045}] 18.395
-    via1 [expr {$side * 3.2}] 16.2
-    hwire metal2 16.2 $trunk [expr {$side * 3.2}] 0.26
-    via2 $trunk 16.2
-
-    # set_buffer or reset_buffer to the second stage
-    set middle [expr {$side * 3.47}]
-    via1 [expr {$side * 3.42}] 15.0
-    via2 $middle 15.0
-    via1 [expr {$side * 3.52}] 19.6
-    via2 $middle 19.6
-    vwire metal3 $middle 15.0 19.6 0.3
-    via2 $middle 17.0
-    hwire metal2 17.0 $middle [expr {$side * 5.6}] 0.26
-    rect metal1 [expr {$side * 5.755}] 15.66 [expr {$side * 5.445}] 18.395
-    via1 [expr {$side * 5.6}] 17.0
-
-    # sb or rb
-    set output [expr {$side * 5.2}]
-    via1 [expr {$side * 5.38}] 14.0
-    via2 $output 14.0
-    via1 [expr {$side * 5.28}] 20.1
-    via2 $output 20.1
-    vwire metal3 $output 14.0 20.1 0.3
+# drain_p and drain_n
+# The lower quad row's drains rise on metal3 at the outer edge of the pair and cross over the
+# upper row to the other side's drain strip, drain_p one line above drain_n. Both trunks reach
+# the upper line so that the two nets carry the same metal.
+foreach {side y_cross} [list 1 $y_cross_p -1 $y_cross_n] {
+    set strip [expr {$side * 0.57}]
+    set trunk [expr {$side * 1.64}]
+    stack $strip $y_q1
+    hwire metal3 $y_q1 $strip $trunk 0.3
+    vwire metal3 $trunk $y_q1 [expr {max($y_cross_p, $y_cross_n)}] 0.3
+    hwire metal3 $y_cross $trunk [expr {-$strip}] 0.3
+    stack [expr {-$strip}] $y_cross
 }
-pin sb metal3 -5.2 17.5
-pin rb metal3 5.2 17.5
-
-# clk_tail: tail gates, up the axis on metal4 to the reset gates, down to the clock buffer
-rect metal1 -0.935 [expr {$y_tail - 3.39}] 0.935 [expr {$y_tail - 3.16}]
-stack 0 [expr {$y_tail - 3.275}]
-via3 0 [expr {$y_tail - 3.275}]
-vwire metal4 0 [expr {$y_tail - 3.275}] [expr {$y_reset + 0.82}] 0.33
-via3 0 [expr {$y_reset + 0.82}]
-via2 0 [expr {$y_reset + 0.82}]
-rect metal3 -0.165 [expr {$y_reset + 0.63}] 0.165 [expr {$y_reset + 1.37}]
-hwire metal2 [expr {$y_reset + 0.82}] -3.24 3.24 0.26
-foreach x {-3.24 -0.89 0.89 3.24} {
-    set y [expr {abs($x) > 2 ? $y_reset + 0.62 : $y_reset + 0.82}]
-    via1 $x $y
+foreach side {-1 1} {
+    set strip [expr {$side * 0.57}]
+    via1 $strip 6.6
+    vwire metal2 $strip 6.6 [expr {$y_latch_n - 1.1}] 0.26
+    via1 $strip $y_band
+    stack $strip [expr {$y_latch_n - 1.1}]
+    stack [expr {$side * 1.53}] [expr {$y_latch_n - 1.1}]
+    hwire metal3 [expr {$y_latch_n - 1.1}] $strip [expr {$side * 1.53}] 0.3
 }
-vwire metal3 0 -28.7 [expr {$y_tail - 3.275}] 0.3
-via2 0 -21.2
-via1 0.22 -21.2
-hwire metal2 -21.2 0 0.22 0.26
-stack 0 -28.7
+
+# set_latch and reset_latch
+# Each side's drains rise on metal2 from the NMOS to the PMOS, and its gates on metal1 outside
+# them. The cross-coupling lines run on metal3 between the rows and swap heights at the axis,
+# set_latch on metal3 there and reset_latch under it on metal2.
+foreach side {-1 1} {
+    set drain_n [expr {$side * 1.05}]
+    set drain_p [expr {$side * 1.21}]
+    via1 $drain_n [expr {$y_latch_n + 1.3}]
+    vwire metal2 $drain_n [expr {$y_latch_n + 1.3}] [expr {$y_latch_p - 1.75}] 0.26
+    hwire metal2 [expr {$y_latch_p - 1.75}] $drain_n $drain_p 0.26
+    vwire metal2 $drain_p [expr {$y_latch_p - 1.75}] [expr {$y_latch_p - 1.05}] 0.26
+    via1 $drain_p [expr {$y_latch_p - 1.05}]
+    vwire metal1 [expr {$side * 1.6}] [expr {$y_latch_n + 1.775}] [expr {$y_latch_p - 1.57}] 0.23
+
+    # reset PMOS drain, below the NMOS
+    via1 $drain_n [expr {$y_latch_n - 1.3}]
+    set y_branch [expr {$y_latch_n - 2.2}]
+    vwire metal2 $drain_n [expr {$y_latch_n - 1.3}] $y_branch 0.26
+    hwire metal2 $y_branch $drain_n [expr {$side * 2.35}] 0.26
+    vwire metal2 [expr {$side * 2.35}] $y_branch $y_band 0.26
+    via1 [expr {$side * 2.35}] $y_band
+
+    # line to the far gates, and on to the first buffer stage
+    via2 $drain_n $y_lower
+    stack [expr {-$side * 1.6}] $y_upper
+    stack [expr {$side * 2.89}] $y_lower
+}
+hwire metal3 $y_lower -2.89 0 0.33
+vwire metal3 0 $y_lower $y_upper 0.33
+hwire metal3 $y_upper 0 1.6 0.33
+hwire metal3 $y_lower 2.89 0.64 0.33
+via2 0.64 $y_lower
+set y_hop [expr {$y_lower + 0.45}]
+vwire metal2 0.64 $y_lower $y_hop 0.28
+hwire metal2 $y_hop 0.64 -0.64 0.28
+vwire metal2 -0.64 $y_hop $y_upper 0.28
+via2 -0.64 $y_upper
+hwire metal3 $y_upper -0.64 -1.6 0.33
+
+# buffer gates, set_buffer, reset_buffer, sb and rb
+# set_buffer and reset_buffer run outside the first stage, away from its gate.
+foreach side {-1 1} {
+    set first_n [expr {$side * 2.89}]
+    set first_p [expr {$side * 3.76}]
+    set second_n [expr {$side * 5.09}]
+    set second_p [expr {$side * 5.54}]
+    set y_jog [expr {$y_latch_n + 2.75}]
+    vwire metal1 $first_n [expr {$y_latch_n + 0.775}] $y_jog 0.23
+    hwire metal1 $y_jog $first_n $first_p 0.23
+    vwire metal1 $first_p $y_jog [expr {$y_latch_p - 1.32}] 0.23
+    set y_jog [expr {$y_latch_n + 2.4}]
+    vwire metal1 $second_n [expr {$y_second_n + 1.775}] $y_jog 0.23
+    hwire metal1 $y_jog $second_n $second_p 0.23
+    vwire metal1 $second_p $y_jog [expr {$y_latch_p - 1.82}] 0.23
+
+    set x_buffer [expr {$side * 4.4}]
+    set y_buffer [expr {$y_latch_n + 1.85}]
+    via1 [expr {$side * 3.11}] $y_latch_n
+    hwire metal2 $y_latch_n [expr {$side * 3.11}] $x_buffer 0.26
+    vwire metal2 $x_buffer $y_latch_n $y_latch_p 0.26
+    hwire metal2 $y_latch_p $x_buffer [expr {$side * 4.08}] 0.26
+    via1 [expr {$side * 4.08}] $y_latch_p
+    hwire metal2 $y_buffer $x_buffer $second_n 0.26
+    via1 $second_n $y_buffer
+
+    set output_n [expr {$side * 5.31}]
+    set output_p [expr {$side * 5.86}]
+    set y_jog [expr {$y_latch_n + 2.6}]
+    stack $output_n $y_second_n
+    stack $output_p $y_latch_p
+    vwire metal3 $output_n $y_second_n $y_jog 0.3
+    hwire metal3 $y_jog $output_n $output_p 0.3
+    vwire metal3 $output_p $y_jog $y_latch_p 0.3
+}
+pin sb metal3 -5.31 [expr {$y_second_n + 0.5}]
+pin rb metal3 5.31 [expr {$y_second_n + 0.5}]
+
+# clk_tail: tail gates, up both sides of the quad on metal4 to the reset gates, down to the
+# clock buffer. A metal4 line on the axis would have run over inn's step alone.
+set y_gate [expr {$y_tail - 3.275}]
+rect metal1 -0.935 [expr {$y_gate - 0.115}] 0.935 [expr {$y_gate + 0.115}]
+stack 0 $y_gate
+hwire metal2 $y_gate -3.0 3.0 0.26
+set y_reset_gate [expr {$y_band + 0.82}]
+hwire metal1 $y_reset_gate -3.0 3.0 0.23
+foreach side {-1 1} {
+    set x [expr {$side * 3.0}]
+    via2 $x $y_gate horizontal
+    via3 $x $y_gate
+    rect metal3 [expr {$x - 0.165}] [expr {$y_gate - 0.55}] [expr {$x + 0.165}] [expr {$y_gate + 0.19}]
+    vwire metal4 $x $y_gate $y_reset_gate 0.33
+    via3 $x $y_reset_gate
+    stack $x $y_reset_gate
+    rect metal3 [expr {$x - 0.165}] [expr {$y_reset_gate - 0.19}] [expr {$x + 0.165}] [expr {$y_reset_gate + 0.55}]
+}
+foreach side {-1 1} {
+    rect metal1 [expr {$side * 2.515}] [expr {$y_band + 0.505}] [expr {$side * 3.13}] [expr {$y_band + 0.935}]
+}
+vwire metal3 0 [expr {-28.7 + $dy}] $y_gate 0.3
+via2 0 [expr {-21.2 + $dy}]
+via1 0.22 [expr {-21.2 + $dy}]
+hwire metal2 [expr {-21.2 + $dy}] 0 0.22 0.26
+stack 0 [expr {-28.7 + $dy}]
 
 # clock buffer gates and clkb
-rect metal1 -3.155 -26.995 -2.845 -20.96
-pin clk metal1 -3.0 -24.0
-rect metal1 -0.475 -25.995 0.475 -25.765
-rect metal1 -0.145 -25.88 0.145 -23.86
-via1 -2.78 -19.8
-via2 -2.6 -19.8
-via1 -2.68 -29.2
-via2 -2.6 -29.2
-vwire metal3 -2.6 -29.2 -19.8 0.3
-via2 -2.6 -24.9
-hwire metal2 -24.9 -2.6 0 0.26
-via1 0 -24.9
+rect metal1 -3.155 [expr {-26.995 + $dy}] -2.845 [expr {-20.96 + $dy}]
+pin clk metal1 -3.0 [expr {-24.0 + $dy}]
+rect metal1 -0.475 [expr {-25.995 + $dy}] 0.475 [expr {-25.765 + $dy}]
+rect metal1 -0.145 [expr {-25.88 + $dy}] 0.145 [expr {-23.86 + $dy}]
+via1 -2.78 [expr {-19.8 + $dy}]
+via2 -2.6 [expr {-19.8 + $dy}]
+via1 -2.68 [expr {-29.2 + $dy}]
+via2 -2.6 [expr {-29.2 + $dy}]
+vwire metal3 -2.6 [expr {-29.2 + $dy}] [expr {-19.8 + $dy}] 0.3
+via2 -2.6 [expr {-24.9 + $dy}]
+hwire metal2 [expr {-24.9 + $dy}] -2.6 0 0.26
+via1 0 [expr {-24.9 + $dy}]
 
 # vss: rail under the tail row, straps on the outer ring strips
-rect metal1 -6.6 -18.14 6.6 -16.27
-mcon_row -16.385 -1.665 1.665
-mcon_row -17.915 -0.875 0.875
-mcon_row -18.015 -3.875 -2.125
+rect metal1 -6.6 [expr {-18.14 + $dy}] 6.6 [expr {-16.27 + $dy}]
+mcon_row [expr {-16.385 + $dy}] -1.665 1.665
+mcon_row [expr {-17.915 + $dy}] -0.875 0.875
+mcon_row [expr {-18.015 + $dy}] -3.875 -2.125
 foreach side {-1 1} {
-    strap [expr {$side * 1.58}] -16.27 [expr {$y_tail + 3.0}] -16.27 [expr {$y_tail + 3.0}]
-    strap [expr {$side * 3.22}] -16.27 7.655 -7.655 7.655
-    strap [expr {$side * 6.39}] -16.27 16.37 11.63 16.37
+    strap [expr {$side * 1.58}] [expr {-16.27 + $dy}] [expr {$y_tail + 3.0}] [expr {-16.27 + $dy}] [expr {$y_tail + 3.0}]
+    strap [expr {$side * 3.22}] [expr {-16.27 + $dy}] 7.2 -7.2 7.2
+    strap [expr {$side * 5.88}] [expr {-16.27 + $dy}] [expr {$y_latch_n + 2.0}] [expr {$y_second_n - 2.0}] [expr {$y_second_n + 2.0}]
 }
-pin vss metal1 -5.0 -17.2
+pin vss metal1 -5.0 [expr {-17.2 + $dy}]
 
-# vdd: rails at the top and bottom, straps on the outer ring strips
-rect metal1 -7.45 27.54 7.45 28.5
-rect metal1 -7.45 -33.0 7.45 -31.91
-mcon_row 27.66 -1.865 1.865
-mcon_row -32.03 -3.975 -2.025
-mcon_row -32.03 -1.295 1.295
+# vdd: rails at the top and bottom, straps on the ring strips, the band tied out to the edges
+set y_rail [expr {$y_latch_p + 2.9}]
+rect metal1 -7.45 [expr {$y_rail - 0.4}] 7.45 [expr {$y_rail + 0.4}]
+rect metal1 -7.45 [expr {-33.0 + $dy}] 7.45 [expr {-31.91 + $dy}]
+mcon_row [expr {-32.03 + $dy}] -3.975 -2.025
+mcon_row [expr {-32.03 + $dy}] -1.295 1.295
 foreach side {-1 1} {
-    strap [expr {$side * 1.78}] 17.585 27.55 17.585 27.55
-    strap [expr {$side * 4.4}] 18.9 27.55 18.9 19.6
-    vwire metal1 [expr {$side * 7.3}] -33.0 28.5 0.3
+    strap 0 [expr {$y_latch_p - 1.5}] $y_rail [expr {$y_latch_p - 1.5}] [expr {$y_latch_p + 1.5}]
+    strap [expr {$side * 2.42}] [expr {$y_latch_p - 1.5}] $y_rail [expr {$y_latch_p - 1.5}] [expr {$y_latch_p + 1.5}]
+    strap [expr {$side * 4.65}] [expr {$y_latch_p - 1.5}] $y_rail [expr {$y_latch_p - 1.5}] [expr {$y_latch_p + 1.5}]
+    vwire metal1 [expr {$side * 7.3}] [expr {-33.0 + $dy}] [expr {$y_rail + 0.4}] 0.3
+    rect locali [expr {$side * 3.56}] [expr {$y_band - 0.085}] [expr {$side * 7.3}] [expr {$y_band + 0.085}]
+    rect mcon [expr {$side * 7.3 - 0.085}] [expr {$y_band - 0.085}] [expr {$side * 7.3 + 0.085}] [expr {$y_band + 0.085}]
+    rect locali [expr {$side * 7.39}] [expr {$y_band - 0.085}] [expr {$side * 7.21}] [expr {$y_band + 0.085}]
 }
-pin vdd metal1 -5.0 28.0
+pin vdd metal1 -5.0 $y_rail
 
 file mkdir build/gds
 gds write build/gds/comparator.gds
