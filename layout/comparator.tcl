@@ -327,14 +327,14 @@ foreach side {-1 1} {
 hwire metal3 $y_lower -2.89 0 0.33
 vwire metal3 0 $y_lower $y_upper 0.33
 hwire metal3 $y_upper 0 1.6 0.33
-hwire metal3 $y_lower 2.89 0.64 0.33
-via2 0.64 $y_lower
+hwire metal3 $y_lower 2.89 0.63 0.33
+via2 0.63 $y_lower
 set y_hop [expr {$y_lower + 0.45}]
-vwire metal2 0.64 $y_lower $y_hop 0.28
-hwire metal2 $y_hop 0.64 -0.64 0.28
-vwire metal2 -0.64 $y_hop $y_upper 0.28
-via2 -0.64 $y_upper
-hwire metal3 $y_upper -0.64 -1.6 0.33
+vwire metal2 0.63 $y_lower $y_hop 0.28
+hwire metal2 $y_hop 0.63 -0.63 0.28
+vwire metal2 -0.63 $y_hop $y_upper 0.28
+via2 -0.63 $y_upper
+hwire metal3 $y_upper -0.63 -1.6 0.33
 
 # buffer gates, set_buffer, reset_buffer, sb and rb
 # set_buffer and reset_buffer run outside the first stage, away from its gate.
