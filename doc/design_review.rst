@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it with numbers and short
 behavioural runs of the loop. A second reading of the plan and the specification added the
-cases S1 and S2. The table keeps each failing case, how severe it is, what was changed, and
+cases S1 and S2, and a review of the first cut at transistor level added P1 to P5. The table keeps each failing case, how severe it is, what was changed, and
 which bench, test or run in this project covers it now.
 
 .. list-table::
@@ -61,26 +61,31 @@ which bench, test or run in this project covers it now.
        decision time, tau_r·ln(10 mV/abs(y)); a single delay at 10 mV hides the loss.
      - medium
      - tau_r is budgeted under 25 ps at ss_cold, and the eld bench prints the delay at
-       0.1 mV, 10 mV and 300 mV for the model to use.
-     - eld bench at every corner.
+       0.1 mV, 10 mV and 300 mV for the model to use. On the extracted path tau_r reads
+       30.2 ps at ss_cold, over the budget, so the loss it costs is left to the loop model and
+       the item stands on the pending list.
+     - eld bench at every corner; the loop model (not built yet).
    * - R7
      - A start-up test that times settling to the same run's final value passes a bias that
        stays at zero current.
      - medium
      - The target is the operating-point current at full supply, from 1 us and 1 ms ramps,
        and a run that never gets within 5 % fails.
-     - startup bench at every corner. The planted fault that removes the start-up device is
-       on the pending list.
+     - startup bench at every corner, and the planted fault that leaves out the start-up
+       injector (tests/faults/bias_startup_removed.patch), which the row catches at ss_cold,
+       where the bias stays at zero current through the whole 20 us after the ramp.
    * - R8
      - At the fast-hot crossing at 1.71 V the bias runs about 1.8 times its tt current, so
        saturation voltages are largest where y swings most.
      - medium
      - Each block's shortest bench runs once at the crossings before the corners close.
-     - make crossings, run on 2026-12-23 (eld, stability, startup, noise and ntf at slow and fast hot at 1.71 V,
-       and three crossings of passives against transistors). Every row held there. The worst
-       figures were 0.981 ns of loop delay and 6.96 dB of NTF (ss_hot_lowv), 59.2 and 47.7
-       degrees of OTA1 and CMFB2 margin (ss_hot_rclow) and 36.7 uVrms of noise (ss_hot_lowv).
-       Slow transistors with low RC land on trim code 14, one step from the end code.
+     - make crossings (eld, stability, startup, noise and ntf at slow and fast hot at 1.71 V,
+       and three crossings of passives against transistors), run again on 2026-12-23 with the
+       comparator-to-DAC path extracted and Rz re-sized. Every row held there. The worst
+       figures were 1.203 ns of loop delay, 31.3 ps of comparator tau_r and 6.91 dB of NTF
+       (ss_hot_lowv), 59.2 and 47.9 degrees of OTA1 and CMFB2 margin (ss_hot_rclow) and
+       36.7 uVrms of noise (ss_hot_lowv). Slow transistors with low RC land on trim code 14, one
+       step from the end code.
    * - S1
      - The benches found the trim code on a replica that no cell contained, so a chip's user
        had no way to find it, and the search ran at each corner's temperature, hiding the
@@ -99,3 +104,40 @@ which bench, test or run in this project covers it now.
      - A project row at every corner will hold the model's SNDR loss to 0.5 dB against the
        ideal loop, over the same fixed tones and starting phases. The 66 dB row is unchanged.
      - Not built yet: the loop model is on the pending list with this row.
+   * - P1
+     - The 8192-cycle transistor spectrum at tt gave 69.0 dB at bin 41, where the ideal
+       continuous-time loop gives about 66 dB, so a model built from the element values alone
+       would judge a different circuit.
+     - high
+     - The loop model will take the loop filter's realised coefficients from transistor runs at
+       each corner and must reproduce the recorded spectrum within 1.5 dB at the same case.
+     - Not built yet: model/spectrum_check on the pending list.
+   * - P2
+     - The DAC edge moves with the comparator's decision time (0.824 ns at 0.1 mV and 0.702 ns
+       at 300 mV at tt on the schematic), and that pulse-width error is not noise-shaped.
+     - medium
+     - The model will follow the delay law that the eld bench measures at each corner. On the
+       extracted path the law reads 1.022, 0.927 and 0.862 ns at 0.1, 10 and 300 mV at tt.
+     - eld bench at every corner; the loop model (not built yet).
+   * - P3
+     - The NRZ DAC makes the loop sensitive to clock jitter, and no figure tells the user how
+       clean the clock must be.
+     - medium
+     - Jitter will be a seeded input of the model, swept by a make target, with the jitter for
+       1 dB of loss in the datasheet.
+     - Not built yet: model/long_runs on the pending list.
+   * - P4
+     - Only a 0.9 V input common mode was simulated. A charge amplifier at 0.6 V puts the first
+       virtual grounds at 0.75 V, near the input pair's headroom at ss_cold.
+     - medium
+     - A make target will run the transistor modulator at input common modes from 0.6 to 1.2 V
+       at tt and ss_cold, and the datasheet will state the range that holds the rows.
+     - Not built yet: input_cm_sweep on the pending list.
+   * - P5
+     - q dips by 0.12 V at each clock edge while the decision holds, and the extracted path at
+       ss_cold was untested.
+     - low
+     - The eld bench holds four decisions and prints the largest disturbance at the DAC switch
+       gates and at q. On the extracted path the gates move by at most 0.19, 0.16 and 0.35 mV
+       (tt, ss_cold, ff_hot) while q dips by 122, 99 and 136 mV.
+     - eld bench at every corner (held_gate_disturbance_mv).

@@ -105,3 +105,14 @@ are li1 bridges inside a pair and the pads carry no metal. The step now takes 50
 86 ps (Rd2). With every coupling removed the extracted ground capacitance alone gives 84 ps for
 Rd2, because the extractor counts the pad poly that the kit model already holds in its end
 capacitors.
+
+## Regeneration time constant 32 ps at ss_cold after layout
+The first comparator layout was a long column with the latch rows apart from the input quad, and
+extraction put 9.5 fF of wiring on each latch node and 11.7 fF on each drain node. tau_r rose
+from 20 ps (schematic) to 32.0 ps at ss_cold, and the comparator stage of the loop delay grew by
+77 ps at tt. The second layout keeps the latch pair next to the quad's drains with the
+cross-coupling local, which brings the latch nodes to 7.3 fF and the drain nodes to 8.8 fF, and
+tau_r to 30.2 ps at ss_cold and 21.3 ps at tt (eld bench, extracted path). This still misses the
+plan's 25 ps budget at ss_cold. The budget exists for the SNDR that the decision-time spread costs,
+which the loop model will measure. If the model loses more than 0.3 dB to it, the fallback is the
+plan's retiming flip-flop on a delayed clock. The item stays on the pending list until then.

@@ -1,0 +1,88 @@
+# Layout of the comparator-to-DAC path
+
+The five cells between the second integrator's output and the DAC currents are drawn: the
+comparator, the SR latch, the DAC driver, the DAC switch and the DAC resistors. Each has a short
+Magic Tcl script in layout/ that places the kit's device generators, wires them with paint and
+labels its ports on metal. `make layout` runs the five scripts and writes build/gds. The OTAs, the
+bias, the trimmed capacitor arrays and the wires between cells are not drawn, so the benches keep
+estimated loads on those nets.
+
+Each drawn cell has a sign-off configuration of its own (signoff/CELL.toml, kind analog), which
+runs DRC, LVS and extraction and judges one short bench on the extracted netlist at tt, ss_cold
+and ff_hot. The modulator configuration gives the same cells their layout keys, so the eld, ntf,
+function and power benches simulate the extracted path.
+
+## Cells
+
+| cell | matching | area (um2) | wiring (fF) |
+|---|---|---|---|
+| comparator | input pair as a cross-quad with a dummy at each row end, latch pair and output buffers mirrored about the same axis | 792 | 94.4 |
+| sr_latch | set and reset halves mirrored, dout buffer on q and its dummy on qb mirrored | 229 | 36.0 |
+| dac_driver | p and n sides mirrored, drvp and drvn extract to the same wiring | 191 | 33.9 |
+| dac_switch | one cell for all four switches; PMOS in its own n-well tapped to vrefp | 142 | 24.2 |
+| dac_resistor | p and n halves mirrored, units interleaved in pairs (p p n n p p n n) with a dummy at each row end, each pair in its own guard ring | 1375 | 21.7 |
+
+In the DAC resistors a grounded guard-ring line stands wherever a p pair meets an n pair. The two
+halves swing in opposite directions on every DAC edge, so any capacitance between them counts
+twice. The first layout interleaved single units and doubled the DAC2 current delay (see the
+design failures).
+
+The NAND latch sets its rising output first and its falling output one gate later, so q and qb
+cross half supply about 80 ps apart at tt and drvp and drvn about 72 ps apart (extracted latch and
+driver, a run outside the benches). The order is the same for both decisions, so the differential
+DAC edge is only delayed by half of it, and the eld bench, which takes the later of the two halves,
+includes all of it.
+
+## Rows of the drawn cells
+
+Each limit comes from a budget of the modulator. Figures are from `signoff run` of each
+configuration on the extracted layout, 2026-12-23.
+
+| cell | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| comparator | offset_nominal (mV, magnitude) | at most 2 | 0.061 | 0.061 | 0.061 |
+| comparator | offset_sigma (mV, 30 samples at tt) | at most 10 | 4.96 | | |
+| sr_latch | delay (ns) | at most 0.2 | 0.155 | 0.171 | 0.141 |
+| dac_driver | skew (ps) | at most 20 | 2.8 | 12.3 | 1.9 |
+| dac_switch | ron (Ohm) | at most 200 | 110.9 | 111.5 | 110.9 |
+| dac_resistor | rd1_mismatch (%, 30 samples at tt) | at most 0.3 | 0.233 | | |
+| dac_resistor | values (worst abs(R/Rref - 1), %) | at most 1 | 1.2e-11 | 9.3e-12 | 1.5e-11 |
+
+The budgets behind the limits:
+
+- **Comparator offset.** The two integrators ahead of the comparator suppress its offset at the
+  input, so it only moves y's DC. Three sigma (30 mV) keeps y's peak, at most 0.53 V in the plan's
+  loop, inside OTA2's 1.0 V differential swing with 0.4 V to spare. The nominal sample's offset
+  comes from asymmetric wiring alone and is held to a fifth of the sigma budget.
+- **Latch delay.** The plan's loop-delay budget is 1.0 ns at tt and 1.5 ns at the worst corner,
+  with 0.12 and 0.2 ns for the latch. The row holds the worst-case share at every corner. The tt
+  share is exceeded (0.155 ns), and the whole path stays inside its total (eld row).
+- **Driver skew.** A p/n skew injects a common-mode step at both virtual grounds on every DAC edge,
+  and a rise and fall difference of the same order that is not noise-shaped. 20 ps is 0.1 % of the
+  clock period. The bench drives q and qb with equal complementary edges, so the figure is the
+  driver's own.
+- **Switch on resistance.** 200 Ohm is 1 % of Rd1.
+- **Rd1 matching.** The offset budget leaves 0.5 mV to resistor mismatch. With a 0.6 V input common
+  mode the first virtual grounds sit 0.15 V from the DAC's mean level, so each 1 % of Rd1 p/n
+  mismatch gives 1.5 mV of input offset. The 30-sample figure passes, but a 200-sample run gives
+  0.302 %, so this row has no margin. Rd2's mismatch is absorbed by the first integrator and is
+  printed, not judged.
+- **Resistor values.** LVS does not compare resistor bodies, so each half is held within 1 % of kit
+  references of the schematic's width and length in the same bench, where the corner cancels.
+
+## Planted layout fault
+
+tests/faults/dac_switch_well_to_vdd.patch moves the strap from the DAC switch's n-well tap to the
+vdd pin instead of the vrefp source bus. LVS in signoff/dac_switch.toml reports the PMOS body on
+vdd, so the fault is caught.
+
+## Pictures
+
+The PNG files doc/layout_CELL.png are generated from build/gds by layout/render.py (`make
+pictures`).
+
+![comparator](layout_comparator.png)
+![sr_latch](layout_sr_latch.png)
+![dac_driver](layout_dac_driver.png)
+![dac_switch](layout_dac_switch.png)
+![dac_resistor](layout_dac_resistor.png)
