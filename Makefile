@@ -16,6 +16,7 @@ LAYOUTS := comparator sr_latch dac_driver dac_switch dac_resistor
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
+build/gds/sr_latch.gds build/gds/dac_driver.gds: layout/rows.tcl
 
 # Magic goes on after a Tcl error, so the GDS is removed first and must be written again.
 build/gds/%.gds: layout/%.tcl

@@ -12,63 +12,13 @@ set track_q_cross 6.1
 set track_main 6.8
 set top_jog 7.5
 
-# painting helpers, coordinates in um
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc wire {layer width points} {
-    set margin [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        rect $layer [expr {min($x1, $x2) - $margin}] [expr {min($y1, $y2) - $margin}] \
-            [expr {max($x1, $x2) + $margin}] [expr {max($y1, $y2) + $margin}]
-    }
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source layout/rows.tcl
 
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
-
-proc label_at {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-}
-
-# Devices are placed by their ring's lower left corner. The diffusion sits 0.475 um inside the ring
-# on the rail side and the gate contact 0.275 um (NMOS) or 0.32 um (PMOS) outside the diffusion.
-proc nmos {name w x} {
-    set params [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-        [list w $w l 0.15 nf 1 botc 0 viagb 100]]
-    box [format %.3fum [expr {$x - 0.79}]] 0um [format %.3fum [expr {$x - 0.79}]] 0um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params
-}
-
-proc pmos {name w x} {
-    set params [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] \
-        [list w $w l 0.35 nf 1 topc 0 viagt 100]]
-    set y [expr {$::top - $w - 1.31}]
-    box [format %.3fum [expr {$x - 0.89}]] [format %.3fum $y] [format %.3fum [expr {$x - 0.89}]] [format %.3fum $y]
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name {*}$params
-}
-
-proc nmos_gate {w} {expr {$w + 0.75}}
-proc pmos_gate {w} {expr {$::top - $w - 0.795}}
-proc nmos_mid {w} {expr {$w / 2.0 + 0.475}}
-proc pmos_mid {w} {expr {$::top - $w / 2.0 - 0.475}}
-
-# source strips run on into the rail side of their ring
-proc nmos_source {x} {rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] 0.5}
-proc pmos_source {x} {rect metal1 [expr {$x - 0.115}] [expr {$::top - 0.5}] [expr {$x + 0.115}] $::top}
 
 proc gate_line {x wp wn} {
     wire metal1 0.2 [list $x [pmos_gate $wp] $x [nmos_gate $wn]]
@@ -91,9 +41,9 @@ proc half {s prefix input output load} {
     set column_b [expr {$s * 1.14}]
     set column_a [expr {$s * 3.42}]
     set column_load [expr {$s * 5.70}]
-    pmos ${prefix}pb 1 $column_b
-    pmos ${prefix}pa 4 $column_a
-    pmos ${load}p 0.84 $column_load
+    pmos ${prefix}pb 1 1 $column_b
+    pmos ${prefix}pa 4 1 $column_a
+    pmos ${load}p 0.84 1 $column_load
     nmos ${prefix}nb 3 $column_b
     nmos ${prefix}na 2 $column_a
     nmos ${load}n 0.42 $column_load
@@ -145,7 +95,7 @@ stack -1.14 $track_qb_cross
 wire metal3 0.3 [list 1.69 $track_qb_cross -1.14 $track_qb_cross]
 
 # second stage of the dout buffer
-pmos xout2p 2 -7.98
+pmos xout2p 2 1 -7.98
 nmos xout2n 1 -7.98
 pmos_source -7.66
 nmos_source -7.76
