@@ -68,14 +68,8 @@ proc side {s prefix input output} {
 side -1 xp q drvp
 side 1 xn qb drvn
 
-# one well over the PMOS row
-rect nwell -6.855 [expr {$top - 5.575}] 6.855 [expr {$top + 0.265}]
-
-# rails
-rect metal1 -6.59 [expr {$top - 0.115}] 6.59 [expr {$top + 0.365}]
-rect metal1 -6.59 -0.365 6.59 0.115
-label_at vdd metal1 0 [expr {$top + 0.125}]
-label_at vss metal1 0 -0.125
+# well and rails
+well_and_rails -6.59 6.59
 
 file mkdir build/gds
 gds write build/gds/dac_driver.gds

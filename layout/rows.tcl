@@ -54,3 +54,12 @@ proc pmos_mid {w} {expr {$::top - $w / 2.0 - 0.475}}
 # source strips run on into the rail side of their ring
 proc nmos_source {x} {rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] 0.5}
 proc pmos_source {x} {rect metal1 [expr {$x - 0.115}] [expr {$::top - 0.5}] [expr {$x + 0.115}] $::top}
+
+# one n-well over the PMOS row, and the two rails with their labels
+proc well_and_rails {left right} {
+    rect nwell [expr {$left - 0.265}] [expr {$::top - 5.575}] [expr {$right + 0.265}] [expr {$::top + 0.265}]
+    rect metal1 $left [expr {$::top - 0.115}] $right [expr {$::top + 0.365}]
+    rect metal1 $left -0.365 $right 0.115
+    label_at vdd metal1 0 [expr {$::top + 0.125}]
+    label_at vss metal1 0 -0.125
+}

@@ -105,14 +105,8 @@ via1 -6.25 $track_q_cross
 wire metal1 0.2 [list -7.98 $track_q_cross -6.25 $track_q_cross]
 label_at dout metal2 -8.53 5.75
 
-# one well over the PMOS row, so that the ragged ends leave no notches
-rect nwell -9.135 [expr {$top - 5.575}] 6.855 [expr {$top + 0.265}]
-
-# rails
-rect metal1 -8.87 [expr {$top - 0.115}] 6.59 [expr {$top + 0.365}]
-rect metal1 -8.87 -0.365 6.59 0.115
-label_at vdd metal1 0 [expr {$top + 0.125}]
-label_at vss metal1 0 -0.125
+# well and rails, the well across the whole row so that its ragged ends leave no notches
+well_and_rails -8.87 6.59
 
 file mkdir build/gds
 gds write build/gds/sr_latch.gds
