@@ -82,6 +82,12 @@ error-feedback loop of the tests gives 66.3 dB at the same tone, so one record a
 little about the 66 dB row, which is judged on the loop model at several tones once the model is
 built.
 
+It was run again at tt the same day on the extracted comparator-to-DAC path with Rz at 377 Ohm,
+with the same case, and gave 67.0 dB in 33 minutes. The 2 dB between the two records is not
+explained yet. The path's longer and more input-dependent delay (1.022 ns at 0.1 mV against
+0.862 ns at 300 mV, where the schematic path gave 0.824 and 0.702 ns) is one candidate, and the
+loop model is the place to separate it from the choice of tone.
+
 ## Continuous integration
 
 `bash .ci/run` installs NumPy and pytest, prints the pending list, runs the tests, builds the
