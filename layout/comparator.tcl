@@ -388,12 +388,10 @@ foreach side {-1 1} {
     via3 $x $y_gate
     rect metal3 [expr {$x - 0.165}] [expr {$y_gate - 0.55}] [expr {$x + 0.165}] [expr {$y_gate + 0.19}]
     vwire metal4 $x $y_gate $y_reset_gate 0.33
+    rect metal1 [expr {$side * 2.515}] [expr {$y_band + 0.505}] [expr {$side * 3.13}] [expr {$y_band + 0.935}]
     via3 $x $y_reset_gate
     stack $x $y_reset_gate
     rect metal3 [expr {$x - 0.165}] [expr {$y_reset_gate - 0.19}] [expr {$x + 0.165}] [expr {$y_reset_gate + 0.55}]
-}
-foreach side {-1 1} {
-    rect metal1 [expr {$side * 2.515}] [expr {$y_band + 0.505}] [expr {$side * 3.13}] [expr {$y_band + 0.935}]
 }
 vwire metal3 0 [expr {-28.7 + $dy}] $y_gate 0.3
 via2 0 [expr {-21.2 + $dy}]
@@ -433,8 +431,8 @@ rect metal1 -7.45 [expr {$y_rail - 0.4}] 7.45 [expr {$y_rail + 0.4}]
 rect metal1 -7.45 [expr {-33.0 + $dy}] 7.45 [expr {-31.91 + $dy}]
 mcon_row [expr {-32.03 + $dy}] -3.975 -2.025
 mcon_row [expr {-32.03 + $dy}] -1.295 1.295
+strap 0 [expr {$y_latch_p - 1.5}] $y_rail [expr {$y_latch_p - 1.5}] [expr {$y_latch_p + 1.5}]
 foreach side {-1 1} {
-    strap 0 [expr {$y_latch_p - 1.5}] $y_rail [expr {$y_latch_p - 1.5}] [expr {$y_latch_p + 1.5}]
     strap [expr {$side * 2.42}] [expr {$y_latch_p - 1.5}] $y_rail [expr {$y_latch_p - 1.5}] [expr {$y_latch_p + 1.5}]
     strap [expr {$side * 4.65}] [expr {$y_latch_p - 1.5}] $y_rail [expr {$y_latch_p - 1.5}] [expr {$y_latch_p + 1.5}]
     vwire metal1 [expr {$side * 7.3}] [expr {-33.0 + $dy}] [expr {$y_rail + 0.4}] 0.3
