@@ -113,6 +113,10 @@ from 20 ps (schematic) to 32.0 ps at ss_cold, and the comparator stage of the lo
 77 ps at tt. The second layout keeps the latch pair next to the quad's drains with the
 cross-coupling local, which brings the latch nodes to 7.3 fF and the drain nodes to 8.8 fF, and
 tau_r to 30.2 ps at ss_cold and 21.3 ps at tt (eld bench, extracted path). This still misses the
-plan's 25 ps budget at ss_cold. The budget exists for the SNDR that the decision-time spread costs,
+plan's 25 ps budget at ss_cold. Part of the figure is offset, not regeneration. The eld bench
+takes the worse of the +0.1 mV and -0.1 mV decisions, so the layout's 0.06 mV of nominal offset
+leaves one sign with a smaller input. With the extracted left and right capacitances forced
+equal in a copy of the ss_cold deck, the same layout reads 25.5 ps. About 2.9 fF of each latch
+node's 7.3 fF lies inside the generated devices, so wiring alone cannot bring it much lower. The budget exists for the SNDR that the decision-time spread costs,
 which the loop model will measure. If the model loses more than 0.3 dB to it, the fallback is the
 plan's retiming flip-flop on a delayed clock. The item stays on the pending list until then.
