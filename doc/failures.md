@@ -120,3 +120,15 @@ equal in a copy of the ss_cold deck, the same layout reads 25.5 ps. About 2.9 fF
 node's 7.3 fF lies inside the generated devices, so wiring alone cannot bring it much lower. The budget exists for the SNDR that the decision-time spread costs,
 which the loop model will measure. If the model loses more than 0.3 dB to it, the fallback is the
 plan's retiming flip-flop on a delayed clock. The item stays on the pending list until then.
+
+## Layout rule errors met while drawing
+The DAC switch's first tap contacts had 0.03 um of metal1 beyond the contact on every side, where
+the rules ask 0.06 um in one direction (met1.5); the straps now extend 0.06 um along their length.
+The comparator's second layout left 0.13 um between a latch-node hop and the drain trunk at the
+axis (met2.2), because the via's metal2 pad is 0.28 um wide on a 0.26 um trunk. The hop moved
+0.01 um toward the axis, which still keeps 0.3 um of metal3 spacing to the line on the axis.
+
+## NTF near fs/4 at 6.77 dB on the extracted path
+The extracted path's loop delay at tt rose from 0.755 to 0.927 ns, and with the schematic's Rz of
+306 Ohm the realised NTF near fs/4 read 6.77 dB at tt (ntf bench). Rz is now sized for the
+extracted delay, 377 Ohm, which brings it back to 6.34 dB.
