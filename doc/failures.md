@@ -123,7 +123,8 @@ plan's retiming flip-flop on a delayed clock. The item stays on the pending list
 
 ## Layout rule errors met while drawing
 The DAC switch's first tap contacts had 0.03 um of metal1 beyond the contact on every side, where
-the rules ask 0.06 um in one direction (met1.5); the straps now extend 0.06 um along their length.
+the rules ask 0.06 um in one direction (met1.5). The metal1 around each contact now reaches
+0.06 um past it in one direction.
 The comparator's second layout left 0.13 um between a latch-node hop and the drain trunk at the
 axis (met2.2), because the via's metal2 pad is 0.28 um wide on a 0.26 um trunk. The hop moved
 0.01 um toward the axis, which still keeps 0.3 um of metal3 spacing to the line on the axis.
