@@ -1,0 +1,186 @@
+"""Loop model parameters from the block runs: delay law, loop filter, noise."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from kemdelta import model, waves
+
+PERIOD = 20e-9
+
+# the delay-law deck's first four decisions only settle the loop filter
+SETTLING_DECISIONS = 4
+
+# before and after each clock edge, where the DAC currents are settled
+BEFORE = 0.1e-9
+AFTER = 8e-9
+
+# a DAC current that moves less than this share of its full step has no edge to time
+MIN_STEP_SHARE = 0.5
+
+# the pulse deck's rectangle, from the middle of its 20 ps edges
+PULSE_START = 20.01e-9
+PULSE_VOLTS = 0.1
+FIT_END = 220e-9
+FIT_STEP = 0.1e-9
+
+# ac points that set the leaks and gains; above 10 MHz the pulses say more
+AC_LOW = 1e3
+AC_HIGH = 1e7
+
+
+def delay_law(path, vdd, threshold_after_high, threshold_after_low, period=PERIOD):
+    """DelayLaw of DAC1 and DAC2 from the delay-law deck's waves.
+
+    Each decision's level is abs(y - threshold), with the threshold set by the decision before
+    it. The two decisions of each level and direction are averaged.
+    """
+    record = waves.read_waves(path, columns=("clk", "ydrive", "dac1", "dac2"))
+    time = record["time"]
+    rising, _ = waves.clock_edges(time, record["clk"], vdd)
+    rising = rising[rising + AFTER < time[-1]]
+    if len(rising) <= SETTLING_DECISIONS + 4:
+        raise ValueError(f"{path}: {len(rising)} clock edges, too few for a delay law")
+
+    inputs = waves.sample_at(time, record["ydrive"], rising)
+    laws = []
+    for name in ("dac1", "dac2"):
+        before = waves.sample_at(time, record[name], rising - BEFORE)
+        after = waves.sample_at(time, record[name], rising + AFTER)
+        full = np.median(np.abs(after - before)[SETTLING_DECISIONS:])
+        table = {}
+        for index in range(SETTLING_DECISIONS, len(rising)):
+            step = after[index] - before[index]
+            if abs(step) < MIN_STEP_SHARE * full:
+                raise ValueError(f"{path}: {name} has no edge after the clock edge at "
+                                 f"{rising[index] * 1e9:.2f} ns (input {inputs[index] * 1e3:.3g} mV)")
+            middle = (before[index] + after[index]) / 2
+            crossing = _first_crossing(time, record[name], middle, rising[index], rising[index] + AFTER)
+            previous_high = inputs[index - 1] > 0
+            threshold = threshold_after_high if previous_high else threshold_after_low
+            level = abs(inputs[index] - threshold)
+            key = (inputs[index] > 0, round(math.log10(abs(inputs[index])), 3))
+            table.setdefault(key, []).append((level, (crossing - rising[index]) / period))
+        laws.append(model.DelayLaw(_edge(table, True, path), _edge(table, False, path)))
+    return laws[0], laws[1]
+
+
+def _first_crossing(time, values, level, start, stop):
+    window = np.flatnonzero((time >= start) & (time <= stop))
+    above = values[window] >= level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if not changes.size:
+        raise ValueError(f"no crossing of {level:g} between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    i = window[changes[0]]
+    return time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i])
+
+
+def _edge(table, rising, path):
+    rows = sorted(tuple(np.mean(points, axis=0)) for key, points in table.items() if key[0] == rising)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two levels with {'rising' if rising else 'falling'} edges")
+    return model.Edge(tuple(float(row[0]) for row in rows), tuple(float(row[1]) for row in rows))
+
+
+@dataclasses.dataclass(frozen=True)
+class FilterFit:
+    filter: model.LoopFilter
+    pulse_error: float      # largest error at a sampling instant, as a share of the response
+    ac_error_db: float      # largest magnitude error from 1 kHz to 10 MHz
+
+
+def loop_filter(folder, period=PERIOD):
+    """LoopFilter fitted to the loop-filter deck's ac responses and DAC pulses.
+
+    The pulses set the integrator gains, Rz and the lags, which decide y at the next sampling
+    instants; the ac points from 1 kHz to 10 MHz set the leaks. The input's gain is DAC1's
+    times the mean ratio of their ac responses over the same points.
+    """
+    folder = Path(folder)
+    frequency, input_ac = _ac(folder, "in")
+    _, dac1_ac = _ac(folder, "d1")
+    _, dac2_ac = _ac(folder, "d2")
+    chosen = (frequency >= AC_LOW) & (frequency <= AC_HIGH)
+    s = 2j * np.pi * frequency[chosen] * period
+
+    instants = np.arange(PULSE_START, FIT_END, FIT_STEP)
+    baseline = _pulse(folder, "none", instants)
+    pulses = [(_pulse(folder, name, instants) - baseline) / PULSE_VOLTS for name in ("d1", "d2")]
+    elapsed = (instants - PULSE_START) / period
+
+    def build(theta):
+        return model.LoopFilter(b_in=theta[0], b1=theta[0], b2=theta[1], leak1=math.exp(theta[2]),
+                                leak2=math.exp(theta[3]), z=theta[4], lag1=math.exp(theta[5]),
+                                lag2=math.exp(theta[6]))
+
+    def residuals(theta):
+        candidate = build(theta)
+        parts = []
+        for column, measured in zip((1, 2), pulses):
+            parts.append(10 * (pulse_response(candidate, column, elapsed) - measured) / np.abs(measured).max())
+        _, first, second = candidate.response(s)
+        error = np.concatenate([np.log(first / dac1_ac[chosen]), np.log(second / dac2_ac[chosen])])
+        return np.concatenate(parts + [0.1 * error.real, 0.1 * error.imag])
+
+    start = np.array([0.1, 0.15, math.log(1e-3), math.log(1e-3), 0.05, math.log(100.0), math.log(50.0)])
+    fitted = build(least_squares(residuals, start).x)
+    ratio = float(np.mean((input_ac[chosen] / dac1_ac[chosen]).real))
+    fitted = dataclasses.replace(fitted, b_in=fitted.b1 * ratio)
+
+    sampled = np.isclose(elapsed, np.round(elapsed), atol=1e-6) & (elapsed >= 1)
+    worst = 0.0
+    for column, measured in zip((1, 2), pulses):
+        error = pulse_response(fitted, column, elapsed) - measured
+        worst = max(worst, float(np.abs(error[sampled]).max() / np.abs(measured).max()))
+    _, first, second = fitted.response(s)
+    ac_db = 20 * np.log10(np.abs(np.concatenate([first / dac1_ac[chosen], second / dac2_ac[chosen]])))
+    return FilterFit(fitted, worst, float(np.abs(ac_db).max()))
+
+
+def pulse_response(filter_, column, elapsed):
+    """y after a one-period rectangle of 1 V on input column (0 u, 1 d1, 2 d2), from rest."""
+    a, b, c = filter_.matrices()
+    lam, vectors = np.linalg.eig(a)
+    driven = np.linalg.solve(vectors, b[:, column])
+    seen = c @ vectors
+
+    def step(x):
+        x = np.maximum(x, 0.0)[:, None]
+        gain = np.where(np.abs(lam) * x > 1e-12, np.expm1(lam * x) / np.where(lam == 0, 1, lam), x)
+        return (gain * driven) @ seen
+
+    return (step(elapsed) - step(elapsed - 1)).real
+
+
+def _ac(folder, name):
+    path = folder / f"response_{name}.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise ValueError(f"{path}: cannot be read ({exc.strerror})") from None
+    if not lines or lines[0].split() != ["frequency", "re", "im"]:
+        raise ValueError(f"{path}, line 1: not the header 'frequency re im'")
+    try:
+        data = np.array([[float(token) for token in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: holds a value that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10 or not np.isfinite(data).all():
+        raise ValueError(f"{path}: expected at least ten rows of three finite numbers")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def _pulse(folder, name, instants):
+    record = waves.read_waves(folder / f"pulse_{name}.txt", columns=("y",))
+    return waves.sample_at(record["time"], record["y"], instants)
+
+
+def noise_per_period(vn_rms, low=1e3, high=500e3, period=PERIOD):
+    """Rms of a noise held for one period whose in-band density matches vn_rms over low to high.
+
+    A sample held for T has a one-sided density of 2 sigma^2 T at low frequencies.
+    """
+    density = vn_rms ** 2 / (high - low)
+    return math.sqrt(density / (2 * period))

@@ -1,0 +1,175 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from kemdelta import identify, loop, model, modelbench, spectrum
+
+TAU = 0.927 / 20
+
+
+def constant_quantiser(tau=TAU, vref=1.0):
+    law = model.DelayLaw.constant(tau)
+    return model.Quantiser(0.0, 0.0, law, law, vref)
+
+
+def sampled_pulse(k, tau, n):
+    """DT pulse response of g L(s) = k2/s^2 + k1/s + k0 for an NRZ pulse from tau to 1 + tau."""
+    if n == 1:
+        return k.k0 + k.k1 * (1 - tau) + k.k2 * (1 - tau) ** 2 / 2
+    return k.k1 + k.k2 * (n - tau - 0.5)
+
+
+# loop filter
+
+def test_ideal_filter_realises_the_plan_coefficients():
+    filter_ = model.ideal_filter(TAU, vref=1.0, g=0.1)
+    k = loop.ideal(TAU)
+    assert filter_.coefficients(1.0) == pytest.approx((0.1 * k.k2, 0.1 * k.k1, 0.1 * k.k0), rel=1e-9)
+
+
+def test_pulse_response_of_both_dacs_matches_the_sampled_loop():
+    # a pulse of 1 V on d1 and d2 together is minus one DAC unit when vref = 1
+    filter_ = model.ideal_filter(TAU, vref=1.0, g=0.1)
+    k = loop.ideal(TAU)
+    elapsed = np.arange(1, 8) - TAU
+    both = identify.pulse_response(filter_, 1, elapsed) + identify.pulse_response(filter_, 2, elapsed)
+    expected = [0.1 * sampled_pulse(k, TAU, n) for n in range(1, 8)]
+    assert both == pytest.approx(expected, rel=2e-3)
+
+
+def test_response_has_the_direct_path_of_rz():
+    filter_ = model.LoopFilter(b_in=0.1, b1=0.1, b2=0.15, leak1=1e-3, leak2=2e-3, z=0.05, lag1=100, lag2=80)
+    _, first, second = filter_.response(np.array([1e-6j, 10j]))
+    # DAC2 into C2 and Rz: an integrator at low frequency, b2 z above the zero
+    assert abs(second[0]) == pytest.approx(0.15 / 2e-3, rel=1e-3)
+    assert abs(second[1]) == pytest.approx(abs(0.15 * (1 / (10j + 2e-3) + 0.05) * 80 / (10j + 80)), rel=1e-9)
+    assert abs(first[1]) < abs(second[1])
+
+
+# loop simulation
+
+def test_bits_follow_a_dc_input():
+    filter_ = model.ideal_filter(TAU, vref=1.0)
+    for level in (0.3, -0.55):
+        record = model.simulate(filter_, constant_quantiser(), 4096, [0.0], 0.0, [0.0], offset_input=level)
+        # the DAC feeds back -v vref, so the bits' mean equals the input in DAC units
+        assert np.mean(record.v[0, 256:]) == pytest.approx(level, abs=0.01)
+
+
+def test_sampled_y_is_the_sum_of_the_dac_steps():
+    # lags of 1e-5 periods, so that the ideal steps hold to a few microvolts
+    filter_ = dataclasses.replace(model.ideal_filter(TAU, vref=1.0), lag1=1e5, lag2=2e5)
+    k = loop.ideal(TAU)
+    record = model.simulate(filter_, constant_quantiser(), 200, [0.0], 0.0, [0.0])
+    v = record.v[0]
+
+    def step(t):
+        return 0.1 * (k.k0 + k.k1 * t + k.k2 * t * t / 2) if t > 0 else 0.0
+
+    # the DACs start at +1 V (last decision -1) and step by -(v[m] - v[m-1]) at m + tau
+    previous = np.concatenate([[-1.0], v[:-1]])
+    expected = [step(n) - sum((v[m] - previous[m]) * step(n - m - TAU) for m in range(n)) for n in range(200)]
+    assert record.y[0] == pytest.approx(expected, rel=1e-4, abs=1e-5)
+
+
+def test_ideal_loop_ntf_near_fs4():
+    filter_ = model.ideal_filter(TAU, vref=1.0)
+    record = model.simulate(filter_, constant_quantiser(), 64 + 256, [1 / 256], 0.708, [0.0])
+    ntf = spectrum.realised_ntf_db(record.v[0, 64:], record.y[0, 64:], 0.1)
+    assert ntf == pytest.approx(6.08, abs=0.3)
+
+
+def test_wrong_rz_moves_the_ntf():
+    good = model.ideal_filter(TAU, vref=1.0)
+    bad = dataclasses.replace(good, b2=good.b2 * 2)
+    runs = [model.simulate(f, constant_quantiser(), 64 + 256, [1 / 256], 0.708, [0.0]) for f in (good, bad)]
+    ntf = [spectrum.realised_ntf_db(r.v[0, 64:], r.y[0, 64:], 0.1) for r in runs]
+    assert abs(ntf[1] - ntf[0]) > 1
+
+
+def test_later_dac_edge_lowers_the_sndr():
+    filter_ = model.ideal_filter(TAU, vref=1.0)
+    results = []
+    for tau in (TAU, 0.3):
+        record = model.simulate(filter_, constant_quantiser(tau), 64 + 8192, [41 / 8192] * 4, 0.708,
+                                [0.3, 1.9, 4.1, 2.7])
+        results.append(np.mean([spectrum.sndr_db(record.v[i, 64:], 41) for i in range(4)]))
+    assert results[1] < results[0] - 3
+
+
+def test_comparator_threshold_moves_y_not_the_bits():
+    law = model.DelayLaw.constant(TAU)
+    filter_ = model.ideal_filter(TAU, vref=1.0)
+    means = []
+    for threshold in (0.0, 0.05):
+        quantiser = model.Quantiser(threshold, threshold, law, law, 1.0)
+        record = model.simulate(filter_, quantiser, 4096, [0.0], 0.0, [0.0], offset_input=0.2)
+        assert np.mean(record.v[0, 256:]) == pytest.approx(0.2, abs=0.01)
+        means.append(np.mean(record.y[0, 256:]))
+    # the integrators hold y about the threshold
+    assert means[1] - means[0] == pytest.approx(0.05, abs=0.01)
+
+
+def test_seeds_must_match_the_tones():
+    with pytest.raises(ValueError):
+        model.simulate(model.ideal_filter(TAU), constant_quantiser(), 10, [0.01, 0.02], 0.5, [0, 0], seeds=[1])
+
+
+def test_repeated_poles_are_refused():
+    filter_ = model.LoopFilter(b_in=0.1, b1=0.1, b2=0.15, leak1=1e-3, leak2=1e-3, z=0.05, lag1=100, lag2=100)
+    with pytest.raises(ValueError):
+        model.simulate(filter_, constant_quantiser(), 10, [0.01], 0.5, [0])
+
+
+# delay law
+
+def test_edge_interpolates_in_log_level_and_extrapolates_regeneration():
+    edge = model.Edge((1e-3, 1e-1), (0.05, 0.03))
+    assert float(edge.delay(1e-2)) == pytest.approx(0.04)
+    assert float(edge.delay(1e-4)) == pytest.approx(0.06)
+    assert float(edge.delay(1.0)) == pytest.approx(0.03)
+
+
+def test_delay_law_picks_the_direction():
+    law = model.DelayLaw(model.Edge((1e-3, 1.0), (0.05, 0.04)), model.Edge((1e-3, 1.0), (0.07, 0.06)))
+    assert law.delay(np.array([1e-3, 1e-3]), np.array([True, False])) == pytest.approx([0.05, 0.07])
+    swapped = model.DelayLaw(law.falling, law.rising)
+    assert swapped.delay(np.array([1e-3, 1e-3]), np.array([True, False])) == pytest.approx([0.07, 0.05])
+
+
+def test_edge_refuses_unsorted_levels():
+    with pytest.raises(ValueError):
+        model.Edge((1e-2, 1e-3), (0.05, 0.04))
+
+
+# sweeps
+
+def test_sweep_figures():
+    table = [(level, level + 80.0, level + 79.0) for level in (-80, -60, -40, -20, -10, -6)]
+    table += [(-3, 74.0, 73.0), (-1, 70.0, 69.0), (0, 60.0, 55.0)]
+    figures = modelbench.sweep_figures(list(reversed(table)))
+    assert figures["peak_sndr_db"] == 74.0
+    assert figures["peak_at_dbfs"] == -6 or figures["peak_at_dbfs"] == -3
+    assert figures["dynamic_range_db"] == pytest.approx(80.0)
+    assert figures["overload_dbfs"] == 0
+    assert figures["overloaded_in_sweep"] == 1.0
+
+
+def test_jitter_for_loss_interpolates():
+    table = [(10, 64.0), (0, 66.0), (5, 65.5)]
+    assert modelbench.jitter_for_loss(table, 1.0) == pytest.approx(5 + 0.5 / 1.5 * 5)
+    with pytest.raises(ValueError):
+        modelbench.jitter_for_loss([(0, 66.0), (5, 65.9)], 1.0)
+
+
+def test_noise_per_period_gives_the_in_band_rms():
+    sigma = identify.noise_per_period(30e-6, low=1e3, high=500e3, period=20e-9)
+    rng = np.random.default_rng(1)
+    samples = rng.normal(0.0, sigma, 2 ** 18)
+    density = np.abs(np.fft.rfft(samples)) ** 2 * 2 * 20e-9 / len(samples)
+    frequency = np.fft.rfftfreq(len(samples), 20e-9)
+    band = (frequency >= 1e3) & (frequency <= 500e3)
+    rms = math.sqrt(np.mean(density[band]) * (500e3 - 1e3))
+    assert rms == pytest.approx(30e-6, rel=0.05)
