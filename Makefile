@@ -3,10 +3,10 @@ CONFIG := signoff/kemdelta.toml
 CORNER ?= tt
 BENCHES := noise eld stability startup offset power ntf function
 
-.PHONY: deps test layout pictures signoff modulator spectrum crossings $(BENCHES) clean
+.PHONY: deps test layout pictures plots signoff modulator model amplitude long jitter spectrum crossings input_cm $(BENCHES) clean
 
 deps:
-	python3 -m pip install --quiet --no-cache-dir numpy pytest
+	python3 -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
 
 test: deps
 	python3 -m pytest -q tests
@@ -41,6 +41,27 @@ modulator: deps
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/sim/$@
 
+# loop model at the three corners: its rows, then the long runs, each with its own block runs
+CORNERS := tt,ss_cold,ff_hot
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/sim/model
+
+# SNDR against amplitude, -80 to 0 dBFS, about 10 minutes
+amplitude: deps
+	signoff sim $(CONFIG) amplitude --corner $(CORNERS) --samples 0 --out build/sim/amplitude
+
+# 262,144-cycle records of the eight tones, about 8 minutes
+long: deps
+	signoff sim $(CONFIG) long --corner $(CORNERS) --samples 0 --out build/sim/long
+
+# SNDR against rms clock jitter at tt, about 6 minutes
+jitter: deps
+	signoff sim $(CONFIG) jitter --corner tt --samples 0 --out build/sim/jitter
+
+# datasheet curves from the runs above and the transistor spectrum
+plots: deps
+	python3 -m kemdelta.plots
+
 # 8192-cycle transistor spectrum at tt, about 100 minutes; record the result in the README
 spectrum:
 	signoff sim $(CONFIG) spectrum --corner tt --out build/sim/spectrum
@@ -49,6 +70,11 @@ spectrum:
 CROSSINGS := ss_hot_lowv,ff_hot_lowv,ff_cold_rchigh,ss_cold_rclow,ss_hot_rclow
 crossings:
 	signoff sim benches/crossings.toml eld stability startup noise ntf --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
+
+# NTF and loop stability across the charge amplifier's output common mode, about 6 minutes
+INPUT_CM := 0.6,0.75,0.9,1.05,1.2
+input_cm: deps
+	signoff sim $(CONFIG) ntf stability --corner tt,ss_cold --at vcmin=$(INPUT_CM) -j 3 --out build/sim/input_cm
 
 clean:
 	rm -rf build

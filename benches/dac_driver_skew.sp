@@ -26,9 +26,9 @@ xswitch2p drvp d2p vrefp vrefn vdd 0 dac_switch
 xswitch1n drvn d1n vrefp vrefn vdd 0 dac_switch
 xswitch2n drvn d2n vrefp vrefn vdd 0 dac_switch
 rd1p d1p cm 20k
-rd2p d2p cm 53.4k
+rd2p d2p cm 43.2k
 rd1n d1n cm 20k
-rd2n d2n cm 53.4k
+rd2n d2n cm 43.2k
 
 .control
 save v(vdd) v(q) v(qb) v(drvp) v(drvn)

@@ -34,10 +34,10 @@ xref1b ref1a ref1b 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 xref1c ref1b ref1c 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 xref1d ref1c ref1 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 vamref1 ref1 vg 0
-xref2a vrefp ref2a 0 sky130_fd_pr__res_high_po_0p69 l=27.23
-xref2b ref2a ref2b 0 sky130_fd_pr__res_high_po_0p69 l=27.23
-xref2c ref2b ref2c 0 sky130_fd_pr__res_high_po_0p69 l=27.23
-xref2d ref2c ref2 0 sky130_fd_pr__res_high_po_0p69 l=27.23
+xref2a vrefp ref2a 0 sky130_fd_pr__res_high_po_0p69 l=21.81
+xref2b ref2a ref2b 0 sky130_fd_pr__res_high_po_0p69 l=21.81
+xref2c ref2b ref2c 0 sky130_fd_pr__res_high_po_0p69 l=21.81
+xref2d ref2c ref2 0 sky130_fd_pr__res_high_po_0p69 l=21.81
 vamref2 ref2 vg 0
 
 .control

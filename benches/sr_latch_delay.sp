@@ -31,8 +31,8 @@ xswitch2p drvp d2p vrefp vrefn vdd 0 dac_switch
 xswitch2n drvn d2n vrefp vrefn vdd 0 dac_switch
 rd1p d1p cm 20k
 rd1n d1n cm 20k
-rd2p d2p cm 53.4k
-rd2n d2n cm 53.4k
+rd2p d2p cm 43.2k
+rd2n d2n cm 43.2k
 
 * dout into a flip-flop with 20 fF of wire
 vclkflop clkflop 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)

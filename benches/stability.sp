@@ -38,6 +38,14 @@ xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib
 .include include/balance.sp
 
 .control
+* first virtual ground and OTA1 input stage headroom
+let vg1_v = (v(vg1p) + v(vg1n))/2
+let ota1_pair_margin_mv = 1000*(v(xlf.xamp1.midp) - v(xlf.xamp1.tail) - @m.xlf.xamp1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ota1_tail_margin_mv = 1000*(v(xlf.xamp1.tail) - @m.xlf.xamp1.xmt.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "vg1_v = $&vg1_v"
+echo "ota1_pair_margin_mv = $&ota1_pair_margin_mv"
+echo "ota1_tail_margin_mv = $&ota1_tail_margin_mv"
+
 * Tian's method: T = (Tv Ti - 1)/(Tv + Ti + 2). Each break source runs from the driving
 * side to the load side and each current source feeds the load side, so Tv is minus the
 * driving-side voltage over the load-side voltage and Ti is i(break)/(Iinjected - i(break)),

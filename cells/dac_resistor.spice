@@ -16,15 +16,15 @@ xr1n4 r1n3 g1n vss sky130_fd_pr__res_high_po_1p41 l=20.5
 
 * Rd2, p side
 * Narrow units keep the distributed poly capacitance, and so the DAC2 current delay, small.
-xr2p1 d2p r2p1 vss sky130_fd_pr__res_high_po_0p69 l=27.23
-xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po_0p69 l=27.23
-xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po_0p69 l=27.23
-xr2p4 r2p3 g2p vss sky130_fd_pr__res_high_po_0p69 l=27.23
+xr2p1 d2p r2p1 vss sky130_fd_pr__res_high_po_0p69 l=21.81
+xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po_0p69 l=21.81
+xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po_0p69 l=21.81
+xr2p4 r2p3 g2p vss sky130_fd_pr__res_high_po_0p69 l=21.81
 
 * Rd2, n side
-xr2n1 d2n r2n1 vss sky130_fd_pr__res_high_po_0p69 l=27.23
-xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po_0p69 l=27.23
-xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po_0p69 l=27.23
-xr2n4 r2n3 g2n vss sky130_fd_pr__res_high_po_0p69 l=27.23
+xr2n1 d2n r2n1 vss sky130_fd_pr__res_high_po_0p69 l=21.81
+xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po_0p69 l=21.81
+xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po_0p69 l=21.81
+xr2n4 r2n3 g2n vss sky130_fd_pr__res_high_po_0p69 l=21.81
 
 .ends dac_resistor

@@ -64,13 +64,14 @@ class LoopFilter:
         return (vref * self.b1, vref * (self.b1 * self.z + self.b2), vref * self.b2 * self.z)
 
 
-def ideal_filter(tau, vref=1.0, g=0.10):
-    """The plan's loop filter for a delay of tau periods, with near-ideal OTAs.
+def ideal_filter(tau, vref=1.0, g=0.10, pole=0.0):
+    """The design's loop filter for a delay of tau periods and an NTF pole, with near-ideal OTAs.
 
-    The leaks (1e-6 and 2e-6 per period, about 120 dB of DC gain) and lags (1000 and 2000 per
+    As in the circuit, a1 a21 stays g for any pole. The leaks (1e-6 and 2e-6 per period, about 120 dB of DC gain) and lags (1000 and 2000 per
     period, 8 and 16 GHz) are not zero only so that A keeps four distinct eigenvalues.
     """
-    k = loop.ideal(tau)
+    k = loop.ideal(tau, pole)
+    g = g / k.k2
     b1 = g * k.k2 / vref
     z = _solve_z(b1, g * k.k1 / vref, g * k.k0 / vref)
     b2 = g * k.k1 / vref - b1 * z

@@ -20,12 +20,13 @@ from pathlib import Path
 
 import numpy as np
 
-from kemdelta import decks, identify, model, post, spectrum, waves
+from kemdelta import decks, identify, loop, model, post, spectrum, waves
 
 PERIOD = 20e-9
 
-# the extracted delay at tt that Rz is sized for, and so the ideal loop's
+# the extracted delay at tt that Rz is sized for, and the NTF's double pole, so the ideal loop's
 DESIGN_DELAY = 0.927e-9
+DESIGN_POLE = 0.15
 
 # -3 dBFS, full scale being vrefp - vrefn peak differential
 AMPLITUDE = 10 ** (-3 / 20)
@@ -41,7 +42,7 @@ SEEDS = (101, 102, 103, 104, 105, 106, 107, 108)
 # the first clock edge
 NTF_CYCLES = 256
 NTF_SETTLE = 64
-NTF_G = 0.10
+NTF_G = loop.quantiser_gain(DESIGN_POLE)
 
 # the 8192-cycle transistor record's case
 CHECK_RECORD = 8192
@@ -104,7 +105,7 @@ def measure_corner(folder, environ):
     filter_ = fit.filter
     gk2, gk1, gk0 = filter_.coefficients(vref)
     tau = DESIGN_DELAY / PERIOD
-    plan = model.ideal_filter(tau, vref).coefficients(vref)
+    plan = model.ideal_filter(tau, vref, pole=DESIGN_POLE).coefficients(vref)
 
     printed["trim_code"] = _need(response, "trim_code", "loop_filter")
     printed["threshold_after_high_mv"] = after_high * 1e3
@@ -140,7 +141,7 @@ def _need(found, name, deck):
 def ideal_loop(vref):
     tau = DESIGN_DELAY / PERIOD
     law = model.DelayLaw.constant(tau)
-    return model.ideal_filter(tau, vref), model.Quantiser(0.0, 0.0, law, law, vref)
+    return model.ideal_filter(tau, vref, pole=DESIGN_POLE), model.Quantiser(0.0, 0.0, law, law, vref)
 
 
 def tone_sndr(filter_, quantiser, amplitude, record=RECORD, noise_rms=0.0, jitter_rms=0.0):
@@ -194,8 +195,9 @@ def rows(folder, environ, out):
     figures["sndr_loss_db"] = figures["ideal_sndr_db"] - figures["sndr_db"]
 
     figures["ntf_db"] = model_ntf(corner, vref)
-    check, _ = spectrum_check(corner, vref)
+    check, record = spectrum_check(corner, vref)
     figures["spectrum_check_sndr_db"] = check
+    np.savez(folder / "spectrum_check.npz", v=record.v[0, CHECK_SETTLE:], y=record.y[0, CHECK_SETTLE:])
     figures["model_cpu_s"] = time.process_time() - started
 
     figures["transistor_ntf_db"] = transistor_ntf(folder, environ)

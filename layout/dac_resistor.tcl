@@ -12,6 +12,9 @@ set order {2 1 5 6}
 # Extra space between unit pairs, which puts the guard rings of neighbouring pairs on one line
 set gap 0.65
 
+# Rd2 unit, 10.8 kOhm at tt (Rd2 = 43.2 kOhm)
+set rd2_length 21.81
+
 proc rect {layer x0 y0 x1 y1} {
     box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um \
         [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
@@ -147,14 +150,14 @@ proc draw_row {name device yc width length pitch gap outer order ports} {
 
 # rows
 # Rd2 sits at the origin and Rd1 above it, 1 um apart between the rings' implants.
-set ring_x2 [draw_row rd2 sky130_fd_pr__res_high_po_0p69 0.0 0.69 27.23 1.17 $gap -1 \
+set ring_x2 [draw_row rd2 sky130_fd_pr__res_high_po_0p69 0.0 0.69 $rd2_length 1.17 $gap -1 \
     $order {d2p g2p d2n g2n}]
-set rd1_y [expr {[half_height 27.23] + 1.0 + [half_height 20.5]}]
+set rd1_y [expr {[half_height $rd2_length] + 1.0 + [half_height 20.5]}]
 draw_row rd1 sky130_fd_pr__res_high_po_1p41 $rd1_y 1.41 20.5 1.89 $gap 1 \
     $order {d1p g1p d1n g1n}
 
 # rings joined on both sides, vss labelled on the left strap
-set y_low [expr {[half_height 27.23] - 0.21}]
+set y_low [expr {[half_height $rd2_length] - 0.21}]
 set y_high [expr {$rd1_y - [half_height 20.5] + 0.21}]
 foreach sign {-1 1} {
     set x [expr {$sign * $ring_x2}]

@@ -54,3 +54,25 @@ def test_refuses_an_unrealisable_gain():
         loop.rz_and_rd2(0.05, g=0.2)
     with pytest.raises(ValueError):
         loop.ideal(1.5)
+
+
+@pytest.mark.parametrize("tau", [0.0, 0.046, 0.1])
+@pytest.mark.parametrize("pole", [0.1, 0.15, 0.3])
+def test_pole_coefficients_give_the_ntf_with_poles(tau, pole):
+    # (1 - NTF)/NTF = ((2 - 2p) z^-1 + (p^2 - 1) z^-2)/(1 - z^-1)^2 has the pulse response
+    # (2 - 2p) n + (p^2 - 1)(n - 1)
+    expected = [(2 - 2 * pole) * n + (pole ** 2 - 1) * (n - 1) for n in range(1, 7)]
+    assert sampled_pulse_response(loop.ideal(tau, pole), tau) == pytest.approx(expected, abs=1e-12)
+
+
+def test_pole_lowers_the_out_of_band_gain_and_keeps_the_first_integrators():
+    assert loop.out_of_band_gain(0.0) == 4
+    assert loop.out_of_band_gain(0.15) == pytest.approx(3.02, abs=0.01)
+    tau, g, rin, c1, r21, c2, period = 0.046, 0.10, 20e3, 4.0e-12, 20e3, 2.5e-12, 20e-9
+    rz, rd2 = loop.rz_and_rd2(tau, g, rin, c1, r21, c2, period, pole=0.15)
+    k = loop.ideal(tau, 0.15)
+    a1 = period / (rin * c1)
+    gain = a1 * period / (r21 * c2) / k.k2
+    assert a1 * rz / r21 + period / (rd2 * c2) == pytest.approx(gain * k.k1, rel=1e-9)
+    assert rz / rd2 == pytest.approx(gain * k.k0, rel=1e-9)
+    assert rd2 < loop.rz_and_rd2(tau)[1]

@@ -1,8 +1,9 @@
 * loop filter bench with the DACs held at dout = 1: the deck adds its loop filter as xlf
-* The deck may set input_ac = 1 to put its ac input on vinp.
+* The deck may set input_ac = 1 to put its ac input on vinp, and vcmin to move the input common mode.
 .include trim_search.sp
 
 .param input_ac=0
+.param vcmin=0.9
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -10,8 +11,8 @@ vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 
 * input through the charge amplifier's output impedance
-vinp sourcep 0 dc 1.4 ac {input_ac}
-vinn sourcen 0 dc 0.4 ac 0
+vinp sourcep 0 dc {vcmin+0.5} ac {input_ac}
+vinn sourcen 0 dc {vcmin-0.5} ac 0
 rsourcep sourcep inp 100
 rsourcen sourcen inn 100
 csourcep inp 0 1p

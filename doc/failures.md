@@ -133,3 +133,26 @@ axis (met2.2), because the via's metal2 pad is 0.28 um wide on a 0.26 um trunk. 
 The extracted path's loop delay at tt rose from 0.755 to 0.927 ns, and with the schematic's Rz of
 306 Ohm the realised NTF near fs/4 read 6.77 dB at tt (ntf bench). Rz is now sized for the
 extracted delay, 377 Ohm, which brings it back to 6.34 dB.
+
+## SNDR below 66 dB on the loop model, attempt 1: NTF with a double pole
+The first run of the loop model bench at the three corners, with the plan's NTF (1 - z^-1)^2 and
+the extracted comparator-to-DAC path, gave a mean SNDR over the eight fixed tones of 64.58 dB at
+tt, 62.87 dB at ss_cold and 65.48 dB at ff_hot (model bench, `signoff sim` at each corner). The
+ideal loop with the same tones and phases gives 64.64 dB, so the row fails before any circuit
+loss, and ss_cold lost a further 1.77 dB against the 0.5 dB sndr_loss row. A sweep of the ideal
+loop over sixteen other tones shows that the single-bit loop at -3 dBFS does better with a less
+aggressive NTF: (1 - z^-1)^2 / (1 - p z^-1)^2 gives 65.1 dB for p = 0 and 66.25 to 66.3 dB for
+p = 0.1 to 0.15, whose out-of-band gain is 3.3 to 3.0 instead of 4.
+
+The quantiser has no gain of its own, so the pole is realised by keeping a1 a21 and letting the
+comparator gain rise to 0.10/(1 - p)^2. For p = 0.15 only Rd2 changes, from 53.4 to 43.2 kOhm
+(res_high_po_0p69 units of 21.81 um), and Rz stays at 376 Ohm for the 0.927 ns delay. The ntf
+bench's estimator takes the new comparator gain, 0.1384 V per DAC unit. `signoff run
+signoff/kemdelta.toml` then gave 66.41, 65.45 and 66.56 dB, and an SNDR loss of -0.33, 0.63 and
+-0.48 dB against the new ideal loop (66.08 dB), so ss_cold still missed both rows.
+
+The model runs with the delay law replaced by a constant delay show where ss_cold loses. There the
+comparator's decision time grows by about 26 ps per e-fold of falling input, and with a constant
+delay the same corner gives 66.2 dB. At tt and ff_hot the input-dependent edge helps the mean
+(66.5 against 66.0 dB at tt) but costs the low tones, whose harmonics fall in the band. Neither
+Rd2 (0.8 to 1.2 times) nor Rz (0.25 to 2 times) lifts ss_cold above 65.6 dB in the model.
