@@ -12,11 +12,11 @@ test: deps
 	python3 -m pytest -q tests
 
 # drawn cells, one Magic script each
-LAYOUTS := comparator sr_latch dac_driver dac_switch dac_resistor
+LAYOUTS := comparator sr_latch retime dac_driver dac_switch dac_resistor
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
-build/gds/sr_latch.gds build/gds/dac_driver.gds: layout/rows.tcl
+build/gds/sr_latch.gds build/gds/retime.gds build/gds/dac_driver.gds: layout/rows.tcl
 
 # Magic goes on after a Tcl error, so the GDS is removed first and must be written again.
 build/gds/%.gds: layout/%.tcl

@@ -3,6 +3,7 @@ kemdelta delay law: clock edge to DAC1 and DAC2 current against the comparator i
 .include ../cells/trim_replica.spice
 .include ../cells/comparator.spice
 .include ../cells/sr_latch.spice
+.include ../cells/retime.spice
 .include ../cells/dac_driver.spice
 .include ../cells/dac_switch.spice
 .include ../cells/dac_resistor.spice

@@ -3,6 +3,7 @@ eld: excess loop delay from the clock edge to the DAC currents
 .include ../cells/trim_replica.spice
 .include ../cells/comparator.spice
 .include ../cells/sr_latch.spice
+.include ../cells/retime.spice
 .include ../cells/dac_driver.spice
 .include ../cells/dac_switch.spice
 .include ../cells/dac_resistor.spice
@@ -22,7 +23,7 @@ vyn ycm ynsrc pwl(0 {a10/2} 6n {a10/2} 6.2n {-a10/2} 26n {-a10/2} 26.2n {a10/2} 
 .include include/dac_path.sp
 
 .control
-save v(ypsrc) v(ynsrc) v(cmpp) v(cmpn) v(vdd) v(vrefp) v(vrefn) v(clk) v(sb) v(rb) v(q) v(qb) v(drvp) v(drvn) v(d1p) v(d1n) v(d2p) v(d2n) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n)
+save v(ypsrc) v(ynsrc) v(cmpp) v(cmpn) v(vdd) v(vrefp) v(vrefn) v(clk) v(sb) v(rb) v(q) v(qb) v(rq) v(rqb) v(drvp) v(drvn) v(d1p) v(d1n) v(d2p) v(d2n) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n)
 * The switch drops only a few mV, under the default tolerance, so the run takes reltol=1e-4.
 * This also holds tau_r to about 1 ps against finer steps.
 option reltol=1e-4
@@ -37,6 +38,7 @@ let worst300 = 0
 let cmp10 = 0
 let cmp0p1 = 0
 let latworst = 0
+let retworst = 0
 let drvworst = 0
 let dacworst = 0
 let ronworst = 0
@@ -63,9 +65,12 @@ while k < 14
     meas tran tcmp when cmpdiff=$&half rise=1 td=$&tclk
     meas tran tq when v(q)=$&half cross=1 td=$&tclk
     meas tran tqb when v(qb)=$&half cross=1 td=$&tclk
+    meas tran trq when v(rq)=$&half cross=1 td=$&tclk
+    meas tran trqb when v(rqb)=$&half cross=1 td=$&tclk
     meas tran tdrvp when v(drvp)=$&half cross=1 td=$&tclk
     meas tran tdrvn when v(drvn)=$&half cross=1 td=$&tclk
     let tlat = max(tq, tqb)
+    let tretime = max(trq, trqb)
     let tdrv = max(tdrvp, tdrvn)
 
     * each DAC current at half way between its settled values
@@ -95,7 +100,8 @@ while k < 14
       let worst10 = max(worst10, delay)
       let cmp10 = max(cmp10, tcmp - tclk)
       let latworst = max(latworst, tlat - tcmp)
-      let drvworst = max(drvworst, tdrv - tlat)
+      let retworst = max(retworst, tretime - tclk)
+      let drvworst = max(drvworst, tdrv - tretime)
       let dacworst = max(dacworst, tdac - tdrv)
     end
     if k >= 6 & k < 10
@@ -161,6 +167,7 @@ let delay_0p1mv_ns = worst0p1*1e9
 let delay_300mv_ns = worst300*1e9
 let comparator_ns = cmp10*1e9
 let latch_ns = latworst*1e9
+let retime_ns = retworst*1e9
 let driver_ns = drvworst*1e9
 let switch_resistor_ns = dacworst*1e9
 let switch_ron_ohm = ronworst
@@ -168,6 +175,7 @@ if n10 > 0
   echo "delay_ns = $&delay_ns"
   echo "comparator_ns = $&comparator_ns"
   echo "latch_ns = $&latch_ns"
+  echo "retime_ns = $&retime_ns"
   echo "driver_ns = $&driver_ns"
   echo "switch_resistor_ns = $&switch_resistor_ns"
   echo "switch_ron_ohm = $&switch_ron_ohm"

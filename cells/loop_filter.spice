@@ -186,12 +186,12 @@ xc2p3u4 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
 xc2p3u5 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
 xc2p3u6 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
 xc2p3u7 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
-* Rz = 376 Ohm for the 0.927 ns loop delay of the extracted path at tt (eld bench) and the NTF's
-* double pole at 0.15, four units in parallel so that the body, not the contacts, sets most of its value
-xrzp0 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
-xrzp1 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
-xrzp2 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
-xrzp3 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
+* Rz = 688 Ohm for the 1.681 ns loop delay of the extracted path at tt (eld bench, retimed) and
+* the NTF's double pole at 0.15, four units in parallel so that the body sets most of its value
+xrzp0 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
+xrzp1 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
+xrzp2 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
+xrzp3 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
 
 * C2 from vg2n to z2n, Rz on to yp
 xc2nf0 vg2n z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; fixed part, 16 units
@@ -237,12 +237,12 @@ xc2n3u4 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
 xc2n3u5 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
 xc2n3u6 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
 xc2n3u7 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 ; bit 3 unit
-* Rz = 376 Ohm for the 0.927 ns loop delay of the extracted path at tt (eld bench) and the NTF's
-* double pole at 0.15, four units in parallel so that the body, not the contacts, sets most of its value
-xrzn0 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
-xrzn1 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
-xrzn2 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
-xrzn3 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=5.316 ; 1.50 kOhm unit
+* Rz = 688 Ohm for the 1.681 ns loop delay of the extracted path at tt (eld bench, retimed) and
+* the NTF's double pole at 0.15, four units in parallel so that the body sets most of its value
+xrzn0 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
+xrzn1 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
+xrzn2 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
+xrzn3 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75 ; 2.75 kOhm unit
 
 * Wire and MIM bottom-plate loads, estimated and not extracted
 cwvg1p vg1p vss 5f

@@ -9,8 +9,11 @@ xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib
 xcmp yp yn clk sb rb vdd vss comparator
 xlatch sb rb q qb dout vdd vss sr_latch
 
+* decision retimed on a delayed clock, so the DAC edge does not follow the decision time
+xretime q qb clk rq rqb vdd vss retime
+
 * feedback DACs, one switch per resistor end
-xdrv q qb drvp drvn vdd vss dac_driver
+xdrv rq rqb drvp drvn vdd vss dac_driver
 xsw1p drvp dac1p vrefp vrefn vdd vss dac_switch
 xsw1n drvn dac1n vrefp vrefn vdd vss dac_switch
 xsw2p drvp dac2p vrefp vrefn vdd vss dac_switch
@@ -27,6 +30,8 @@ cw_sb sb vss 4f
 cw_rb rb vss 4f
 cw_q q vss 4f
 cw_qb qb vss 4f
+cw_rq rq vss 4f
+cw_rqb rqb vss 4f
 cw_drvp drvp vss 15f
 cw_drvn drvn vss 15f
 cw_dac1p dac1p vss 8f

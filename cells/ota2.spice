@@ -29,9 +29,9 @@ xm6p outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=1 ad=22.5 as=22.5 pd
 xm6n outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=1 ad=22.5 as=22.5 pd=152 ps=152 ; 0.6 mA, 0.3 V left at 1.4 V out
 
 * Miller compensation
-xccp midp zp sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 ; 0.27 pF, sets GBW
+xccp midp zp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 ; 0.32 pF, sets GBW
 xrcp zp outp vss sky130_fd_pr__res_high_po_2p85 l=2 ; 370 Ohm, zero into the LHP
-xccn midn zn sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 ; 0.27 pF
+xccn midn zn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 ; 0.32 pF
 xrcn zn outn vss sky130_fd_pr__res_high_po_2p85 l=2 ; 370 Ohm
 .ends ota2_amplifier
 

@@ -27,6 +27,9 @@ PULSE_VOLTS = 0.1
 FIT_END = 220e-9
 FIT_STEP = 0.1e-9
 
+# a fit that misses the transistor pulses by more than this at a sampling instant is refused
+MAX_PULSE_ERROR = 0.01
+
 # ac points that set the leaks and gains; above 10 MHz the pulses say more
 AC_LOW = 1e3
 AC_HIGH = 1e7
@@ -125,8 +128,17 @@ def loop_filter(folder, period=PERIOD):
         error = np.concatenate([np.log(first / dac1_ac[chosen]), np.log(second / dac2_ac[chosen])])
         return np.concatenate(parts + [0.1 * error.real, 0.1 * error.imag])
 
-    start = np.array([0.1, 0.15, math.log(1e-3), math.log(1e-3), 0.05, math.log(100.0), math.log(50.0)])
-    fitted = build(least_squares(residuals, start).x)
+    # A few starts for the two lags, within bounds, since one start can settle on a lag that
+    # the pulses cannot see.
+    lower = [-1.0, -1.0, math.log(1e-7), math.log(1e-7), -1.0, math.log(1.0), math.log(1.0)]
+    upper = [1.0, 1.0, math.log(0.1), math.log(0.1), 1.0, math.log(1e4), math.log(1e4)]
+    best = None
+    for lag1, lag2 in ((150.0, 35.0), (50.0, 20.0), (500.0, 80.0), (100.0, 100.0)):
+        start = np.array([0.1, 0.15, math.log(3e-4), math.log(6e-4), 0.08, math.log(lag1), math.log(lag2)])
+        found = least_squares(residuals, start, bounds=(lower, upper))
+        if best is None or found.cost < best.cost:
+            best = found
+    fitted = build(best.x)
     ratio = float(np.mean((input_ac[chosen] / dac1_ac[chosen]).real))
     fitted = dataclasses.replace(fitted, b_in=fitted.b1 * ratio)
 
@@ -137,6 +149,9 @@ def loop_filter(folder, period=PERIOD):
         worst = max(worst, float(np.abs(error[sampled]).max() / np.abs(measured).max()))
     _, first, second = fitted.response(s)
     ac_db = 20 * np.log10(np.abs(np.concatenate([first / dac1_ac[chosen], second / dac2_ac[chosen]])))
+    if worst > MAX_PULSE_ERROR:
+        raise ValueError(f"the loop filter fit misses the transistor pulses by {100 * worst:.2f} % "
+                         f"of their size at a sampling instant, more than {100 * MAX_PULSE_ERROR:g} %")
     return FilterFit(fitted, worst, float(np.abs(ac_db).max()))
 
 

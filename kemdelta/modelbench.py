@@ -25,7 +25,7 @@ from kemdelta import decks, identify, loop, model, post, spectrum, waves
 PERIOD = 20e-9
 
 # the extracted delay at tt that Rz is sized for, and the NTF's double pole, so the ideal loop's
-DESIGN_DELAY = 0.927e-9
+DESIGN_DELAY = 1.681e-9
 DESIGN_POLE = 0.15
 
 # -3 dBFS, full scale being vrefp - vrefn peak differential
@@ -44,10 +44,11 @@ NTF_CYCLES = 256
 NTF_SETTLE = 64
 NTF_G = loop.quantiser_gain(DESIGN_POLE)
 
-# the 8192-cycle transistor record's case
+# the 8192-cycle transistor record's case, and the noise seeds that show its scatter
 CHECK_RECORD = 8192
 CHECK_BIN = 41
 CHECK_SETTLE = 64
+CHECK_SEEDS = tuple(range(201, 233))
 
 LONG_RECORD = 262144
 SWEEP_DBFS = (-80, -70, -60, -50, -40, -30, -20, -10, -6, -4, -3, -2, -1.5, -1, -0.5, 0)
@@ -168,11 +169,14 @@ def transistor_ntf(folder, environ):
     return float(post.measure_ntf(samples, NTF_SETTLE, NTF_CYCLES, NTF_G))
 
 
-def spectrum_check(corner, vref):
+def spectrum_check(corner, vref, seeds=(SEEDS[0],)):
+    """SNDR at the transistor record's case for each noise seed; a single record scatters by dB."""
     phase = math.pi * CHECK_BIN / CHECK_RECORD
-    result = model.simulate(corner.filter, corner.quantiser, CHECK_SETTLE + CHECK_RECORD, [CHECK_BIN / CHECK_RECORD],
-                            AMPLITUDE * vref, [phase], noise_rms=corner.noise_rms, seeds=[SEEDS[0]])
-    return float(spectrum.sndr_db(result.v[0, CHECK_SETTLE:], CHECK_BIN)), result
+    count = len(seeds)
+    result = model.simulate(corner.filter, corner.quantiser, CHECK_SETTLE + CHECK_RECORD,
+                            [CHECK_BIN / CHECK_RECORD] * count, AMPLITUDE * vref, [phase] * count,
+                            noise_rms=corner.noise_rms, seeds=seeds)
+    return [float(spectrum.sndr_db(result.v[k, CHECK_SETTLE:], CHECK_BIN)) for k in range(count)], result
 
 
 def rows(folder, environ, out):
@@ -196,7 +200,11 @@ def rows(folder, environ, out):
 
     figures["ntf_db"] = model_ntf(corner, vref)
     check, record = spectrum_check(corner, vref)
-    figures["spectrum_check_sndr_db"] = check
+    figures["spectrum_check_sndr_db"] = check[0]
+    scatter, _ = spectrum_check(corner, vref, CHECK_SEEDS)
+    figures["spectrum_check_mean_db"] = float(np.mean(scatter))
+    figures["spectrum_check_sigma_db"] = float(np.std(scatter))
+    figures["spectrum_check_max_db"] = float(np.max(scatter))
     np.savez(folder / "spectrum_check.npz", v=record.v[0, CHECK_SETTLE:], y=record.y[0, CHECK_SETTLE:])
     figures["model_cpu_s"] = time.process_time() - started
 

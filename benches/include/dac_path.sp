@@ -19,7 +19,8 @@ ryn ynsrc cmpn 500
 * comparator to DACs
 xcomparator cmpp cmpn clk sb rb vdd 0 comparator
 xlatch sb rb q qb dout vdd 0 sr_latch
-xdriver q qb drvp drvn vdd 0 dac_driver
+xretime q qb clk rq rqb vdd 0 retime
+xdriver rq rqb drvp drvn vdd 0 dac_driver
 xswitch1p drvp d1p vrefp vrefn vdd 0 dac_switch
 xswitch1n drvn d1n vrefp vrefn vdd 0 dac_switch
 xswitch2p drvp d2p vrefp vrefn vdd 0 dac_switch
@@ -56,6 +57,8 @@ cwsb sb 0 4f
 cwrb rb 0 4f
 cwq q 0 4f
 cwqb qb 0 4f
+cwrq rq 0 4f
+cwrqb rqb 0 4f
 cwdrvp drvp 0 15f
 cwdrvn drvn 0 15f
 cwd1p d1p 0 8f
