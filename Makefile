@@ -71,10 +71,10 @@ CROSSINGS := ss_hot_lowv,ff_hot_lowv,ff_cold_rchigh,ss_cold_rclow,ss_hot_rclow
 crossings:
 	signoff sim benches/crossings.toml eld stability startup noise ntf --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
 
-# NTF and loop stability across the charge amplifier's output common mode, about 6 minutes
+# NTF and loop stability across the charge amplifier's output common mode, about 10 minutes
 INPUT_CM := 0.6,0.75,0.9,1.05,1.2
 input_cm: deps
-	signoff sim $(CONFIG) ntf stability --corner tt,ss_cold --at vcmin=$(INPUT_CM) -j 3 --out build/sim/input_cm
+	signoff sim $(CONFIG) ntf stability --corner $(CORNERS) --at vcmin=$(INPUT_CM) -j 4 --out build/sim/input_cm
 
 clean:
 	rm -rf build

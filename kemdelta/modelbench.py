@@ -145,12 +145,18 @@ def ideal_loop(vref):
     return model.ideal_filter(tau, vref, pole=DESIGN_POLE), model.Quantiser(0.0, 0.0, law, law, vref)
 
 
+def tone_bins(record):
+    """The fixed tones' bins in a record of that length, at the same frequencies made odd."""
+    scale = record // RECORD
+    return [m * scale + (1 - m * scale % 2) for m in TONE_BINS]
+
+
 def tone_sndr(filter_, quantiser, amplitude, record=RECORD, noise_rms=0.0, jitter_rms=0.0):
     """SNDR of each fixed tone, after SETTLE cycles."""
-    tones = [m / record for m in TONE_BINS]
-    result = model.simulate(filter_, quantiser, SETTLE + record, tones, amplitude, PHASES,
+    bins = tone_bins(record)
+    result = model.simulate(filter_, quantiser, SETTLE + record, [m / record for m in bins], amplitude, PHASES,
                             noise_rms=noise_rms, jitter_rms=jitter_rms, seeds=SEEDS)
-    return [float(spectrum.sndr_db(result.v[k, SETTLE:], m)) for k, m in enumerate(TONE_BINS)], result.late_edges
+    return [float(spectrum.sndr_db(result.v[k, SETTLE:], m)) for k, m in enumerate(bins)], result.late_edges
 
 
 def model_ntf(corner, vref):
@@ -263,7 +269,7 @@ def long_runs(folder, environ, out):
     figures = dict(corner.figures)
     figures["long_sndr_db"] = float(np.mean(sndr))
     figures["long_worst_tone_sndr_db"] = float(np.min(sndr))
-    figures["long_worst_tone_bin"] = TONE_BINS[int(np.argmin(sndr))]
+    figures["long_worst_tone_bin"] = tone_bins(LONG_RECORD)[int(np.argmin(sndr))]
     figures["late_edges"] = late
     _write(folder, "long.json", {"record": LONG_RECORD, "tone_sndr_db": sndr, "figures": figures})
     _print(figures, out)

@@ -8,7 +8,7 @@ import sys
 
 import klayout.lay as lay
 
-CELLS = ["comparator", "sr_latch", "dac_driver", "dac_switch", "dac_resistor"]
+CELLS = ["comparator", "sr_latch", "retime", "dac_driver", "dac_switch", "dac_resistor"]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 

@@ -173,3 +173,10 @@ def test_noise_per_period_gives_the_in_band_rms():
     band = (frequency >= 1e3) & (frequency <= 500e3)
     rms = math.sqrt(np.mean(density[band]) * (500e3 - 1e3))
     assert rms == pytest.approx(30e-6, rel=0.05)
+
+
+def test_long_records_keep_the_tone_frequencies():
+    assert modelbench.tone_bins(modelbench.RECORD) == list(modelbench.TONE_BINS)
+    for short, long in zip(modelbench.TONE_BINS, modelbench.tone_bins(4 * modelbench.RECORD)):
+        assert long % 2 == 1
+        assert long / (4 * modelbench.RECORD) == pytest.approx(short / modelbench.RECORD, abs=1 / (4 * modelbench.RECORD))

@@ -1,9 +1,9 @@
 # Layout of the comparator-to-DAC path
 
-The five cells between the second integrator's output and the DAC currents are drawn: the
-comparator, the SR latch, the DAC driver, the DAC switch and the DAC resistors. Each has a short
-Magic Tcl script in layout/ that places the kit's device generators, wires them with paint and
-labels its ports on metal. `make layout` runs the five scripts and writes build/gds. The OTAs, the
+The six cells between the second integrator's output and the DAC currents are drawn: the
+comparator, the SR latch, the retiming latch, the DAC driver, the DAC switch and the DAC resistors.
+Each has a short Magic Tcl script in layout/ that places the kit's device generators, wires them
+with paint and labels its ports on metal. `make layout` runs the six scripts and writes build/gds. The OTAs, the
 bias, the trimmed capacitor arrays and the wires between cells are not drawn, so the benches keep
 estimated loads on those nets.
 
@@ -18,9 +18,10 @@ function and power benches simulate the extracted path.
 |---|---|---|---|
 | comparator | input pair as a cross-quad with a dummy at each row end, latch pair and output buffers mirrored about the same axis | 792 | 94.4 |
 | sr_latch | set and reset halves mirrored, dout buffer on q and its dummy on qb mirrored | 229 | 36.0 |
+| retime | delay chain in the middle, the set and reset halves (clock gate and output NAND) mirrored about it | 425 | 70.5 |
 | dac_driver | p and n sides mirrored, drvp and drvn extract to the same wiring | 191 | 33.9 |
 | dac_switch | one cell for all four switches; PMOS in its own n-well tapped to vrefp | 142 | 24.2 |
-| dac_resistor | p and n halves mirrored, units interleaved in pairs (p p n n p p n n) with a dummy at each row end, each pair in its own guard ring | 1375 | 21.7 |
+| dac_resistor | p and n halves mirrored, units interleaved in pairs (p p n n p p n n) with a dummy at each row end, each pair in its own guard ring | 1256 | 21.7 |
 
 In the DAC resistors a grounded guard-ring line stands wherever a p pair meets an n pair. The two
 halves swing in opposite directions on every DAC edge, so any capacitance between them counts
@@ -43,6 +44,8 @@ configuration on the extracted layout, 2026-12-23.
 | comparator | offset_nominal (mV, magnitude) | at most 2 | 0.061 | 0.061 | 0.061 |
 | comparator | offset_sigma (mV, 30 samples at tt) | at most 10 | 4.96 | | |
 | sr_latch | delay (ns) | at most 0.2 | 0.155 | 0.171 | 0.141 |
+| retime | delay, clock to the later of rq and rqb (ns) | at most 1.6 | 1.327 | 1.460 | 1.208 |
+| retime | spread of that delay over decision times of 0.3 to 0.9 ns (ps) | at most 10 | 2.8 | 1.3 | 4.4 |
 | dac_driver | skew (ps) | at most 20 | 2.8 | 12.3 | 1.9 |
 | dac_switch | ron (Ohm) | at most 200 | 110.9 | 111.5 | 110.9 |
 | dac_resistor | rd1_mismatch (%, 30 samples at tt) | at most 0.3 | 0.233 | | |
@@ -57,6 +60,14 @@ The budgets behind the limits:
 - **Latch delay.** The plan's loop-delay budget is 1.0 ns at tt and 1.5 ns at the worst corner,
   with 0.12 and 0.2 ns for the latch. The row holds the worst-case share at every corner. The tt
   share is exceeded (0.155 ns), and the whole path stays inside its total (eld row).
+- **Retiming delay.** The specification's 3 ns loop-delay row must hold with the driver (0.25 ns)
+  and the switch and resistor (0.2 ns) behind the retiming latch, and 0.5 ns in reserve at the slow
+  corners. The delay chain uses long-channel inverters, whose delay moves less over the corners
+  than short ones. The delayed clock rises 1.10, 1.20 and 1.01 ns after the clock at tt, ss_cold
+  and ff_hot (retime bench), while the comparator and SR latch take 0.54, 0.61 and 0.50 ns at a
+  10 mV input (eld bench), so a decision may come about 0.5 ns late and still be retimed.
+- **Retiming spread.** The retimed DAC edge must not follow the decision time, which is the
+  reason the cell exists. 10 ps is 0.05 % of the clock period.
 - **Driver skew.** A p/n skew injects a common-mode step at both virtual grounds on every DAC edge,
   and a rise and fall difference of the same order that is not noise-shaped. 20 ps is 0.1 % of the
   clock period. The bench drives q and qb with equal complementary edges, so the figure is the
