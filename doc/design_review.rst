@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it with numbers and short
 behavioural runs of the loop. A second reading of the plan and the specification added the
-cases S1 and S2, and a review of the first cut at transistor level added P1 to P5. The table keeps each failing case, how severe it is, what was changed, and
+cases S1 and S2, and a review of the first cut at transistor level added P1 to P5. The table
+keeps each failing case, how severe it is, what was changed, and
 which bench, test or run in this project covers it now.
 
 .. list-table::
@@ -21,10 +22,13 @@ which bench, test or run in this project covers it now.
        -3 dBFS over tones and phases (median 65.5 dB), so the 66 dB SNDR row fails before
        any circuit loss.
      - high
-     - None inside the fixed architecture. Every other loss is held under 0.5 dB in total,
-       and the row stays on the pending list with its best figure. The 72 dB stretch needs a
-       third-order loop.
-     - Not covered yet: the loop model and its sndr row are on the pending list.
+     - Two changes inside the architecture. The NTF takes a double pole at 0.15
+       ((1 - z^-1)^2 / (1 - 0.15 z^-1)^2, out-of-band gain 3.0), worth about 1.2 dB in the
+       ideal loop, through Rd2 alone (43.2 kOhm). A retiming latch takes the input-dependent
+       decision time out of the DAC edge. The model then gives 66.14, 66.13 and 66.10 dB at tt,
+       ss_cold and ff_hot, and the ideal loop 65.98 dB on the same tones, so the row holds with
+       no margin of its own. The 72 dB stretch needs a third-order loop.
+     - model bench at every corner (sndr row); the attempts are in the design failures.
    * - R2
      - Each OTA's closed-loop lag adds loop delay that Rz does not see. With
        beta·GBW = 100 MHz on OTA2 the NTF near fs/4 reads 9 dB and SQNR drops 2.5 dB.
@@ -60,11 +64,11 @@ which bench, test or run in this project covers it now.
      - The SR latch drives the DAC directly, so each NRZ edge moves with the comparator's
        decision time, tau_r·ln(10 mV/abs(y)); a single delay at 10 mV hides the loss.
      - medium
-     - tau_r is budgeted under 25 ps at ss_cold, and the eld bench prints the delay at
-       0.1 mV, 10 mV and 300 mV for the model to use. On the extracted path tau_r reads
-       30.2 ps at ss_cold, over the budget, so the loss it costs is left to the loop model and
-       the item stands on the pending list.
-     - eld bench at every corner; the loop model (not built yet).
+     - The model showed the decision-time law costing ss_cold about 0.7 dB (tau_r 30 ps there,
+       over the 25 ps budget), so the plan's fallback was built: a retiming latch on a clock
+       delayed by about 1.1 ns. The loop delay is now 1.681 ns at 0.1, 10 and 300 mV alike at
+       tt, and Rz was re-sized to 688 Ohm for it.
+     - eld bench at every corner (delay at 0.1, 10 and 300 mV); retime bench (spread row).
    * - R7
      - A start-up test that times settling to the same run's final value passes a bias that
        stays at zero current.
@@ -81,11 +85,11 @@ which bench, test or run in this project covers it now.
      - Each block's shortest bench runs once at the crossings before the corners close.
      - make crossings (eld, stability, startup, noise and ntf at slow and fast hot at 1.71 V,
        and three crossings of passives against transistors), run again on 2026-12-23 with the
-       comparator-to-DAC path extracted and Rz re-sized. Every row held there. The worst
-       figures were 1.203 ns of loop delay, 31.3 ps of comparator tau_r and 6.91 dB of NTF
-       (ss_hot_lowv), 59.2 and 47.9 degrees of OTA1 and CMFB2 margin (ss_hot_rclow) and
-       36.7 uVrms of noise (ss_hot_lowv). Slow transistors with low RC land on trim code 14, one
-       step from the end code.
+       comparator-to-DAC path extracted, and again on the final circuit with the retiming
+       latch. Every row held there. The worst figures of the last run were 2.30 ns of loop
+       delay (over the 2 ns stretch) and 6.66 dB of NTF (ss_hot_lowv), 59.2 and 47.3 degrees of
+       OTA1 and OTA2 margin (ss_hot_rclow) and 36.7 uVrms of noise (ss_hot_lowv). Slow
+       transistors with low RC land on trim code 14, one step from the end code.
    * - S1
      - The benches found the trim code on a replica that no cell contained, so a chip's user
        had no way to find it, and the search ran at each corner's temperature, hiding the
@@ -101,43 +105,53 @@ which bench, test or run in this project covers it now.
      - Once the sndr row stands as out of reach, nothing limits the circuit's own SNDR loss,
        so a 2 dB or 10 dB loss from a slow comparator would pass.
      - high
-     - A project row at every corner will hold the model's SNDR loss to 0.5 dB against the
-       ideal loop, over the same fixed tones and starting phases. The 66 dB row is unchanged.
-     - Not built yet: the loop model is on the pending list with this row.
+     - The project row sndr_loss holds the model's SNDR loss to 0.5 dB against the ideal loop
+       (design coefficients, ideal blocks) over the same fixed tones and phases, at every
+       corner: -0.16, -0.15 and -0.11 dB. Before the retiming latch ss_cold lost 0.63 dB.
+     - model bench at every corner; the planted fault that leaves Rz out
+       (tests/faults/rz_sized_for_zero_delay.patch) loses 0.86, 1.56 and 0.63 dB and is caught.
    * - P1
      - The 8192-cycle transistor spectrum at tt gave 69.0 dB at bin 41, where the ideal
        continuous-time loop gives about 66 dB, so a model built from the element values alone
        would judge a different circuit.
      - high
-     - The loop model will take the loop filter's realised coefficients from transistor runs at
-       each corner and must reproduce the recorded spectrum within 1.5 dB at the same case.
-     - Not built yet: model/spectrum_check on the pending list.
+     - The model fits its loop filter to transistor runs at each corner (ac responses and DAC
+       pulses to y, within 0.1 % at the sampling instants), and its NTF lies within 0.28 dB of
+       the 256-cycle transistor run. One 8192-cycle record scatters by about 1 to 1.6 dB rms with
+       the noise seed alone, so the bench prints the case's mean and spread over 32 seeds. The
+       final circuit's record (64.33 dB) sits 2.6 dB under the model's mean (66.96 dB) with a
+       flat floor below 100 kHz that the model lacks: an unshaped input error, not found yet.
+     - model bench at tt (spectrum_check figures); make spectrum; open on the pending list.
    * - P2
      - The DAC edge moves with the comparator's decision time (0.824 ns at 0.1 mV and 0.702 ns
        at 300 mV at tt on the schematic), and that pulse-width error is not noise-shaped.
      - medium
-     - The model will follow the delay law that the eld bench measures at each corner. On the
-       extracted path the law reads 1.022, 0.927 and 0.862 ns at 0.1, 10 and 300 mV at tt.
-     - eld bench at every corner; the loop model (not built yet).
+     - The model follows the delay law that its own delay-law bench measures on the extracted
+       path at each corner, for each DAC and direction. Before retiming the law read 0.969 to
+       0.797 ns from 0.04 to 316 mV at tt and cost ss_cold about 0.7 dB; with the retiming latch
+       it is flat within 2 ps.
+     - delay-law bench inside the model bench at every corner; eld bench.
    * - P3
      - The NRZ DAC makes the loop sensitive to clock jitter, and no figure tells the user how
        clean the clock must be.
      - medium
-     - Jitter will be a seeded input of the model, swept by a make target, with the jitter for
-       1 dB of loss in the datasheet.
-     - Not built yet: model/long_runs on the pending list.
+     - Jitter is a seeded input of the model. White rms jitter of 11.7 ps costs 1 dB at tt and
+       5 ps costs 0.26 dB, and the datasheet asks for 5 ps or less.
+     - make jitter (2026-12-23), recorded in the datasheet.
    * - P4
      - Only a 0.9 V input common mode was simulated. A charge amplifier at 0.6 V puts the first
        virtual grounds at 0.75 V, near the input pair's headroom at ss_cold.
      - medium
-     - A make target will run the transistor modulator at input common modes from 0.6 to 1.2 V
-       at tt and ss_cold, and the datasheet will state the range that holds the rows.
-     - Not built yet: input_cm_sweep on the pending list.
+     - make input_cm runs the NTF and stability benches at 0.6 to 1.2 V at the three corners.
+       Every row holds; the tightest are CMFB1 at 45.8 degrees (ff_hot, 0.6 V) and OTA1's input
+       pair with 74 mV of headroom (ff_hot, 1.2 V). The model at 0.6 V gives 66.06 and 66.16 dB
+       at tt and ss_cold. The datasheet states 0.6 to 1.2 V.
+     - make input_cm (2026-12-23), recorded with its table.
    * - P5
      - q dips by 0.12 V at each clock edge while the decision holds, and the extracted path at
        ss_cold was untested.
      - low
      - The eld bench holds four decisions and prints the largest disturbance at the DAC switch
-       gates and at q. On the extracted path the gates move by at most 0.19, 0.16 and 0.35 mV
-       (tt, ss_cold, ff_hot) while q dips by 122, 99 and 136 mV.
+       gates and at q. With the retiming latch the gates move by at most 0.13, 0.10 and 0.22 mV
+       (tt, ss_cold, ff_hot) while q dips by 122, 100 and 136 mV.
      - eld bench at every corner (held_gate_disturbance_mv).

@@ -8,11 +8,12 @@ filter in front of it.
 
 The loop filter is a chain of two active-RC integrators in feedback form, each built on a fully
 differential two-stage Miller OTA with resistive-sensing common-mode feedback. A StrongARM
-comparator and an SR latch quantise the second integrator's output on the rising clock edge, and
-two NRZ resistive DACs feed the bit back to both summing nodes. The clock-to-DAC delay is
-compensated by a resistor Rz in series with the second integrating capacitor. The DAC2 current
-then also reaches the comparator through Rz as a direct path, and the noise transfer function stays
-(1 - z^-1)^2 with the excess loop delay included.
+comparator and an SR latch quantise the second integrator's output on the rising clock edge, a
+retiming latch passes the decision on at a fixed delay from a delayed clock, and two NRZ
+resistive DACs feed the bit back to both summing nodes. The clock-to-DAC delay is compensated by
+a resistor Rz in series with the second integrating capacitor. The DAC2 current then also reaches
+the comparator through Rz as a direct path, and the noise transfer function is
+(1 - z^-1)^2 / (1 - 0.15 z^-1)^2 with the excess loop delay included.
 
 ```
  inp/inn ─Rin─┬─────────┐              ┌─R21─┬────────────┐
@@ -20,73 +21,75 @@ then also reaches the comparator through Rz as a direct path, and the noise tran
               └──┤OTA1├─┴── x1 ────────┘  ┌──┴─┤  OTA2  ├─┴── y ──► StrongARM ──► SR latch ──┬──► dout
    DAC1 ─Rd1─────┘    └─────────────────  │    └────────┘             ▲ clk                 │
    DAC2 ─Rd2──────────────────────────────┘                                                 │
-        ▲ switches on vrefp/vrefn ◄── drivers ◄──────────────────────────────────────────────┘
+        ▲ switches on vrefp/vrefn ◄── drivers ◄── retiming latch (delayed clk) ◄──────────────────┘
    bias: beta multiplier with start-up ─► OTA1, OTA2     vcm = (vrefp + vrefn)/2 by divider
 ```
 
 ## Results
 
-The comparator, SR latch, DAC driver, DAC switches and DAC resistors are drawn (doc/layout.md),
-and every bench that contains them simulates their extracted netlists: eld, ntf, function and
-power, and noise, stability and offset, where the comparator loads y. The OTAs, the bias, the
-trimmed loop filter and the wires between cells are schematics with estimated loads. The figures
-below come from `signoff run signoff/kemdelta.toml` on 2026-12-23 on this commit's circuits, at tt,
-ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot (ff, 1.89 V, 85 C, RC low), with offset from the
-30-sample mismatch run at tt. The loop model is not built, so no figure is from a model. Power
-is a row at tt only, and its other corners, from a `signoff sim` run of the same day, are shown
-in parentheses.
+Every row of the specification is met at tt, ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot
+(ff, 1.89 V, 85 C, RC low), with the comparator-to-DAC path extracted and the OTAs, the bias, the
+trimmed loop filter and the wires between cells as schematics with estimated loads. The figures
+below come from `signoff run signoff/kemdelta.toml` on 2026-12-23, with offset from the 30-sample
+mismatch run at tt. The kemdelta datasheet gives every figure with its source and run, the long
+runs on the loop model and the curves.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
+| SNDR at -3 dBFS, mean of eight tones (dB) | at least 66 (stretch 72) | 66.14 | 66.13 | 66.10 | model |
+| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | -0.16 | -0.15 | -0.11 | model |
+| model NTF against transistors near fs/4 (dB) | at most 2 | 0.07 | 0.28 | 0.02 | model, transistors |
 | input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 31.5 | 29.7 | 32.3 | noise |
-| excess loop delay at 10 mV, extracted path (ns) | at most 3 (stretch 2) | 0.927 | 1.047 | 0.833 | eld |
-| OTA1 phase margin in the loop (deg) | at least 55 | 69.4 | 75.2 | 60.9 | stability |
-| OTA2 phase margin in the loop (deg) | at least 45 | 61.4 | 69.2 | 52.0 | stability |
-| CMFB1 phase margin (deg) | at least 45 | 62.9 | 68.5 | 55.0 | stability |
-| CMFB2 phase margin (deg) | at least 45 | 57.6 | 64.5 | 49.4 | stability |
+| excess loop delay, extracted path (ns) | at most 3 (stretch 2) | 1.681 | 1.862 | 1.519 | eld |
+| OTA1 phase margin in the loop (deg) | at least 55 | 69.4 | 75.1 | 60.9 | stability |
+| OTA2 phase margin in the loop (deg) | at least 45 | 58.4 | 66.4 | 49.0 | stability |
+| CMFB1 phase margin (deg) | at least 45 | 62.9 | 68.5 | 55.1 | stability |
+| CMFB2 phase margin (deg) | at least 45 | 62.9 | 68.7 | 55.4 | stability |
 | bias start-up after the ramp (us) | at most 5 | 0 | 0 | 0 | startup |
 | input-referred offset sigma, 30 samples (mV) | at most 5 | 3.61 | | | offset |
-| power, supply and references (mW) | at most 12 at tt | 6.11 | (3.85) | (9.27) | power |
-| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.038 | | | function |
-| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.34 | 6.60 | 6.15 | ntf |
-| SNDR at -3 dBFS on the loop model (dB) | at least 66 (stretch 72) | not built | not built | not built | model |
-| model NTF against transistors near fs/4 (dB) | at most 2 | not built | not built | not built | model |
+| power, supply and references (mW) | at most 12 at tt | 6.14 | | | power |
+| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.041 | | | function |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 5.99 | 6.47 | 5.76 | ntf |
 
-The bias current is already within 5 % of its full-supply value when each ramp ends (it enters
-the band 0.90 us into the 1 us ramp and 907 us into the 1 ms ramp at tt), so the start-up figure is
-0 us. The offset sigma rose from 3.26 mV when the extracted comparator became y's load, which
-changed the fixed-seed draws. The drawn cells' own rows are in doc/layout.md. Other figures that
-the benches print:
+The SNDR row holds by about 0.1 dB, inside the scatter of an eight-tone mean, and the ideal loop
+gives 65.98 dB on the same tones, so the row has no margin of its own. The design failures record
+the two changes that brought the model there from 64.6 dB: the NTF's double pole and the retiming
+latch. Other figures that the benches print:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
 | trim code (residual at 27 C, %) | 6 (0.00) | 1 (-0.77) | 13 (-1.11) | every loop bench |
-| OTA1 / OTA2 loop unity-gain frequency (MHz) | 707 / 712 | 534 / 577 | 893 / 834 | stability |
-| comparator regeneration tau_r (ps) | 21.3 | 30.2 | 17.7 | eld |
-| loop delay at 0.1 mV / 300 mV (ns) | 1.022 / 0.862 | 1.185 / 0.967 | 0.914 / 0.774 | eld |
-| comparator / latch / driver / switch and resistor delay (ns) | 0.374 / 0.180 / 0.229 / 0.145 | 0.423 / 0.200 / 0.253 / 0.171 | 0.344 / 0.163 / 0.209 / 0.119 | eld |
-| DAC switch on resistance (Ohm) | 114 | 114 | 119 | eld |
-| largest switch-gate disturbance in a held decision (mV) | 0.19 | 0.16 | 0.35 | eld |
+| OTA1 / OTA2 loop unity-gain frequency (MHz) | 707 / 559 | 533 / 462 | 891 / 645 | stability |
+| OTA1 / OTA2 closed-loop lag fitted by the model (MHz) | 1099 / 317 | 542 / 266 | 1230 / 409 | model |
+| loop delay at 0.1 mV / 300 mV (ns) | 1.681 / 1.681 | 1.862 / 1.862 | 1.521 / 1.520 | eld |
+| comparator / SR latch delay (ns) | 0.374 / 0.170 | 0.424 / 0.190 | 0.344 / 0.153 | eld |
+| clock to retimed output / driver / switch and resistor (ns) | 1.342 / 0.222 / 0.118 | 1.480 / 0.245 / 0.137 | 1.219 / 0.203 / 0.099 | eld |
+| comparator regeneration tau_r (ps) | 21.3 | 30.1 | 17.7 | eld |
+| DAC switch on resistance (Ohm) | 111 | 114 | 117 | eld |
+| largest switch-gate disturbance in a held decision (mV) | 0.13 | 0.10 | 0.22 | eld |
 
-The comparator's tau_r misses the plan's 25 ps budget at ss_cold on the extracted path. It stands
-on the pending list until the loop model shows what the decision-time spread costs.
+The comparator's tau_r misses the plan's 25 ps budget at ss_cold. Since the retiming latch takes
+the DAC edge from the delayed clock, tau_r now only sets how late a decision may come. At ss_cold
+the comparator and SR latch take about 0.75 ns at 0.1 mV (the 10 mV figures plus tau_r·ln 100),
+0.45 ns before the delayed clock rises (1.20 ns in the retime bench).
 
 ## Long transistor spectrum
 
-`make spectrum` was run once at tt on 2026-12-23, on the schematic path before any cell was drawn
-and with Rz at 306 Ohm: 8192 bits after 64 settling cycles, with a
--3 dBFS tone at bin 41 (250.2 kHz). It gave an SNDR of 69.0 dB in the 500 kHz band, in about
-50 minutes of CPU. Devices are silent in ngspice's transient, so this figure holds quantisation
-noise and distortion only (the noise bench's 31.5 uVrms would limit the SNR to 84 dB). The ideal
-error-feedback loop of the tests gives 66.3 dB at the same tone, so one record at one tone says
-little about the 66 dB row, which is judged on the loop model at several tones once the model is
-built.
+`make spectrum` runs the whole transistor modulator at tt for 8192 bits after 64 settling cycles,
+with a -3 dBFS tone at bin 41 (250.2 kHz). Devices are silent in ngspice's transient, so the
+record holds quantisation noise and distortion only. It was run three times on 2026-12-23:
 
-It was run again at tt the same day on the extracted comparator-to-DAC path with Rz at 377 Ohm,
-with the same case, and gave 67.0 dB in 33 minutes. The 2 dB between the two records is not
-explained yet. The path's longer and more input-dependent delay (1.022 ns at 0.1 mV against
-0.862 ns at 300 mV, where the schematic path gave 0.824 and 0.702 ns) is one candidate, and the
-loop model is the place to separate it from the choice of tone.
+| circuit | SNDR (dB) | model at the same case, mean of 32 noise seeds (dB) |
+|---|---|---|
+| schematic path, Rz = 306 Ohm, NTF (1 - z^-1)^2 | 69.0 | not run |
+| extracted path, Rz = 377 Ohm, NTF (1 - z^-1)^2 | 67.0 | 65.75, 1.62 rms (model runs outside the benches) |
+| final: extracted path with the retiming latch, Rz = 688 Ohm, NTF pole at 0.15 | 64.33 (43 minutes) | 66.96, 0.86 rms (model bench) |
+
+One record at one tone scatters by 1 to 1.6 dB rms with the noise seed alone, so it says little
+about the sndr row, which is judged on the model over eight tones. The final record still sits
+2.6 dB under the model's mean. Its floor below 100 kHz is flat near -95 dBFS per bin, where the
+model's keeps falling, which points at an unshaped input error that the model does not hold. This
+is on the pending list, and the kemdelta datasheet shows both spectra.
 
 ## Continuous integration
 
@@ -102,7 +105,7 @@ built yet.
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | analog in | differential input, 1 V peak differential full scale, common mode 0.9 V; resistive (Rin = 20 kOhm to a virtual ground) |
+| inp, inn | analog in | differential input, 1 V peak differential full scale, common mode 0.6 to 1.2 V; resistive (Rin = 20 kOhm to a virtual ground) |
 | clk | in | 50 MHz, 50 % duty; the comparator decides on the rising edge |
 | vrefp, vrefn | in | DAC reference, 1.4 V and 0.4 V; their midpoint is the OTAs' common-mode reference |
 | trim3..trim0 | in | RC trim code, static, 0 to 15, 6 nominal (trim0 is the LSB) |
@@ -113,18 +116,25 @@ built yet.
 
 ## Loop coefficients
 
-The circuit realises g·L(s), with g = 0.10 comparator volts per DAC unit and
-L(s) = k2/(sT)^2 + k1/(sT) + k0. With the excess loop delay a fraction tau of the clock period T,
-the NTF is exactly (1 - z^-1)^2 for k2 = 1, k1 = 1.5 + tau and k0 = tau·(1.5 + tau/2). The
-elements are Rin = Rd1 = 20 kOhm, C1 = 4.0 pF, R21 = 20 kOhm, C2 = 2.5 pF, Rd2 = 53.4 kOhm, and
-Rz = g·k0·Rd2. The eld bench measures 0.927 ns from the clock edge to the DAC current at tt on the
-extracted comparator-to-DAC path (run of 2026-12-23, tau = 0.046), which gives Rz = 377 Ohm
-(kemdelta/loop.py holds the equations, so
-`python3 -c "from kemdelta import loop; print(loop.rz_and_rd2(0.927/20))"` gives both values).
-Rd2 moves by less than 0.1 % with tau and stays at its drawn value. Rz is four res_high_po units
-of 1.51 kOhm in parallel. The OTAs' closed-loop lag is not in Rz and shows in the realised NTF
-near fs/4, 6.34 dB at tt against 6.0 dB for the ideal loop. The extracted path with the
-schematic's Rz of 306 Ohm gave 6.77 dB there.
+The circuit realises g·L(s) with L(s) = k2/(sT)^2 + k1/(sT) + k0. With the excess loop delay a
+fraction tau of the clock period T, the NTF is exactly (1 - z^-1)^2 / (1 - p z^-1)^2 for
+k2 = (1 - p)^2, k1 = k2 (tau + 1/2) + 1 - p^2 and k0 = 2 (1 - p) - k1 (1 - tau) - k2 (1 - tau)^2/2.
+With p = 0 these are the familiar k2 = 1, k1 = 1.5 + tau and k0 = tau (1.5 + tau/2). kemdelta
+uses p = 0.15. A single-bit loop sees no gain at the comparator, and at -3 dBFS it does about
+1.2 dB better with the NTF's out-of-band gain at 3.0 than at 4.
+
+The elements are Rin = Rd1 = 20 kOhm, C1 = 4.0 pF, R21 = 20 kOhm and C2 = 2.5 pF, so
+a1 a21 = 0.10 and the comparator sees g = 0.10/(1 - p)^2 = 0.138 V of y per DAC unit. Rd2 and Rz
+then follow from g k1 = a1 Rz/R21 + T/(Rd2 C2) and g k0 = Rz/Rd2. The eld bench measures 1.681 ns
+from the clock edge to the DAC current at tt on the extracted path with the retiming latch (run of
+2026-12-23, tau = 0.084), which gives Rd2 = 43.2 kOhm and Rz = 688 Ohm
+(`python3 -c "from kemdelta import loop; print(loop.rz_and_rd2(1.681/20, pole=0.15))"`). Rz is
+four res_high_po units of 2.75 kOhm in parallel.
+
+The OTAs' closed-loop lag is not in Rz. The loop model fits OTA2's lag at 266 to 409 MHz over the
+corners, and the realised NTF near fs/4 reads 5.99 dB at tt in the transistor run, against 5.87 dB
+for the ideal loop at the same case. Scaling Rz by 0.7 to 1.15 in the model moved the SNDR by no
+more than its scatter, so Rz stays at its design value (see the design failures).
 
 ## Trimming the RC product
 
@@ -146,30 +156,59 @@ resistor's drift after a static trim is included in every figure. The corners la
 
 ## Running it
 
-The project needs ngspice, Magic, the sky130A PDK under $PDK_ROOT, Python 3 with NumPy, and
-`signoff`, the sign-off command installed on this machine. signoff's last line is the verdict, and
+The project needs ngspice, Magic, the sky130A PDK under $PDK_ROOT, Python 3 with NumPy, SciPy
+and matplotlib (`make deps` installs them from the package registry), and `signoff`, the sign-off command installed on this machine. signoff's last line is the verdict, and
 only SIGNOFF PASS means signed off (SIGNOFF OPEN means that everything that failed is on the
 pending list).
 
 On a fresh machine three commands do the work:
 
-    make layout       # the five drawn cells, from layout/*.tcl into build/gds
+    make layout       # the six drawn cells, from layout/*.tcl into build/gds
     make modulator    # the whole modulator at tt: function, ntf and power benches, printing their figures
     make test         # the measurement code's tests
 
 Each bench can be run alone at one corner, for example `make eld CORNER=ss_cold`. `make signoff`
-runs every configuration at every corner, as CI does (`bash .ci/run`). `make spectrum` runs an
-8192-cycle transistor spectrum at tt (outside CI, about 50 minutes) and prints its SNDR.
+runs every configuration at every corner, as CI does (`bash .ci/run`). The longer runs are make
+targets outside CI, and their results are recorded in the datasheet:
+
+| target | what it runs | time on 8 cores |
+|---|---|---|
+| `make model` | the loop model bench at the three corners, with its block runs | 4 minutes |
+| `make amplitude` | model SNDR from -80 to 0 dBFS at the three corners | 5 minutes |
+| `make long` | 262,144-cycle model records of the eight tones at the three corners | 3 minutes |
+| `make jitter` | model SNDR against rms clock jitter at tt | 5 minutes |
+| `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 10 minutes |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes |
+| `make spectrum` | an 8192-cycle transistor spectrum at tt | 35 minutes |
+| `make plots` | the datasheet's curves, from the runs above | seconds |
+
 `make pictures` redraws the layout pictures in doc/ with KLayout's Python ($PYTHON_EXE).
+
+## The loop model
+
+kemdelta/model.py is the loop as a linear state-space system between events: the two integrators
+with Rz in series with C2, each OTA's finite gain as a leak and its closed-loop lag as one pole,
+driven by the input and the two DACs. Between clock and DAC edges the inputs are constant or a
+sine, so the state moves exactly in the eigenbasis of the state matrix. At each clock edge the
+comparator samples y against its threshold, which depends on the last decision, and each DAC
+switches after the delay that its own path shows for that direction and for abs(y). The model
+bench (kemdelta/modelbench.py, bench model in the sign-off configuration) runs the blocks at the
+corner first through signoff's header and netlist: the delay-law bench on the extracted path, the
+loop filter's ac and pulse responses from each DAC to y (to which the filter is fitted, within
+0.1 % at the sampling instants), the noise bench, the comparator's offset bench and its own
+256-cycle transistor NTF run. It prints every parameter that it uses, then the SNDR of eight fixed
+tones over 65,536 cycles (the row judges their mean), the same for the ideal loop, and the NTF
+against the transistor run. It takes about 200 s of CPU for the block runs and 21 s for the model
+at one corner.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file, as SPICE subcircuits: ota1, ota2, bias, loop_filter, trim_replica, comparator, sr_latch, dac_driver, dac_switch, dac_resistor, modulator |
+| cells/ | one block a file, as SPICE subcircuits: ota1, ota2, bias, loop_filter, trim_replica, comparator, sr_latch, retime, dac_driver, dac_switch, dac_resistor, modulator |
 | layout/ | one Magic Tcl script for each drawn cell, the drawing procedures that the latch and driver share, and the picture script |
 | benches/ | ngspice testbenches, one for each figure, shared fragments in benches/include, and the crossing corners (crossings.toml) for make crossings |
-| kemdelta/ | Python measurement code (spectra, SNDR, realised NTF, waveform reader, bench post-processing) and the loop coefficient equations that size Rz |
+| kemdelta/ | Python measurement code (spectra, SNDR, realised NTF, waveform reader, bench post-processing), the loop coefficient equations that size Rz and Rd2, the loop model, its parameter fits and bench, and the datasheet's plots |
 | tests/ | tests of the measurement code, the inputs they write in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the modulator's sign-off configuration with the locked limits, one configuration for each drawn cell, and the pending list |
-| doc/ | design review table, design failures, layout notes and pictures |
+| doc/ | datasheet and its curves, design review table, design failures, layout notes and pictures, input common-mode sweep |

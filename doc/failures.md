@@ -194,3 +194,15 @@ loop filter fitted in the run before the OTA2 change and an independent set of s
 standard error of 0.35 dB, so no Rz beats the design value by more than the scatter, and Rz was
 left as the design equations give it. The single-bit second-order loop at -3 dBFS sits at its
 ceiling here: the ideal loop gives 65.98 dB on the row's tones and 66.35 dB on the sixteen.
+
+## Transistor spectrum 2.6 dB under the model
+On the final circuit `make spectrum` gave 64.33 dB at tt (bin 41 of 8192, -3 dBFS, 2026-12-23),
+where the model bench at the same case gives 66.96 dB mean over 32 noise seeds (0.86 dB rms,
+lowest 64.96 dB). On the circuit before the NTF pole and the retiming latch the same comparison
+stood the other way: the transistor record gave 67.0 dB against a model mean of 65.75 dB (1.62 dB
+rms, model runs outside the benches), inside the model's spread. The realised NTF, y's rms and
+the low harmonics agree within 1 % or 0.05 dB. The difference is a flat floor near -95 dBFS per
+bin below about 100 kHz in the transistor record, where the model's floor keeps falling, so an
+unshaped error at the input is missing from the model. The DAC's rising and falling edges differ in
+shape beyond their half-value times, which the model does not hold, and is the first candidate. Not
+fixed: it stays on the pending list.

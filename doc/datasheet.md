@@ -1,0 +1,173 @@
+# kemdelta datasheet
+
+kemdelta is a second-order, single-bit, continuous-time delta-sigma modulator on SKY130's 1.8 V
+devices. It digitises a 500 kHz band at a 50 MHz clock (OSR 50) for a piezoelectric readout
+channel, and its input is a pair of 20 kOhm resistors that the charge amplifier drives directly,
+with no anti-alias filter in front.
+
+## Design
+
+Two active-RC integrators in feedback form make the loop filter. Each is built on a fully
+differential two-stage Miller OTA with resistive-sensing common-mode feedback, and both
+integrating capacitors carry a 4-bit trim array for the RC product. A StrongARM comparator
+decides on the rising clock edge and an SR latch holds the decision. A retiming latch passes it on
+about 1.3 ns later, on a clock delayed by a chain of long-channel inverters, so the DAC edges keep
+the same delay whatever the comparator's input (1.681 ns at tt from the clock edge to the DAC
+current). Two NRZ resistive DACs return the bit to both summing nodes, from vrefp and vrefn
+through their switches. A beta-multiplier bias with start-up feeds the OTAs.
+
+The loop delay is compensated by Rz = 688 Ohm in series with the second integrating capacitor,
+which forms a direct path from DAC2 to the comparator. The loop is designed for the noise transfer
+function (1 - z^-1)^2 / (1 - 0.15 z^-1)^2 at the extracted delay. Its out-of-band gain of 3.0,
+against 4 for the plain double zero, is worth about 1.2 dB of SNDR at -3 dBFS for a single-bit
+loop. The elements are Rin = Rd1 = 20 kOhm, C1 = 4.0 pF, R21 = 20 kOhm, C2 = 2.5 pF,
+Rd2 = 43.2 kOhm and Rz = 688 Ohm. The comparator sees 0.138 V of y per DAC unit, and the
+design equations are in kemdelta/loop.py.
+
+The comparator, SR latch, retiming latch, DAC driver, DAC switches and DAC resistors are drawn
+(see "Layout of the comparator-to-DAC path"), and every bench that contains them simulates their
+extracted netlists. The OTAs, the bias, the trimmed capacitor arrays and the wires between cells
+are schematics with estimated loads.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | analog in | differential input, 1 V peak differential full scale; 20 kOhm to a virtual ground on each side |
+| clk | in | 50 MHz, 50 % duty; the comparator decides on the rising edge |
+| vrefp, vrefn | in | DAC reference, 1.4 V and 0.4 V; their midpoint is the OTAs' common-mode reference |
+| trim3..trim0 | in | RC trim code, static, 0 to 15, 6 nominal (trim0 is the LSB) |
+| rtest_a, rtest_b | analog | test pins of the replica resistor |
+| ctest_a, ctest_b | analog | test pins of the replica MIM capacitor |
+| dout | out | bitstream, 1 when y is positive; valid from about 1 ns after a rising edge to the next rising edge, so sample it on the falling edge |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply vdd | 1.71 to 1.89 V |
+| temperature | -40 to 85 C |
+| clock | 50 MHz, rms jitter under 5 ps for 0.25 dB of SNDR loss |
+| DAC reference | vrefp = 1.4 V, vrefn = 0.4 V |
+| input common mode | 0.6 to 1.2 V (see the application notes) |
+| input signal | 1 V peak differential full scale, band 1 kHz to 500 kHz |
+
+## Performance
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot (ff, 1.89 V,
+85 C, RC low). The source column says where each figure comes from: the loop model, whose
+parameters come from transistor runs of the blocks at the same corner, or the transistor
+benches on the extracted comparator-to-DAC path with the other blocks as schematics. Unless a row
+says otherwise, the figures are from `signoff run signoff/kemdelta.toml` on 2026-12-23.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| SNDR, -3 dBFS, mean of eight tones, 65,536 cycles (dB) | at least 66 (stretch 72) | 66.14 | 66.13 | 66.10 | model |
+| SNDR of the worst of those tones, bin 197 (dB) | | 62.30 | 62.45 | 62.75 | model |
+| SNDR loss against the ideal loop (dB) | at most 0.5 | -0.16 | -0.15 | -0.11 | model |
+| model NTF near fs/4 against the transistors (dB) | at most 2 | 0.07 | 0.28 | 0.02 | model and transistors |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 5.99 | 6.47 | 5.76 | transistors |
+| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.041 | | | transistors |
+| input-referred noise, 1 kHz to 500 kHz (uVrms) | at most 100 | 31.5 | 29.7 | 32.3 | transistors, a .noise estimate |
+| excess loop delay, clock edge to DAC current (ns) | at most 3 (stretch 2) | 1.681 | 1.862 | 1.519 | transistors |
+| OTA1 / OTA2 phase margin in the loop (deg) | at least 55 / 45 | 69.4 / 58.4 | 75.1 / 66.4 | 60.9 / 49.0 | transistors |
+| CMFB1 / CMFB2 phase margin (deg) | at least 45 | 62.9 / 62.9 | 68.5 / 68.7 | 55.1 / 55.4 | transistors |
+| bias start-up after the supply ramp (us) | at most 5 | 0 | 0 | 0 | transistors |
+| input-referred offset sigma, 30 samples (mV) | at most 5 | 3.61 | | | transistors |
+| power, supply and references (mW) | at most 12 at tt | 6.14 | | | transistors |
+
+Every row of the specification is met. The SNDR row is met by about 0.1 dB at each corner,
+which is less than the scatter of an eight-tone mean: the ideal loop itself gives 65.98 dB on
+these tones and 66.35 dB on sixteen others. The stretch SNDR of 72 dB needs a third-order loop.
+Devices are silent in ngspice's transient, so the transistor records hold quantisation noise and
+distortion only. The model adds the noise bench's input-referred noise as a seeded sequence,
+which costs about 0.1 dB.
+
+### Long runs
+
+These are make targets on the loop model, each with its own block runs at the corner, run on
+2026-12-23.
+
+| figure | tt | ss_cold | ff_hot | target |
+|---|---|---|---|---|
+| peak SNDR (dB), at dBFS | 66.14 at -3 | 66.13 at -3 | 66.10 at -3 | `make amplitude` |
+| dynamic range (dB) | 71.5 | 71.6 | 71.3 | `make amplitude` |
+| overload, 6 dB under the peak (dBFS) | -0.5 | -0.5 | -0.5 | `make amplitude` |
+| SNDR, 262,144 cycles, mean of the eight tones (dB) | 66.00 | 66.03 | 66.14 | `make long` |
+| worst of those tones (dB) | 62.16 | 62.41 | 62.50 | `make long` |
+| rms clock jitter for 1 dB of SNDR loss (ps) | 11.7 | | | `make jitter` |
+
+The dynamic range extends the small-signal law (SNDR = amplitude + DR) from the points at -20 dBFS
+and below. SNDR falls by 4.4 dB at -1 dBFS and by 12 dB at -0.5 dBFS, so the usable input ends
+near -1 dBFS.
+
+### Transistor spectrum and the model
+
+`make spectrum` runs the whole transistor modulator at tt for 8192 bits after 64 settling cycles,
+with a -3 dBFS tone at bin 41 (250.2 kHz). On the final circuit it gave 64.33 dB (2026-12-23, 43
+minutes). The model at the same case gives 66.69 dB for its first noise seed and 66.96 dB mean over
+32 seeds, with a spread of 0.86 dB rms and a lowest value of 64.96 dB. The two records agree on
+what does not depend on a single record (y's rms 0.168 V in both, NTF near fs/4 6.00 against
+6.04 dB, second and third harmonics together at -55.7 dBc in both), but the transistor record's
+SNDR sits 2.6 dB under the model's mean. The spectra show where: below about 100 kHz the
+transistor record's floor is flat near -95 dBFS per bin, where the model's keeps falling to about
+-110 dBFS. A flat floor there is an error that the loop does not shape, entering at the input.
+A difference between the DAC's rising and falling edges beyond their half-value times, which the
+model's delay law does not hold, would add such an error; this is not confirmed yet, and the
+item is on the pending list.
+
+## Application notes
+
+### Input common mode
+
+With Rin = Rd1, the first integrator's virtual grounds sit halfway between the input common mode
+and 0.9 V, so a charge amplifier at 0.6 V puts them at 0.75 V. `make input_cm` runs the transistor
+modulator's 256-cycle NTF bench and the stability bench at input common modes of 0.6, 0.75, 0.9,
+1.05 and 1.2 V at the three corners. On 2026-12-23 every row held at every point: the NTF
+read 5.5 to 7.4 dB, and the smallest margins were CMFB1's 45.8 degrees at ff_hot and 0.6 V and
+OTA1's 58.3 degrees at ff_hot and 1.2 V. The loop model at 0.6 V gave 66.06 dB at tt and 66.16 dB at
+ss_cold. The input common mode must therefore lie between 0.6 and 1.2 V; below 0.6 V OTA1's tail
+device and CMFB1's margin run out first. The sweep's table is in "Input common-mode range".
+
+### Clock and its jitter
+
+The NRZ DACs take their edges from the clock, so the clock's jitter adds white noise at the input
+that the loop does not shape. In the model, white rms jitter costs 0.04 dB at 2 ps, 0.26 dB at
+5 ps, 1 dB at 11.7 ps and 2.3 dB at 20 ps (`make jitter`, tt, 2026-12-23). A clock with 5 ps rms
+of jitter or less keeps the loss to a quarter of a decibel. The comparator decides on the rising
+edge and the DAC edges follow it by 1.5 to 1.9 ns, so dout must be sampled on the falling edge.
+
+### Trimming the RC product
+
+Both integrating capacitors are a fixed MIM part plus a 4-bit binary array, so
+C = Cnom·(16 + trim)/22 with code 6 nominal. The code is static and is found once per part at room
+temperature from the replica resistor (one unit of Rin, pins rtest_a and rtest_b) and the replica
+MIM unit (pins ctest_a and ctest_b). Measure at 27 C the replica's resistance R (DC, for example
+1 V across it) and its capacitance C (AC, for example at 1 MHz). With R0 = 4999.18 Ohm and
+C0 = 182.0 fF, the ratio is r = R·C/(R0·C0) and the code is round(22/r - 16), which must lie
+between 1 and 14. The benches do exactly this at 27 C and then hold the code at the corner's
+temperature, and land on codes 1 (ss_cold), 6 (tt) and 13 (ff_hot).
+
+## Curves
+
+All curves are generated by kemdelta/plots.py (`make plots`) from the runs named above.
+
+![Output spectrum at tt](spectrum_tt.png)
+
+![Realised NTF at tt](ntf_tt.png)
+
+![SNDR against amplitude](sndr_amplitude.png)
+
+![SNDR against clock jitter](sndr_jitter.png)
+
+## Layout
+
+The drawn cells, pictured by layout/render.py from the GDS that `make layout` writes:
+
+![comparator](layout_comparator.png)
+![SR latch](layout_sr_latch.png)
+![retiming latch](layout_retime.png)
+![DAC driver](layout_dac_driver.png)
+![DAC switch](layout_dac_switch.png)
+![DAC resistors](layout_dac_resistor.png)
