@@ -1,20 +1,4 @@
-"""Loop model of the modulator: a linear loop filter between events, a clocked comparator and NRZ DACs.
-
-Time is in clock periods T. The loop filter is the state-space system
-
-    x1' = -leak1 x1 + b_in u + b1 d1          first integrator (OTA1, C1)
-    x1l' = lag1 (x1 - x1l)                    OTA1's closed-loop lag
-    w' = -leak2 w + x1l + b2 d2               charge on C2
-    y' = lag2 (w + z (x1l + b2 d2) - y)       Rz in series with C2, then OTA2's lag
-
-where u is the differential input and d1, d2 the differential DAC voltages, all in volts, and
-z = Rz C2 / T. Each leak is the integrator's loss from its OTA's finite gain. Between events the
-inputs are constant or a sine, so the state is advanced exactly in the eigenbasis of A.
-
-At each rising clock edge the comparator decides v = +1 when y is above its threshold, which
-depends on the last decision (offset and hysteresis). Each DAC then switches to -v Vref after a
-delay that follows the delay law of its own path for that direction and for abs(y - threshold).
-"""
+"""Loop model of the modulator: the loop filter between events, a clocked comparator, NRZ DACs."""
 
 import dataclasses
 import math
@@ -26,6 +10,17 @@ from kemdelta import loop
 
 @dataclasses.dataclass(frozen=True)
 class LoopFilter:
+    """Time is in clock periods T. The loop filter is the state-space system
+
+        x1' = -leak1 x1 + b_in u + b1 d1          first integrator (OTA1, C1)
+        x1l' = lag1 (x1 - x1l)                    OTA1's closed-loop lag
+        w' = -leak2 w + x1l + b2 d2               charge on C2
+        y' = lag2 (w + z (x1l + b2 d2) - y)       Rz in series with C2, then OTA2's lag
+
+    where u is the differential input and d1, d2 the differential DAC voltages, all in volts, and
+    z = Rz C2 / T. Each leak is the integrator's loss from its OTA's finite gain. Between events
+    the inputs are constant or a sine, so simulate advances the state exactly in the eigenbasis of A.
+    """
     b_in: float
     b1: float
     b2: float
@@ -126,7 +121,12 @@ class DelayLaw:
 
 @dataclasses.dataclass(frozen=True)
 class Quantiser:
-    """Comparator thresholds after a +1 and after a -1 decision, and the two DAC paths."""
+    """Comparator thresholds after a +1 and after a -1 decision, and the two DAC paths.
+
+    At each rising clock edge the comparator decides v = +1 when y is above the threshold that
+    the last decision sets. Each DAC then switches to -v vref after the delay of its own path for
+    that direction and for abs(y - threshold).
+    """
     threshold_after_high: float
     threshold_after_low: float
     dac1: DelayLaw

@@ -1,13 +1,4 @@
-"""Loop model bench: block runs at signoff's corner, then the model's figures.
-
-    python3 -m kemdelta.modelbench rows        sndr, ntf and sndr_loss rows (signoff bench model)
-    python3 -m kemdelta.modelbench amplitude   SNDR against input amplitude
-    python3 -m kemdelta.modelbench long        262,144-cycle records
-    python3 -m kemdelta.modelbench jitter      SNDR against rms clock jitter
-
-Run by signoff as a command bench, in the project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_VREFP and $SIGNOFF_VREFN set.
-"""
+"""Loop model bench: block runs at signoff's corner, then the model's figures."""
 
 import dataclasses
 import json
@@ -323,13 +314,25 @@ def _print(figures, out):
 
 COMMANDS = {"rows": rows, "amplitude": amplitude, "long": long_runs, "jitter": jitter}
 
+USAGE = """\
+usage: python3 -m kemdelta.modelbench {rows,amplitude,long,jitter}
+
+  rows       sndr, sndr_loss and ntf figures (signoff bench model)
+  amplitude  SNDR against input amplitude
+  long       262,144-cycle records
+  jitter     SNDR against rms clock jitter
+
+Run by signoff as a command bench from the project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_VREFP and $SIGNOFF_VREFN set.
+"""
+
 
 def main(argv=None, environ=None, out=None):
     argv = sys.argv[1:] if argv is None else argv
     environ = os.environ if environ is None else environ
     out = sys.stdout if out is None else out
     if len(argv) != 1 or argv[0] not in COMMANDS:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, end="", file=sys.stderr)
         return 2
     directory = environ.get("SIGNOFF_DIR")
     if not directory:

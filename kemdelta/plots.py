@@ -1,9 +1,4 @@
-"""Datasheet curves, generated into doc/ from the runs of `make model amplitude jitter spectrum`.
-
-    python3 -m kemdelta.plots
-
-Every input must exist; a missing run stops the script with its name.
-"""
+"""Datasheet curves, generated into doc/ from the runs of make model, amplitude, jitter and spectrum."""
 
 import json
 import sys
