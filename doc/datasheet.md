@@ -11,7 +11,7 @@ Two active-RC integrators in feedback form make the loop filter. Each is built o
 differential two-stage Miller OTA with resistive-sensing common-mode feedback, and both
 integrating capacitors carry a 4-bit trim array for the RC product. A StrongARM comparator
 decides on the rising clock edge and an SR latch holds the decision. A retiming latch passes it on
-about 1.3 ns later, on a clock delayed by a chain of long-channel inverters, so the DAC edges keep
+about 1.3 ns after the clock edge, on a clock delayed by a chain of long-channel inverters, so the DAC edges keep
 the same delay whatever the comparator's input (1.681 ns at tt from the clock edge to the DAC
 current). Two NRZ resistive DACs return the bit to both summing nodes, from vrefp and vrefn
 through their switches. A beta-multiplier bias with start-up feeds the OTAs.
@@ -48,7 +48,7 @@ are schematics with estimated loads.
 |---|---|
 | supply vdd | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
-| clock | 50 MHz, rms jitter under 5 ps for 0.25 dB of SNDR loss |
+| clock | 50 MHz, rms jitter of 5 ps or less (0.26 dB of SNDR loss at 5 ps) |
 | DAC reference | vrefp = 1.4 V, vrefn = 0.4 V |
 | input common mode | 0.6 to 1.2 V (see the application notes) |
 | input signal | 1 V peak differential full scale, band 1 kHz to 500 kHz |
