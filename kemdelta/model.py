@@ -62,14 +62,15 @@ class LoopFilter:
 def ideal_filter(tau, vref=1.0, g=0.10, pole=0.0):
     """The design's loop filter for a delay of tau periods and an NTF pole, with near-ideal OTAs.
 
-    As in the circuit, a1 a21 stays g for any pole. The leaks (1e-6 and 2e-6 per period, about 120 dB of DC gain) and lags (1000 and 2000 per
-    period, 8 and 16 GHz) are not zero only so that A keeps four distinct eigenvalues.
+    As in the circuit, a1 a21 stays g for any pole, so the comparator's gain is g / k2. The leaks
+    (1e-6 and 2e-6 per period, about 120 dB of DC gain) and lags (1000 and 2000 per period, 8 and
+    16 GHz) are not zero only so that A keeps four distinct eigenvalues.
     """
     k = loop.ideal(tau, pole)
-    g = g / k.k2
-    b1 = g * k.k2 / vref
-    z = _solve_z(b1, g * k.k1 / vref, g * k.k0 / vref)
-    b2 = g * k.k1 / vref - b1 * z
+    gain = g / k.k2 / vref
+    b1 = gain * k.k2
+    z = _solve_z(b1, gain * k.k1, gain * k.k0)
+    b2 = gain * k.k1 - b1 * z
     return LoopFilter(b_in=b1, b1=b1, b2=b2, leak1=1e-6, leak2=2e-6, z=z, lag1=1000.0, lag2=2000.0)
 
 

@@ -17,17 +17,6 @@ set top_jog 8.5
 
 source layout/rows.tcl
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
 # long-channel devices, placed by gate centre like the short ones in rows.tcl
 proc long_nmos {name w l x} {
     set params [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \

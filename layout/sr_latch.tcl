@@ -14,12 +14,6 @@ set top_jog 7.5
 
 source layout/rows.tcl
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 proc gate_line {x wp wn} {
     wire metal1 0.2 [list $x [pmos_gate $wp] $x [nmos_gate $wn]]
 }
@@ -29,11 +23,6 @@ proc drain_line {xp yp xc xn yn} {
     via1 $xp $yp
     via1 $xn $yn
     wire metal2 0.2 [list $xp $yp $xp $::top_jog $xc $::top_jog $xc $::bottom_jog $xn $::bottom_jog $xn $yn]
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
 }
 
 # one latch half, s = -1 for the set side and +1 for the reset side

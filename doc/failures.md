@@ -206,3 +206,20 @@ bin below about 100 kHz in the transistor record, where the model's floor keeps 
 unshaped error at the input is missing from the model. The DAC's rising and falling edges differ in
 shape beyond their half-value times, which the model does not hold, and is the first candidate. Not
 fixed: it stays on the pending list.
+
+## Realised NTF at 3.46 dB after the NTF pole
+With the double pole the ntf row read 3.46 dB at tt, under its 4 dB floor. The estimator
+E = V - Y/g still took the old comparator gain of 0.10 V per DAC unit, while the loop with the pole
+gives y 0.1384 V per unit, so E was wrongly scaled. The ntf bench and the model bench now take
+g = 0.10/(1 - 0.15)^2 = 0.1384, and the row reads 5.99, 6.47 and 5.76 dB.
+
+## Retiming delay 1.36 ns at tt after extraction
+The retiming latch's delay chain, with long-channel middle inverters of l = 1.2 um, gave the delayed
+clock 1.03 ns at tt on the schematic. Extraction added about 4 fF to each chain node and pushed it
+to 1.36 ns. The middle inverters were shortened to l = 1.0 um, which gives 1.10 ns extracted.
+
+## Long model records at a quarter of the tones' frequencies
+The first `make long` run placed the eight tone bins of the 65,536-cycle set into the
+262,144-cycle record unchanged, so every tone sat at a quarter of its frequency. The bench now
+scales each bin by four and makes it odd, so the long records hold the same tones, and the run was
+repeated.
