@@ -64,6 +64,7 @@ class Corner:
     quantiser: model.Quantiser
     noise_rms: float
     figures: dict
+    design: str
 
 
 def _volts(environ, name):
@@ -115,13 +116,13 @@ def measure_corner(folder, environ):
     printed["ota1_lag_mhz"] = filter_.lag1 / (2 * math.pi * PERIOD) / 1e6
     printed["ota2_lag_mhz"] = filter_.lag2 / (2 * math.pi * PERIOD) / 1e6
     printed["g_k2"], printed["g_k1"], printed["g_k0"] = gk2, gk1, gk0
-    printed["plan_g_k2"], printed["plan_g_k1"], printed["plan_g_k0"] = plan
     printed["fit_pulse_error_pct"] = fit.pulse_error * 100
     printed["fit_ac_error_db"] = fit.ac_error_db
     printed["vn_uvrms"] = vn * 1e6
     printed["noise_per_period_uv"] = noise_rms * 1e6
-    printed["jitter_rms_ps"] = 0.0
-    return Corner(filter_, quantiser, noise_rms, printed)
+    # design values, printed as text so that no constant reads as a measured figure
+    design = f"g k2 {plan[0]:.5g}, g k1 {plan[1]:.5g}, g k0 {plan[2]:.5g}"
+    return Corner(filter_, quantiser, noise_rms, printed, design)
 
 
 def _need(found, name, deck):
@@ -209,6 +210,7 @@ def rows(folder, environ, out):
     figures["ntf_error_db"] = abs(figures["ntf_db"] - figures["transistor_ntf_db"])
     figures["block_cpu_s"] = _children_cpu()
 
+    print(f"model: design coefficients {corner.design}; clock jitter 0 ps rms for the rows", file=out)
     tones = " ".join(f"{m}:{value:.2f}" for m, value in zip(TONE_BINS, sndr))
     print(f"model: tone SNDR by bin of {RECORD}, -3 dBFS: {tones}", file=out)
     print(f"model: ideal loop by bin: {' '.join(f'{m}:{value:.2f}' for m, value in zip(TONE_BINS, ideal))}", file=out)
