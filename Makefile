@@ -5,8 +5,18 @@ BENCHES := noise eld stability startup offset power ntf function
 
 .PHONY: deps test layout pictures plots signoff modulator model amplitude long jitter spectrum crossings input_cm $(BENCHES) clean
 
-deps:
-	python3 -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+# Python packages in a virtual environment under build/, first on PATH for every recipe and for
+# the benches' scripts that signoff starts
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 test: deps
 	python3 -m pytest -q tests
@@ -30,7 +40,7 @@ PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) layout/render.py
 
-signoff: layout
+signoff: deps layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 # the whole modulator at tt, printing its figures
@@ -38,7 +48,7 @@ modulator: deps
 	signoff sim $(CONFIG) function ntf power --corner tt --out build/sim/modulator
 
 # one bench at one corner: make eld CORNER=ss_cold
-$(BENCHES):
+$(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/sim/$@
 
 # loop model at the three corners: its rows, then the long runs, each with its own block runs
@@ -62,13 +72,13 @@ jitter: deps
 plots: deps
 	python3 -m kemdelta.plots
 
-# 8192-cycle transistor spectrum at tt, about 100 minutes; record the result in the README
-spectrum:
-	signoff sim $(CONFIG) spectrum --corner tt --out build/sim/spectrum
+# 8192-cycle transistor spectra at tt, tones in bins 41 and 23; record the results in the datasheet
+spectrum: deps
+	signoff sim $(CONFIG) spectrum spectrum_bin23 --corner tt -j 2 --out build/sim/spectrum
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_hot_lowv,ff_hot_lowv,ff_cold_rchigh,ss_cold_rclow,ss_hot_rclow
-crossings:
+crossings: deps
 	signoff sim benches/crossings.toml eld stability startup noise ntf --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
 
 # NTF and loop stability across the charge amplifier's output common mode, about 10 minutes
