@@ -56,15 +56,15 @@ CORNERS := tt,ss_cold,ff_hot
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/sim/model
 
-# SNDR against amplitude, -80 to 0 dBFS, about 10 minutes
+# SNDR against amplitude, -80 to 0 dBFS
 amplitude: deps
 	signoff sim $(CONFIG) amplitude --corner $(CORNERS) --samples 0 --out build/sim/amplitude
 
-# 262,144-cycle records of the eight tones, about 8 minutes
+# 262,144-cycle records of the tone grid
 long: deps
 	signoff sim $(CONFIG) long --corner $(CORNERS) --samples 0 --out build/sim/long
 
-# SNDR against rms clock jitter at tt, about 6 minutes
+# SNDR against rms clock jitter at tt
 jitter: deps
 	signoff sim $(CONFIG) jitter --corner tt --samples 0 --out build/sim/jitter
 
@@ -81,7 +81,7 @@ CROSSINGS := ss_hot_lowv,ff_hot_lowv,ff_cold_rchigh,ss_cold_rclow,ss_hot_rclow
 crossings: deps
 	signoff sim benches/crossings.toml eld stability startup noise ntf --corner $(CROSSINGS) --samples 0 --out build/sim/crossings
 
-# NTF and loop stability across the charge amplifier's output common mode, about 10 minutes
+# NTF and loop stability across the charge amplifier's output common mode
 INPUT_CM := 0.6,0.75,0.9,1.05,1.2
 input_cm: deps
 	signoff sim $(CONFIG) ntf stability --corner $(CORNERS) --at vcmin=$(INPUT_CM) -j 4 --out build/sim/input_cm

@@ -50,64 +50,64 @@ let k = 2
 while k < 14
   * clock edge at the comparator pin
   let edge = k + 1
-  meas tran tclk when v(clk)=$&half rise=$&edge
-  let tbefore = tclk - 0.1n
-  let tafter = tclk + 4n
+  meas tran tclk_s when v(clk)=$&half rise=$&edge
+  let tbefore = tclk_s - 0.1n
+  let tafter = tclk_s + 4n
 
   * A cycle whose decision repeats the last one (an offset above the input) has no edge to time.
-  meas tran ibefore find i(vdac1p) at=$&tbefore
-  meas tran iafter find i(vdac1p) at=$&tafter
-  if abs(iafter - ibefore) < 10u
+  meas tran ibefore_a find i(vdac1p) at=$&tbefore
+  meas tran iafter_a find i(vdac1p) at=$&tafter
+  if abs(iafter_a - ibefore_a) < 10u
     let missed = missed + 1
   else
 
     * stages, each timed to its later output
-    meas tran tcmp when cmpdiff=$&half rise=1 td=$&tclk
-    meas tran tq when v(q)=$&half cross=1 td=$&tclk
-    meas tran tqb when v(qb)=$&half cross=1 td=$&tclk
-    meas tran trq when v(rq)=$&half cross=1 td=$&tclk
-    meas tran trqb when v(rqb)=$&half cross=1 td=$&tclk
-    meas tran tdrvp when v(drvp)=$&half cross=1 td=$&tclk
-    meas tran tdrvn when v(drvn)=$&half cross=1 td=$&tclk
-    let tlat = max(tq, tqb)
-    let tretime = max(trq, trqb)
-    let tdrv = max(tdrvp, tdrvn)
+    meas tran tcmp_s when cmpdiff=$&half rise=1 td=$&tclk_s
+    meas tran tq_s when v(q)=$&half cross=1 td=$&tclk_s
+    meas tran tqb_s when v(qb)=$&half cross=1 td=$&tclk_s
+    meas tran trq_s when v(rq)=$&half cross=1 td=$&tclk_s
+    meas tran trqb_s when v(rqb)=$&half cross=1 td=$&tclk_s
+    meas tran tdrvp_s when v(drvp)=$&half cross=1 td=$&tclk_s
+    meas tran tdrvn_s when v(drvn)=$&half cross=1 td=$&tclk_s
+    let tlat = max(tq_s, tqb_s)
+    let tretime = max(trq_s, trqb_s)
+    let tdrv = max(tdrvp_s, tdrvn_s)
 
     * each DAC current at half way between its settled values
     let tdac = 0
     foreach dac 1p 1n 2p 2n
-      meas tran ibefore find i(vdac$dac) at=$&tbefore
-      meas tran iafter find i(vdac$dac) at=$&tafter
-      let level = (ibefore + iafter)/2
-      meas tran thalf when i(vdac$dac)=$&level cross=1 td=$&tclk
-      let tdac = max(tdac, thalf)
+      meas tran ibefore_a find i(vdac$dac) at=$&tbefore
+      meas tran iafter_a find i(vdac$dac) at=$&tafter
+      let level = (ibefore_a + iafter_a)/2
+      meas tran thalf_s when i(vdac$dac)=$&level cross=1 td=$&tclk_s
+      let tdac = max(tdac, thalf_s)
 
       * switch on resistance from the settled current
-      meas tran vfar find v(d$dac) at=$&tafter
-      meas tran vhigh find v(vrefp) at=$&tafter
-      meas tran vlow find v(vrefn) at=$&tafter
-      if iafter > 0
-        let ron = (vhigh - vfar)/iafter
+      meas tran vfar_v find v(d$dac) at=$&tafter
+      meas tran vhigh_v find v(vrefp) at=$&tafter
+      meas tran vlow_v find v(vrefn) at=$&tafter
+      if iafter_a > 0
+        let ron = (vhigh_v - vfar_v)/iafter_a
       else
-        let ron = (vfar - vlow)/(-iafter)
+        let ron = (vfar_v - vlow_v)/(-iafter_a)
       end
       let ronworst = max(ronworst, ron)
     end
 
-    let delay = tdac - tclk
+    let delay = tdac - tclk_s
     if k < 6
       let n10 = n10 + 1
       let worst10 = max(worst10, delay)
-      let cmp10 = max(cmp10, tcmp - tclk)
-      let latworst = max(latworst, tlat - tcmp)
-      let retworst = max(retworst, tretime - tclk)
+      let cmp10 = max(cmp10, tcmp_s - tclk_s)
+      let latworst = max(latworst, tlat - tcmp_s)
+      let retworst = max(retworst, tretime - tclk_s)
       let drvworst = max(drvworst, tdrv - tretime)
       let dacworst = max(dacworst, tdac - tdrv)
     end
     if k >= 6 & k < 10
       let n0p1 = n0p1 + 1
       let worst0p1 = max(worst0p1, delay)
-      let cmp0p1 = max(cmp0p1, tcmp - tclk)
+      let cmp0p1 = max(cmp0p1, tcmp_s - tclk_s)
     end
     if k >= 10
       let n300 = n300 + 1
@@ -125,18 +125,18 @@ let held = 0
 let k = 14
 while k < 18
   let edge = k + 1
-  meas tran tclk when v(clk)=$&half rise=$&edge
-  let tbefore = tclk - 0.1n
-  let tend = tclk + 19n
-  meas tran qbefore find v(q) at=$&tbefore
-  meas tran qafter find v(q) at=$&tend
-  if abs(qafter - qbefore) < half
+  meas tran tclk_s when v(clk)=$&half rise=$&edge
+  let tbefore = tclk_s - 0.1n
+  let tend = tclk_s + 19n
+  meas tran qbefore_v find v(q) at=$&tbefore
+  meas tran qafter_v find v(q) at=$&tend
+  if abs(qafter_v - qbefore_v) < half
     let held = held + 1
     foreach node drvp drvn q qb
-      meas tran vbefore find v($node) at=$&tbefore
-      meas tran vmax max v($node) from=$&tbefore to=$&tend
-      meas tran vmin min v($node) from=$&tbefore to=$&tend
-      let swing_$node = max(vmax - vbefore, vbefore - vmin)
+      meas tran vbefore_v find v($node) at=$&tbefore
+      meas tran vmax_v max v($node) from=$&tbefore to=$&tend
+      meas tran vmin_v min v($node) from=$&tbefore to=$&tend
+      let swing_$node = max(vmax_v - vbefore_v, vbefore_v - vmin_v)
     end
     let held_gate = max(held_gate, max(swing_drvp, swing_drvn))
     let held_q = max(held_q, max(swing_q, swing_qb))
@@ -149,17 +149,17 @@ let held_q_mv = held_q*1000
 * kickback at the comparator pins over the 10 mV cycles, differential and per side
 let kickdiff = v(cmpp) - v(ypsrc) - v(cmpn) + v(ynsrc)
 let kickcm = (v(cmpp) - v(ypsrc) + v(cmpn) - v(ynsrc))/2
-meas tran kickdiffmax max kickdiff from=30n to=110n
-meas tran kickdiffmin min kickdiff from=30n to=110n
-meas tran kickcmmax max kickcm from=30n to=110n
-meas tran kickcmmin min kickcm from=30n to=110n
-let kickback_mv = max(kickdiffmax, -kickdiffmin)*1000
-let kickback_cm_mv = max(kickcmmax, -kickcmmin)*1000
+meas tran kickdiffmax_v max kickdiff from=30n to=110n
+meas tran kickdiffmin_v min kickdiff from=30n to=110n
+meas tran kickcmmax_v max kickcm from=30n to=110n
+meas tran kickcmmin_v min kickcm from=30n to=110n
+let kickback_mv = max(kickdiffmax_v, -kickdiffmin_v)*1000
+let kickback_cm_mv = max(kickcmmax_v, -kickcmmin_v)*1000
 
 * the higher of sb and rb at its lowest, to show they never fall together
 let sbrbhigh = (v(sb) + v(rb) + abs(v(sb) - v(rb)))/2
-meas tran sbrbmin min sbrbhigh from=20n
-let sb_rb_high_min_v = sbrbmin
+meas tran sbrbmin_v min sbrbhigh from=20n
+let sb_rb_high_min_v = sbrbmin_v
 
 * A level with no timed edge prints no figure.
 let delay_ns = worst10*1e9

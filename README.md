@@ -25,6 +25,26 @@ the comparator through Rz as a direct path, and the noise transfer function is
    bias: beta multiplier with start-up ─► OTA1, OTA2     vcm = (vrefp + vrefn)/2 by divider
 ```
 
+## Setup
+
+The project runs on these tools, at the versions it was last run with:
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45 | every bench |
+| Magic | 8.3.629 | drawing the cells and extraction |
+| sky130A PDK | as installed under $PDK_ROOT | device models, generators and rule decks |
+| Python | 3.11 with the packages in requirements.txt | measurement code, the loop model and the plots |
+| signoff | 1.6c | sign-off, and running single benches |
+| xschem | 3.4.7 | the top-level symbol and its testbench |
+| KLayout | 0.30.8 | layout pictures (its Python module, $PYTHON_EXE) |
+
+`make deps` makes a virtual environment in build/venv with the packages of requirements.txt, and
+every make target puts it first on PATH. Every bench runs through signoff (`signoff sim` for one
+bench, `signoff run` for sign-off), which supplies the kit's models, the corner and the cells, so
+a deck is never run by plain ngspice. signoff's last line is its verdict, and only SIGNOFF PASS
+means signed off.
+
 ## Results
 
 Every row of the specification is met at tt, ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot
@@ -102,16 +122,9 @@ every corner inside the modulator's run.
 
 ## Ports
 
-| port | direction | function |
-|---|---|---|
-| inp, inn | analog in | differential input, 1 V peak differential full scale, common mode 0.6 to 1.2 V; resistive (Rin = 20 kOhm to a virtual ground) |
-| clk | in | 50 MHz, 50 % duty; the comparator decides on the rising edge |
-| vrefp, vrefn | in | DAC reference, 1.4 V and 0.4 V; their midpoint is the OTAs' common-mode reference |
-| trim3..trim0 | in | RC trim code, static, 0 to 15, 6 nominal (trim0 is the LSB) |
-| rtest_a, rtest_b | analog | test pins of the replica resistor |
-| ctest_a, ctest_b | analog | test pins of the replica MIM capacitor |
-| dout | out | bitstream, 1 when the DAC subtracts +full scale; valid from the loop delay after a rising edge to the next rising edge, so sample it on the falling edge |
-| vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
+The port table, with the pins' electrical data, is in the kemdelta datasheet (doc/datasheet.md,
+"Ports" and "Pin characteristics"). The symbol cells/modulator.sym carries the same pins for an
+xschem schematic.
 
 ## Loop coefficients
 

@@ -33,14 +33,14 @@ are schematics with estimated loads.
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | analog in | differential input, 1 V peak differential full scale; 20 kOhm to a virtual ground on each side |
+| inp, inn | analog in | differential input, 1 V peak differential full scale, common mode 0.6 to 1.2 V; 20 kOhm to a virtual ground on each side |
 | clk | in | 50 MHz, 50 % duty; the comparator decides on the rising edge |
 | vrefp, vrefn | in | DAC reference, 1.4 V and 0.4 V; their midpoint is the OTAs' common-mode reference |
 | trim3..trim0 | in | RC trim code, static, 0 to 15, 6 nominal (trim0 is the LSB) |
 | rtest_a, rtest_b | analog | test pins of the replica resistor |
 | ctest_a, ctest_b | analog | test pins of the replica MIM capacitor |
-| dout | out | bitstream, 1 when y is positive; valid from about 1 ns after a rising edge to the next rising edge, so sample it on the falling edge |
-| vdd, vss | supply | 1.71 to 1.89 V |
+| dout | out | bitstream from the SR latch, 1 when y is positive (the DAC then subtracts +full scale); valid from about 1 ns after a rising edge to the next rising edge, so sample it on the falling edge |
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
 
 ## Operating conditions
 
