@@ -3,6 +3,9 @@ kemdelta function: signal gain of the whole modulator at -3 dBFS
 .param settle=64 cycles=1024 bin=3
 .include include/modulator_bench.sp
 
+* tolerance from the convergence check in the design failures
+.option reltol=1e-3
+
 .control
 * saved after the trim search, which reads its own currents
 save v(clk) v(dout) v(inp) v(inn) v(xmod.yp) v(xmod.yn)

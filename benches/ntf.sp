@@ -3,6 +3,9 @@ kemdelta ntf: realised NTF near fs/4 of the whole modulator
 .param settle=64 cycles=256 bin=1
 .include include/modulator_bench.sp
 
+* tolerance from the convergence check in the design failures
+.option reltol=1e-4
+
 .control
 * saved after the trim search, which reads its own currents
 save v(clk) v(dout) v(inp) v(inn) v(xmod.yp) v(xmod.yn)

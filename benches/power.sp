@@ -3,6 +3,9 @@ kemdelta power: supply and DAC reference power of the whole modulator
 .param settle=64 cycles=200 bin=1
 .include include/modulator_bench.sp
 
+* tolerance from the convergence check in the design failures
+.option reltol=1e-3
+
 .control
 * saved after the trim search, which reads its own currents
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp) i(vrefn)

@@ -171,12 +171,13 @@ class _Eigen:
 
 
 def simulate(filter_, quantiser, cycles, tones, amplitude, phases, noise_rms=0.0, jitter_rms=0.0,
-             seeds=None, offset_input=0.0):
+             seeds=None, offset_input=0.0, initial_state=None):
     """Run the loop for cycles periods with one sine per tone (frequency in cycles per period).
 
     amplitude is the differential input peak in volts; phases in radians; noise_rms the input
     noise held for each period (volts rms); jitter_rms the clock edges' rms error in periods.
-    seeds gives each tone's noise and jitter generator. Returns the bits and the sampled y.
+    seeds gives each tone's noise and jitter generator. initial_state (tones, 4) is the state
+    (x1, x1l, w, y) at the first edge, rest if None. Returns the bits and the sampled y.
     """
     tones = np.atleast_1d(np.asarray(tones, dtype=float))
     phases = np.broadcast_to(np.asarray(phases, dtype=float), tones.shape)
@@ -192,16 +193,26 @@ def simulate(filter_, quantiser, cycles, tones, amplitude, phases, noise_rms=0.0
     forced_state = np.array([np.linalg.solve(1j * w * np.eye(4) - a, b[:, 0]) for w in omega]) * amplitude
     forced = forced_state @ c
 
+    # each generator gives its noise first, then its jitter
     generators = [np.random.default_rng(seed) for seed in seeds]
     noise = np.array([g.normal(0.0, 1.0, cycles) for g in generators]) * noise_rms + offset_input
-    jitter = np.array([g.normal(0.0, 1.0, cycles + 1) for g in generators]) * jitter_rms
-    instants = np.arange(cycles + 1)[None, :] + jitter
+    if jitter_rms > 0:
+        jitter = np.array([g.normal(0.0, 1.0, cycles + 1) for g in generators]) * jitter_rms
+        instants = np.arange(cycles + 1)[None, :] + jitter
+    else:
+        instants = np.broadcast_to(np.arange(cycles + 1.0), (count, cycles + 1))
 
-    # start from rest, so the free part starts at minus the forced state
+    # the free part starts at the initial state minus the forced state
     start = (forced_state * np.exp(1j * (omega * instants[:, 0] + phases))[:, None]).imag
+    if initial_state is not None:
+        initial_state = np.asarray(initial_state, dtype=float)
+        if initial_state.shape != (count, 4):
+            raise ValueError(f"initial state of shape {initial_state.shape} for {count} tones of 4 states")
+        start = start - initial_state
     state = -start @ eigen.inverse.T
 
-    bits = np.empty((count, cycles))
+    # bits as int8, since the long records hold hundreds of tones
+    bits = np.empty((count, cycles), dtype=np.int8)
     samples = np.empty((count, cycles))
     last = -np.ones(count)
     late = 0
@@ -239,4 +250,13 @@ def simulate(filter_, quantiser, cycles, tones, amplitude, phases, noise_rms=0.0
         samples[:, n] = y
         last = v
     return Record(bits, samples, late)
+
+
+def state_change(filter_, drive, length=1.0):
+    """Change of the state (x1, x1l, w, y) from rest over length periods under a constant drive (u, d1, d2)."""
+    a, b, c = filter_.matrices()
+    eigen = _Eigen(a, b, c)
+    drive = np.asarray(drive, dtype=float)[None, :]
+    moved = eigen.step(np.zeros((1, 4), dtype=complex), np.array([float(length)]), drive)
+    return (moved @ np.linalg.inv(eigen.inverse).T).real[0]
 

@@ -22,22 +22,51 @@ DESIGN_POLE = 0.15
 # -3 dBFS, full scale being vrefp - vrefn peak differential
 AMPLITUDE = 10 ** (-3 / 20)
 
-# sndr tones: odd bins spread over the band, with their phases and noise seeds, fixed
 RECORD = 65536
 SETTLE = 1024
-TONE_BINS = (41, 119, 197, 277, 353, 431, 509, 587)
-PHASES = (0.3, 1.9, 4.1, 2.7, 5.5, 0.9, 3.6, 5.0)
-SEEDS = (101, 102, 103, 104, 105, 106, 107, 108)
+
+
+@dataclasses.dataclass(frozen=True)
+class Tones:
+    """Tone bins of a RECORD-cycle record, with each tone's phase (radians) and noise seed."""
+    bins: tuple
+    phases: tuple
+    seeds: tuple
+
+    def __post_init__(self):
+        if not len(self.bins) == len(self.phases) == len(self.seeds):
+            raise ValueError(f"{len(self.bins)} bins, {len(self.phases)} phases and {len(self.seeds)} seeds")
+
+    def __add__(self, other):
+        return Tones(self.bins + other.bins, self.phases + other.phases, self.seeds + other.seeds)
+
+
+# sndr grid: every odd bin from 27 to 641 (20.6 to 489.0 kHz), phases from the golden-ratio
+# sequence and one noise seed per tone, all fixed by the tone's index k
+GRID_BINS = tuple(range(27, 642, 2))
+GOLDEN = (math.sqrt(5) - 1) / 2
+GRID = Tones(GRID_BINS,
+             tuple(2 * math.pi * (k * GOLDEN % 1) for k in range(len(GRID_BINS))),
+             tuple(1000 + k for k in range(len(GRID_BINS))))
+
+# the grid's tones below this frequency get a mean of their own
+LOW_BAND = 250e3
+
+# the eight tones that the rows were judged on before, run beside the grid and printed as text
+EIGHT = Tones((41, 119, 197, 277, 353, 431, 509, 587),
+              (0.3, 1.9, 4.1, 2.7, 5.5, 0.9, 3.6, 5.0),
+              (101, 102, 103, 104, 105, 106, 107, 108))
 
 # the ntf bench's case: bin 1 of 256 after 64 cycles, the sine starting half a period before
 # the first clock edge
 NTF_CYCLES = 256
 NTF_SETTLE = 64
 NTF_G = loop.quantiser_gain(DESIGN_POLE)
+NTF_SEED = 101
 
-# the 8192-cycle transistor record's case, and the noise seeds that show its scatter
+# the 8192-cycle transistor records' cases, and the seeds that show their scatter
 CHECK_RECORD = 8192
-CHECK_BIN = 41
+CHECK_BINS = (41, 23)
 CHECK_SETTLE = 64
 CHECK_SEEDS = tuple(range(201, 233))
 
@@ -137,25 +166,41 @@ def ideal_loop(vref):
     return model.ideal_filter(tau, vref, pole=DESIGN_POLE), model.Quantiser(0.0, 0.0, law, law, vref)
 
 
-def tone_bins(record):
-    """The fixed tones' bins in a record of that length, at the same frequencies made odd."""
+def tone_bins(record, tones=GRID):
+    """The tones' bins in a record of that length, at the same frequencies made odd."""
     scale = record // RECORD
-    return [m * scale + (1 - m * scale % 2) for m in TONE_BINS]
+    return [m * scale + (1 - m * scale % 2) for m in tones.bins]
 
 
-def tone_sndr(filter_, quantiser, amplitude, record=RECORD, noise_rms=0.0, jitter_rms=0.0):
-    """SNDR of each fixed tone, after SETTLE cycles."""
-    bins = tone_bins(record)
-    result = model.simulate(filter_, quantiser, SETTLE + record, [m / record for m in bins], amplitude, PHASES,
-                            noise_rms=noise_rms, jitter_rms=jitter_rms, seeds=SEEDS)
+def tone_sndr(filter_, quantiser, amplitude, record=RECORD, noise_rms=0.0, jitter_rms=0.0, tones=GRID):
+    """SNDR of each tone after SETTLE cycles, all tones in one run of the loop."""
+    bins = tone_bins(record, tones)
+    result = model.simulate(filter_, quantiser, SETTLE + record, [m / record for m in bins], amplitude,
+                            tones.phases, noise_rms=noise_rms, jitter_rms=jitter_rms, seeds=tones.seeds)
     return [float(spectrum.sndr_db(result.v[k, SETTLE:], m)) for k, m in enumerate(bins)], result.late_edges
+
+
+def grid_figures(sndr, bins, record=RECORD):
+    """Mean SNDR over the tones, its standard error, the worst tone and the mean below LOW_BAND."""
+    sndr = np.asarray(sndr, dtype=float)
+    bins = np.asarray(bins)
+    if len(sndr) != len(bins) or len(sndr) < 2:
+        raise ValueError(f"{len(sndr)} SNDR values for {len(bins)} tones")
+    if not np.all(np.isfinite(sndr)):
+        raise ValueError("a tone's SNDR is not a finite number")
+    low = bins / record * spectrum.FS < LOW_BAND
+    if not low.any():
+        raise ValueError(f"no tone lies below {LOW_BAND / 1e3:g} kHz")
+    worst = int(np.argmin(sndr))
+    return {"mean": float(np.mean(sndr)), "sem": float(np.std(sndr, ddof=1) / math.sqrt(len(sndr))),
+            "worst": float(sndr[worst]), "worst_bin": int(bins[worst]), "low": float(np.mean(sndr[low]))}
 
 
 def model_ntf(corner, vref):
     cycles = NTF_SETTLE + NTF_CYCLES
     phase = math.pi / NTF_CYCLES
     result = model.simulate(corner.filter, corner.quantiser, cycles, [1 / NTF_CYCLES], AMPLITUDE * vref, [phase],
-                            noise_rms=corner.noise_rms, seeds=[SEEDS[0]])
+                            noise_rms=corner.noise_rms, seeds=[NTF_SEED])
     return float(spectrum.realised_ntf_db(result.v[0, NTF_SETTLE:], result.y[0, NTF_SETTLE:], NTF_G))
 
 
@@ -167,61 +212,98 @@ def transistor_ntf(folder, environ):
     return float(post.measure_ntf(samples, NTF_SETTLE, NTF_CYCLES, NTF_G))
 
 
-def spectrum_check(corner, vref, seeds=(SEEDS[0],)):
-    """SNDR at the transistor record's case for each noise seed; a single record scatters by dB."""
-    phase = math.pi * CHECK_BIN / CHECK_RECORD
-    count = len(seeds)
+def spectrum_check(corner, vref, bins=CHECK_BINS, seeds=CHECK_SEEDS):
+    """SNDR and floor below 100 kHz of each seed at the transistor records' cases, one run for all.
+
+    The transistor transient is noiseless, so the model runs without its thermal noise here and
+    each seed only sets a random initial loop-filter state. Each state's rms is its change over
+    one period from rest under a full DAC step, so the records differ from the first decision on.
+    Decision n sees the sine at phase 2 pi m (n + 1/2) / N, as the deck's sine starts half a
+    period before the first rising clock edge.
+    """
+    scale = np.abs(model.state_change(corner.filter, (0.0, vref, vref)))
+    cases = [(m, seed) for m in bins for seed in seeds]
+    start = np.array([np.random.default_rng(seed).normal(0.0, 1.0, 4) * scale for _, seed in cases])
     result = model.simulate(corner.filter, corner.quantiser, CHECK_SETTLE + CHECK_RECORD,
-                            [CHECK_BIN / CHECK_RECORD] * count, AMPLITUDE * vref, [phase] * count,
-                            noise_rms=corner.noise_rms, seeds=seeds)
-    return [float(spectrum.sndr_db(result.v[k, CHECK_SETTLE:], CHECK_BIN)) for k in range(count)], result
+                            [m / CHECK_RECORD for m, _ in cases], AMPLITUDE * vref,
+                            [math.pi * m / CHECK_RECORD for m, _ in cases], seeds=[seed for _, seed in cases],
+                            initial_state=start)
+    found = {m: {"sndr_db": [], "floor_dbc": []} for m in bins}
+    for k, (m, _) in enumerate(cases):
+        bits = result.v[k, CHECK_SETTLE:]
+        found[m]["sndr_db"].append(float(spectrum.sndr_db(bits, m)))
+        found[m]["floor_dbc"].append(float(spectrum.floor_db(bits, m)))
+    return found, result
 
 
 def rows(folder, environ, out):
     vref = _volts(environ, "SIGNOFF_VREFP") - _volts(environ, "SIGNOFF_VREFN")
     corner = measure_corner(folder, environ)
     figures = dict(corner.figures)
-    blocks_cpu = _children_cpu()
 
+    # the grid and the eight earlier tones share one run of the loop
     started = time.process_time()
-    sndr, late = tone_sndr(corner.filter, corner.quantiser, AMPLITUDE * vref, noise_rms=corner.noise_rms)
-    figures["sndr_db"] = float(np.mean(sndr))
-    worst = int(np.argmin(sndr))
-    figures["worst_tone_bin"] = TONE_BINS[worst]
-    figures["worst_tone_sndr_db"] = sndr[worst]
-    figures["late_edges"] = late
-
+    tones = GRID + EIGHT
+    count = len(GRID.bins)
+    sndr, late = tone_sndr(corner.filter, corner.quantiser, AMPLITUDE * vref, noise_rms=corner.noise_rms,
+                           tones=tones)
     ideal_filter, ideal_quantiser = ideal_loop(vref)
-    ideal, _ = tone_sndr(ideal_filter, ideal_quantiser, AMPLITUDE * vref)
-    figures["ideal_sndr_db"] = float(np.mean(ideal))
+    ideal, _ = tone_sndr(ideal_filter, ideal_quantiser, AMPLITUDE * vref, tones=tones)
+
+    found = grid_figures(sndr[:count], GRID.bins)
+    figures["sndr_db"] = found["mean"]
+    figures["sndr_sem_db"] = found["sem"]
+    figures["worst_tone_sndr_db"] = found["worst"]
+    figures["worst_tone_bin"] = found["worst_bin"]
+    figures["sndr_below_250khz_db"] = found["low"]
+    figures["late_edges"] = late
+    reference = grid_figures(ideal[:count], GRID.bins)
+    figures["ideal_sndr_db"] = reference["mean"]
+    figures["ideal_sndr_sem_db"] = reference["sem"]
+    figures["ideal_worst_tone_sndr_db"] = reference["worst"]
+    figures["ideal_worst_tone_bin"] = reference["worst_bin"]
+    figures["ideal_sndr_below_250khz_db"] = reference["low"]
     figures["sndr_loss_db"] = figures["ideal_sndr_db"] - figures["sndr_db"]
+    loss = np.subtract(ideal[:count], sndr[:count])
+    figures["sndr_loss_sem_db"] = float(np.std(loss, ddof=1) / math.sqrt(count))
 
     figures["ntf_db"] = model_ntf(corner, vref)
     check, record = spectrum_check(corner, vref)
-    figures["spectrum_check_sndr_db"] = check[0]
-    scatter, _ = spectrum_check(corner, vref, CHECK_SEEDS)
-    figures["spectrum_check_mean_db"] = float(np.mean(scatter))
-    figures["spectrum_check_sigma_db"] = float(np.std(scatter))
-    figures["spectrum_check_max_db"] = float(np.max(scatter))
-    np.savez(folder / "spectrum_check.npz", v=record.v[0, CHECK_SETTLE:], y=record.y[0, CHECK_SETTLE:])
+    for m, case in check.items():
+        figures[f"spectrum_check_{m}_mean_db"] = float(np.mean(case["sndr_db"]))
+        figures[f"spectrum_check_{m}_sigma_db"] = float(np.std(case["sndr_db"], ddof=1))
+        figures[f"spectrum_check_{m}_lowest_db"] = float(np.min(case["sndr_db"]))
+        figures[f"spectrum_check_{m}_highest_db"] = float(np.max(case["sndr_db"]))
+        figures[f"spectrum_check_{m}_floor_dbc"] = float(np.mean(case["floor_dbc"]))
+    np.savez(folder / "spectrum_check.npz", bin=CHECK_BINS[0], v=record.v[0, CHECK_SETTLE:],
+             y=record.y[0, CHECK_SETTLE:])
     figures["model_cpu_s"] = time.process_time() - started
 
     figures["transistor_ntf_db"] = transistor_ntf(folder, environ)
     figures["ntf_error_db"] = abs(figures["ntf_db"] - figures["transistor_ntf_db"])
     figures["block_cpu_s"] = _children_cpu()
 
+    eight_model = float(np.mean(sndr[count:]))
+    eight_ideal = float(np.mean(ideal[count:]))
     print(f"model: design coefficients {corner.design}; clock jitter 0 ps rms for the rows", file=out)
-    tones = " ".join(f"{m}:{value:.2f}" for m, value in zip(TONE_BINS, sndr))
-    print(f"model: tone SNDR by bin of {RECORD}, -3 dBFS: {tones}", file=out)
-    print(f"model: ideal loop by bin: {' '.join(f'{m}:{value:.2f}' for m, value in zip(TONE_BINS, ideal))}", file=out)
-    _write(folder, "corner.json", {"figures": figures, "filter": dataclasses.asdict(corner.filter),
-                                   "tone_sndr_db": sndr, "ideal_tone_sndr_db": ideal})
+    print(f"model: grid of {count} odd bins {GRID.bins[0]} to {GRID.bins[-1]} of {RECORD}, -3 dBFS; "
+          f"tone SNDR in corner.json", file=out)
+    print(f"model: the eight earlier tones (bins {', '.join(map(str, EIGHT.bins))}) give {eight_model:.2f} dB, "
+          f"the ideal loop {eight_ideal:.2f} dB, a loss of {eight_ideal - eight_model:.2f} dB", file=out)
+    _write(folder, "corner.json", {
+        "figures": figures, "filter": dataclasses.asdict(corner.filter),
+        "quantiser": dataclasses.asdict(corner.quantiser), "noise_rms": corner.noise_rms, "record": RECORD,
+        "tone_bins": list(GRID.bins), "tone_sndr_db": sndr[:count], "ideal_tone_sndr_db": ideal[:count],
+        "eight_tone_bins": list(EIGHT.bins), "eight_tone_sndr_db": sndr[count:],
+        "eight_ideal_tone_sndr_db": ideal[count:],
+        "spectrum_check": {str(m): case for m, case in check.items()}})
     _print(figures, out)
 
 
 def amplitude(folder, environ, out):
     vref = _volts(environ, "SIGNOFF_VREFP") - _volts(environ, "SIGNOFF_VREFN")
     corner = measure_corner(folder, environ)
+    started = time.process_time()
     table = []
     for dbfs in SWEEP_DBFS:
         sndr, _ = tone_sndr(corner.filter, corner.quantiser, 10 ** (dbfs / 20) * vref, noise_rms=corner.noise_rms)
@@ -230,7 +312,8 @@ def amplitude(folder, environ, out):
     figures.update(sweep_figures(table))
     for dbfs, mean, _ in table:
         figures[f"sndr_at_{_tag(dbfs)}_db"] = mean
-    _write(folder, "amplitude.json", {"dbfs_mean_worst": table, "figures": figures})
+    figures["model_cpu_s"] = time.process_time() - started
+    _write(folder, "amplitude.json", {"dbfs_mean_worst": table, "tone_bins": list(GRID.bins), "figures": figures})
     _print(figures, out)
 
 
@@ -257,20 +340,27 @@ def sweep_figures(table):
 def long_runs(folder, environ, out):
     vref = _volts(environ, "SIGNOFF_VREFP") - _volts(environ, "SIGNOFF_VREFN")
     corner = measure_corner(folder, environ)
+    started = time.process_time()
     sndr, late = tone_sndr(corner.filter, corner.quantiser, AMPLITUDE * vref, record=LONG_RECORD,
                            noise_rms=corner.noise_rms)
+    bins = tone_bins(LONG_RECORD)
+    found = grid_figures(sndr, bins, LONG_RECORD)
     figures = dict(corner.figures)
-    figures["long_sndr_db"] = float(np.mean(sndr))
-    figures["long_worst_tone_sndr_db"] = float(np.min(sndr))
-    figures["long_worst_tone_bin"] = tone_bins(LONG_RECORD)[int(np.argmin(sndr))]
+    figures["long_sndr_db"] = found["mean"]
+    figures["long_sndr_sem_db"] = found["sem"]
+    figures["long_worst_tone_sndr_db"] = found["worst"]
+    figures["long_worst_tone_bin"] = found["worst_bin"]
+    figures["long_sndr_below_250khz_db"] = found["low"]
     figures["late_edges"] = late
-    _write(folder, "long.json", {"record": LONG_RECORD, "tone_sndr_db": sndr, "figures": figures})
+    figures["model_cpu_s"] = time.process_time() - started
+    _write(folder, "long.json", {"record": LONG_RECORD, "tone_bins": bins, "tone_sndr_db": sndr, "figures": figures})
     _print(figures, out)
 
 
 def jitter(folder, environ, out):
     vref = _volts(environ, "SIGNOFF_VREFP") - _volts(environ, "SIGNOFF_VREFN")
     corner = measure_corner(folder, environ)
+    started = time.process_time()
     table = []
     for picoseconds in JITTER_PS:
         sndr, _ = tone_sndr(corner.filter, corner.quantiser, AMPLITUDE * vref, noise_rms=corner.noise_rms,
@@ -280,7 +370,8 @@ def jitter(folder, environ, out):
     for picoseconds, mean in table:
         figures[f"sndr_jitter_{picoseconds}ps_db"] = mean
     figures["jitter_for_1db_ps"] = jitter_for_loss(table, 1.0)
-    _write(folder, "jitter.json", {"ps_mean": table, "figures": figures})
+    figures["model_cpu_s"] = time.process_time() - started
+    _write(folder, "jitter.json", {"ps_mean": table, "tone_bins": list(GRID.bins), "figures": figures})
     _print(figures, out)
 
 
@@ -321,7 +412,7 @@ usage: python3 -m kemdelta.modelbench {rows,amplitude,long,jitter}
 
   rows       sndr, sndr_loss and ntf figures (signoff bench model)
   amplitude  SNDR against input amplitude
-  long       262,144-cycle records
+  long       262,144-cycle records of the same tones
   jitter     SNDR against rms clock jitter
 
 Run by signoff as a command bench from the project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER,

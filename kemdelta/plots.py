@@ -80,12 +80,32 @@ def ntf(transistor, model):
     _save(figure, "ntf_tt.png")
 
 
+def sndr_frequency(path=SIM / "model/spec/model/tt/corner.json"):
+    """Each grid tone's SNDR at -3 dBFS, the model at tt beside the ideal loop."""
+    data = json.loads(_need(path).read_text())
+    bins = np.array(data["tone_bins"], dtype=float)
+    loops = (("ideal loop", data["ideal_tone_sndr_db"], "grey"),
+             ("loop model at tt", data["tone_sndr_db"], "tab:blue"))
+    frequency = bins / data["record"] * spectrum.FS / 1e3
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for label, values, colour in loops:
+        if len(values) != len(bins):
+            raise ValueError(f"{path} holds {len(values)} {label} values for {len(bins)} tones")
+        axis.plot(frequency, values, lw=0.8, color=colour, label=f"{label}, mean {np.mean(values):.2f} dB")
+    axis.axhline(66, color="grey", ls="--", lw=0.8)
+    axis.set_xlabel("tone frequency (kHz)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.set_title(f"SNDR at -3 dBFS over {len(bins)} tones, {data['record']:,} cycles each", fontsize=10)
+    axis.legend(fontsize=8, loc="lower right")
+    _save(figure, "sndr_frequency.png")
+
+
 def amplitude():
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
         data = json.loads(_need(SIM / f"amplitude/spec/amplitude/{corner}/amplitude.json").read_text())
         table = np.array(data["dbfs_mean_worst"])
-        axis.plot(table[:, 0], table[:, 1], marker=".", label=f"{corner} (mean of 8 tones)")
+        axis.plot(table[:, 0], table[:, 1], marker=".", label=f"{corner} (mean of {len(data['tone_bins'])} tones)")
     axis.axhline(66, color="grey", ls="--", lw=0.8)
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR (dB)")
@@ -118,9 +138,10 @@ def main():
         model = _model_record()
         spectra(transistor, model)
         ntf(transistor, model)
+        sndr_frequency()
         amplitude()
         jitter()
-    except (FileNotFoundError, ValueError) as exc:
+    except (FileNotFoundError, KeyError, ValueError) as exc:
         print(f"kemdelta.plots: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -128,7 +128,13 @@ def run(argv, environ, out):
     elif options.command == "spectrum":
         record = _window(samples, options.settle, cycles, ("v",))
         sndr = spectrum.sndr_db(record["v"], options.bin)
-        print(f"spectrum: bin {options.bin} of {cycles} decisions after {options.settle} settling cycles", file=out)
+        # the floor stays on the text line, since the spectrum target's figure is sndr_db alone
+        if len(spectrum.floor_bins(cycles, options.bin)):
+            floor = f"floor below 100 kHz {spectrum.floor_db(record['v'], options.bin):.2f} dBc per bin"
+        else:
+            floor = "no bin below 100 kHz clear of the tone's harmonics for a floor"
+        print(f"spectrum: bin {options.bin} of {cycles} decisions after {options.settle} settling cycles, "
+              f"{floor}", file=out)
         print(f"sndr_db = {sndr:.2f}", file=out)
     else:
         ntf_db = measure_ntf(samples, options.settle, cycles, options.g)

@@ -14,6 +14,10 @@ MIN_SNDR_RECORD = 8192
 # DC and its Hann neighbour
 FIRST_NOISE_BIN = 2
 
+# in-band floor from bin 4, two bins clear of DC's Hann lobe, up to 100 kHz
+FLOOR_FIRST_BIN = 4
+FLOOR_TOP = 100e3
+
 
 def is_power_of_two(n):
     return isinstance(n, (int, np.integer)) and n > 0 and (n & (n - 1)) == 0
@@ -88,6 +92,33 @@ def sndr_db(v, m, fs=FS, fb=FB):
     if noise <= 0:
         raise ValueError("the band holds no noise, so the SNDR is unbounded")
     return 10 * np.log10(signal / noise)
+
+
+def floor_bins(n, m, fs=FS, top=FLOOR_TOP):
+    """Bins from FLOOR_FIRST_BIN to top that hold neither the tone, a harmonic nor a Hann neighbour."""
+    check_record(n)
+    check_tone_bin(m, n)
+    last = int(np.floor(top / fs * n + 1e-9))
+    bins = np.arange(FLOOR_FIRST_BIN, last + 1)
+    harmonics = m * np.arange(1, last // m + 2)
+    clear = np.all(np.abs(bins[:, None] - harmonics[None, :]) > 1, axis=1)
+    return bins[clear]
+
+
+def floor_db(v, m, fs=FS, top=FLOOR_TOP):
+    """Mean power per bin of floor_bins, in dB against the tone's three bins (dBc per bin)."""
+    v = np.asarray(v, dtype=float)
+    if v.ndim != 1 or not np.all(np.isfinite(v)):
+        raise ValueError("the record is not a row of finite samples")
+    bins = floor_bins(len(v), m, fs, top)
+    if len(bins) == 0:
+        raise ValueError(f"no bin below {top / 1e3:g} kHz is clear of tone bin {m} and its harmonics")
+    power = np.abs(hann_spectrum(v)) ** 2
+    tone = power[m - 1:m + 2].sum()
+    floor = power[bins].mean()
+    if tone == 0 or floor == 0:
+        raise ValueError(f"the record holds no power at tone bin {m} or below {top / 1e3:g} kHz")
+    return 10 * np.log10(floor / tone)
 
 
 def single_bin(x, m):

@@ -176,7 +176,101 @@ def test_noise_per_period_gives_the_in_band_rms():
 
 
 def test_long_records_keep_the_tone_frequencies():
-    assert modelbench.tone_bins(modelbench.RECORD) == list(modelbench.TONE_BINS)
-    for short, long in zip(modelbench.TONE_BINS, modelbench.tone_bins(4 * modelbench.RECORD)):
-        assert long % 2 == 1
-        assert long / (4 * modelbench.RECORD) == pytest.approx(short / modelbench.RECORD, abs=1 / (4 * modelbench.RECORD))
+    record = modelbench.RECORD
+    for tones in (modelbench.GRID, modelbench.EIGHT):
+        assert modelbench.tone_bins(record, tones) == list(tones.bins)
+        for short, long in zip(tones.bins, modelbench.tone_bins(4 * record, tones)):
+            assert long % 2 == 1
+            assert long / (4 * record) == pytest.approx(short / record, abs=1 / (4 * record))
+
+
+# tone grid
+
+def test_grid_covers_the_band_with_odd_bins():
+    grid = modelbench.GRID
+    frequency = np.array(grid.bins) / modelbench.RECORD * spectrum.FS
+    assert len(grid.bins) >= 64
+    assert all(m % 2 == 1 for m in grid.bins)
+    assert len(set(grid.bins)) == len(grid.bins)
+    assert frequency.min() == pytest.approx(20e3, abs=1e3)
+    assert frequency.max() == pytest.approx(490e3, abs=2e3)
+    assert max(np.diff(frequency)) < 2e3
+
+
+def test_grid_phases_and_seeds_follow_the_index():
+    grid = modelbench.GRID
+    golden = (np.sqrt(5) - 1) / 2
+    assert grid.phases[1] == pytest.approx(2 * np.pi * golden)
+    assert grid.phases[2] == pytest.approx(2 * np.pi * (2 * golden - 1))
+    assert all(0 <= phase < 2 * np.pi for phase in grid.phases)
+    assert len(set(grid.seeds)) == len(grid.seeds)
+    assert not set(grid.seeds) & set(modelbench.EIGHT.seeds)
+
+
+def test_tones_refuse_unequal_lists():
+    with pytest.raises(ValueError):
+        modelbench.Tones((27, 29), (0.0,), (1, 2))
+    joined = modelbench.Tones((27,), (0.5,), (1,)) + modelbench.Tones((29,), (1.5,), (2,))
+    assert joined == modelbench.Tones((27, 29), (0.5, 1.5), (1, 2))
+
+
+def test_grid_figures():
+    # bins 41 and 301 lie below 250 kHz, 401 above it
+    for bins, sndr in (((41, 301, 401), (66.0, 62.0, 70.0)), ((401, 301, 41), (70.0, 62.0, 66.0))):
+        found = modelbench.grid_figures(sndr, bins)
+        assert found["mean"] == pytest.approx(66.0)
+        assert found["sem"] == pytest.approx(4.0 / np.sqrt(3))
+        assert found["worst"] == 62.0
+        assert found["worst_bin"] == 301
+        assert found["low"] == pytest.approx(64.0)
+
+
+def test_grid_figures_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        modelbench.grid_figures([66.0, 65.0], [41, 119, 197])
+    with pytest.raises(ValueError):
+        modelbench.grid_figures([66.0, float("nan")], [41, 119])
+    with pytest.raises(ValueError, match="below"):
+        modelbench.grid_figures([66.0, 65.0], [401, 501])
+
+
+# spectrum check
+
+def test_initial_state_is_where_the_loop_starts():
+    filter_ = model.ideal_filter(TAU, vref=1.0)
+    rest = model.simulate(filter_, constant_quantiser(), 50, [41 / 8192], 0.7, [0.3])
+    same = model.simulate(filter_, constant_quantiser(), 50, [41 / 8192], 0.7, [0.3], initial_state=np.zeros((1, 4)))
+    assert np.array_equal(rest.y, same.y)
+    moved = model.simulate(filter_, constant_quantiser(), 1, [41 / 8192], 0.0, [0.0],
+                           initial_state=[[0.0, 0.0, 0.0, 0.02]])
+    assert moved.y[0, 0] == pytest.approx(0.02, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.simulate(filter_, constant_quantiser(), 10, [0.01, 0.02], 0.5, [0, 0], initial_state=np.zeros((1, 4)))
+
+
+def test_state_change_over_one_period():
+    filter_ = model.ideal_filter(TAU, vref=1.0)
+    change = model.state_change(filter_, (0.0, 1.0, 0.0))
+    # x1 ramps by b1 per period; w by the integral of x1, b1/2, less OTA1's 1 ns lag
+    assert change[0] == pytest.approx(filter_.b1, rel=1e-5)
+    assert change[2] == pytest.approx(filter_.b1 / 2, rel=1e-2)
+    second = model.state_change(filter_, (0.0, 0.0, 2.0))
+    assert second[0] == 0
+    assert second[2] == pytest.approx(2 * filter_.b2, rel=1e-5)
+
+
+def test_spectrum_check_seeds_move_only_the_start():
+    filter_, quantiser = modelbench.ideal_loop(1.0)
+    noisy = modelbench.Corner(filter_, quantiser, 1e-3, {}, "")
+    found, record = modelbench.spectrum_check(noisy, 1.0, bins=(41, 23), seeds=(201, 202))
+    assert sorted(found) == [23, 41]
+    assert record.v.shape == (4, modelbench.CHECK_SETTLE + modelbench.CHECK_RECORD)
+
+    # the corner's 1 mV rms of noise is left out, and each seed gives its own start
+    quiet = modelbench.Corner(filter_, quantiser, 0.0, {}, "")
+    again, _ = modelbench.spectrum_check(quiet, 1.0, bins=(41,), seeds=(202, 201))
+    assert again[41]["sndr_db"] == [found[41]["sndr_db"][1], found[41]["sndr_db"][0]]
+    assert found[41]["sndr_db"][0] != found[41]["sndr_db"][1]
+    for case in found.values():
+        assert all(55 < value < 75 for value in case["sndr_db"])
+        assert all(-130 < value < -90 for value in case["floor_dbc"])

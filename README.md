@@ -124,7 +124,10 @@ every corner inside the modulator's run.
 
 The port table, with the pins' electrical data, is in the kemdelta datasheet (doc/datasheet.md,
 "Ports" and "Pin characteristics"). The symbol cells/modulator.sym carries the same pins for an
-xschem schematic.
+xschem schematic. To place it, add the project's root to XSCHEM_LIBRARY_PATH and instance
+cells/modulator.sym. The symbol includes cells/modulator.spice, and the deck must include the
+other cells' netlists as benches/modulator_tb.sch does. tests/test_symbol.py netlists that
+testbench and checks its pins against the top level's port order.
 
 ## Loop coefficients
 

@@ -223,3 +223,33 @@ The first `make long` run placed the eight tone bins of the 65,536-cycle set int
 262,144-cycle record unchanged, so every tone sat at a quarter of its frequency. The bench now
 scales each bin by four and makes it odd, so the long records hold the same tones, and the run was
 repeated.
+
+## Simulator timing error on the DAC edges at the default tolerance
+The whole-modulator benches ran at ngspice's default reltol of 1e-3 with a 0.2 ns maximum step.
+There the solver places each DAC edge with a random error. In the 1024-cycle function record at
+tt, each DAC's zero crossing was timed from its clock edge and fitted against log abs(y) for each
+direction, and the residual was 3.3 ps rms on rising edges and 11 ps on falling ones. That error
+enters at the input unshaped, as a flat in-band floor near -100 dBFS per bin, which is the shape
+of the floor that the 8192-cycle record at 1e-3 showed (see "Transistor spectrum 2.6 dB under
+the model"). The benches' tolerance is now chosen by a convergence check: a bench's figure must
+move by less than a tenth of its margin when reltol is tightened once more. Each bench was run at
+tt with reltol 1e-3, 1e-4 and 1e-5 through a configuration that set only the [spice] options
+(2026-12-24; the edge timing came from a scratch script over the function record's DAC nodes).
+
+| bench, figure (margin) | 1e-3 | 1e-4 | 1e-5 | chosen |
+|---|---|---|---|---|
+| function, gain_db (0.259 dB) | 0.0406 | 0.0408 | 0.0416 | 1e-3 |
+| ntf, transistor_db (1.9 dB) | 5.993 | 6.089 | 6.098 | 1e-4 |
+| power, total_mw (5.86 mW) | 6.1393 | 6.1387 | not run | 1e-3 |
+| DAC edge residual, rising / falling (ps rms) | 3.3 / 11.0 | 0.21 / 0.30 | 0.027 / 0.024 | 1e-4 for spectrum |
+| mean DAC delay, rising / falling (ns) | 1.6047 / 1.6008 | 1.5964 / 1.5957 | 1.5959 / 1.5947 | |
+
+The gain and the power do not see the edge error, so both stay at 1e-3, which keeps the
+1024-cycle function bench, the longest in CI, at its old run time. The ntf figure moved by
+0.096 dB from 1e-3 to 1e-4, half its allowance, and by 0.009 dB from 1e-4 to 1e-5, so it runs at
+1e-4 for 1.7 times the run time. The spectrum has no limit of its own, so its figure is the edge
+error. At 1e-4 the residual of 0.3 ps rms adds noise about 1.7e-4 of the quantisation noise
+(11.7 ps of white jitter costs 1 dB in the model), under 0.001 dB of SNDR, and puts the edge
+floor near -128 dBFS per bin, far under the loop's own floor below 100 kHz. Tightening to 1e-5
+would move the SNDR by less than a tenth of the model's seed spread, so the spectrum decks run at
+1e-4. Each deck sets its reltol in an .option card after the testbench include.
