@@ -1,7 +1,7 @@
 # kemdelta: tests, benches and long runs
 CONFIG := signoff/kemdelta.toml
 CORNER ?= tt
-BENCHES := noise eld stability startup offset power ntf function
+BENCHES := noise eld stability startup offset power ntf function pins
 
 .PHONY: deps test layout pictures plots signoff modulator model amplitude long jitter spectrum crossings input_cm $(BENCHES) clean
 
@@ -54,15 +54,15 @@ $(BENCHES): deps
 # loop model at the three corners: its rows, then the long runs, each with its own block runs
 CORNERS := tt,ss_cold,ff_hot
 model: deps
-	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/sim/model
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 3 --out build/sim/model
 
 # SNDR against amplitude, -80 to 0 dBFS
 amplitude: deps
-	signoff sim $(CONFIG) amplitude --corner $(CORNERS) --samples 0 --out build/sim/amplitude
+	signoff sim $(CONFIG) amplitude --corner $(CORNERS) --samples 0 -j 3 --out build/sim/amplitude
 
 # 262,144-cycle records of the tone grid
 long: deps
-	signoff sim $(CONFIG) long --corner $(CORNERS) --samples 0 --out build/sim/long
+	signoff sim $(CONFIG) long --corner $(CORNERS) --samples 0 -j 3 --out build/sim/long
 
 # SNDR against rms clock jitter at tt
 jitter: deps

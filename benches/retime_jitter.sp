@@ -72,13 +72,13 @@ while k < 4
   alter rhold$stage resistance=1m
   dc vhold 0 $&supply 1m
   let difference = v($output) - v(hold)
-  let trip_level = -1
-  meas dc trip_level find v(hold) when difference=0
-  if trip_level < 0
+  let trip_level_v = -1
+  meas dc trip_level_v find v(hold) when difference=0
+  if trip_level_v < 0
     echo "error: no trip point for stage $stage"
     quit 1
   end
-  set level = "$&trip_level"
+  set level = "$&trip_level_v"
   setplot $edges
   let trip[k] = $level
 
@@ -105,23 +105,23 @@ while k < 4
 
     * edge of the transient
     let slope = deriv(v($output))
-    let crossing_slope = 0
-    let input_time = -1
-    let output_time = -1
-    let start_time = -1
-    let end_time = -1
-    meas tran crossing_slope find slope when v($output)=$level $output_edge=1 td=$&window
-    meas tran input_time when v($input)=$level $input_edge=1 td=$&window
-    meas tran output_time when v($output)=$level $output_edge=1 td=$&window
-    meas tran start_time when v($output)=$start_level $output_edge=1 td=$&window
-    meas tran end_time when v($output)=$end_level $output_edge=1 td=$&window
-    if crossing_slope = 0 | input_time < 0 | output_time < input_time | start_time < 0 | end_time < start_time
+    let crossing_slope_v_per_s = 0
+    let input_time_s = -1
+    let output_time_s = -1
+    let start_time_s = -1
+    let end_time_s = -1
+    meas tran crossing_slope_v_per_s find slope when v($output)=$level $output_edge=1 td=$&window
+    meas tran input_time_s when v($input)=$level $input_edge=1 td=$&window
+    meas tran output_time_s when v($output)=$level $output_edge=1 td=$&window
+    meas tran start_time_s when v($output)=$start_level $output_edge=1 td=$&window
+    meas tran end_time_s when v($output)=$end_level $output_edge=1 td=$&window
+    if crossing_slope_v_per_s = 0 | input_time_s < 0 | output_time_s < input_time_s | start_time_s < 0 | end_time_s < start_time_s
       echo "error: no output edge of stage $stage"
       quit 1
     end
-    let band = 0.35/(end_time - start_time)
+    let band = 0.35/(end_time_s - start_time_s)
     set stop = "$&band"
-    let delay = output_time - input_time
+    let delay = output_time_s - input_time_s
 
     * output noise at the trip point
     alter vhold dc=$level
@@ -151,10 +151,10 @@ while k < 4
       echo "error: stage $stage makes no noise or current in .noise"
       quit 1
     end
-    let share[index] = $trip_noise/abs(crossing_slope)
+    let share[index] = $trip_noise/abs(crossing_slope_v_per_s)
     let slewing_share[index] = delay*$current_noise/$current
     if e = 0
-      let slope_v_per_ns[k] = abs(crossing_slope)*1e-9
+      let slope_v_per_ns[k] = abs(crossing_slope_v_per_s)*1e-9
       let noise_uv[k] = $trip_noise*1e6
       let band_ghz[k] = band*1e-9
       let delay_ps[k] = delay*1e12

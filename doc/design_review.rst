@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it with numbers and short
 behavioural runs of the loop. A second reading of the plan and the specification added the
-cases S1 and S2, and a review of the first cut at transistor level added P1 to P5. The table
+cases S1 and S2, a review of the first cut at transistor level added P1 to P5, and a review of
+the drawn and modelled design added Q1 to Q6. The table
 keeps each failing case, how severe it is, what was changed, and
 which bench, test or run in this project covers it now.
 
@@ -25,9 +26,10 @@ which bench, test or run in this project covers it now.
      - Two changes inside the architecture. The NTF takes a double pole at 0.15
        ((1 - z^-1)^2 / (1 - 0.15 z^-1)^2, out-of-band gain 3.0), worth about 1.2 dB in the
        ideal loop, through Rd2 alone (43.2 kOhm). A retiming latch takes the input-dependent
-       decision time out of the DAC edge. The model then gives 66.14, 66.13 and 66.10 dB at tt,
-       ss_cold and ff_hot, and the ideal loop 65.98 dB on the same tones, so the row holds with
-       no margin of its own. The 72 dB stretch needs a third-order loop.
+       decision time out of the DAC edge. Over the 308-tone grid of Q1 the model gives 66.21,
+       66.17 and 66.19 dB at tt, ss_cold and ff_hot, and the ideal loop 66.35 dB on the same
+       tones, so the row holds by about 0.2 dB, the loop's own ceiling. The 72 dB stretch needs
+       a third-order loop.
      - model bench at every corner (sndr row); the attempts are in the design failures.
    * - R2
      - Each OTA's closed-loop lag adds loop delay that Rz does not see. With
@@ -107,9 +109,10 @@ which bench, test or run in this project covers it now.
      - high
      - The project row sndr_loss holds the model's SNDR loss to 0.5 dB against the ideal loop
        (design coefficients, ideal blocks) over the same fixed tones and phases, at every
-       corner: -0.16, -0.15 and -0.11 dB. Before the retiming latch ss_cold lost 0.63 dB.
+       corner: 0.14, 0.18 and 0.16 dB over the 308-tone grid. Before the retiming latch
+       ss_cold lost 0.63 dB on the eight tones that the row used then.
      - model bench at every corner; the planted fault that leaves Rz out
-       (tests/faults/rz_sized_for_zero_delay.patch) loses 0.86, 1.56 and 0.63 dB and is caught.
+       (tests/faults/rz_sized_for_zero_delay.patch) loses 1.07 dB at tt and is caught.
    * - P1
      - The 8192-cycle transistor spectrum at tt gave 69.0 dB at bin 41, where the ideal
        continuous-time loop gives about 66 dB, so a model built from the element values alone
@@ -155,3 +158,65 @@ which bench, test or run in this project covers it now.
        gates and at q. With the retiming latch the gates move by at most 0.13, 0.10 and 0.22 mV
        (tt, ss_cold, ff_hot) while q dips by 122, 100 and 136 mV.
      - eld bench at every corner (held_gate_disturbance_mv).
+   * - Q1
+     - CI on a clean clone was red on one of two machines: the eight-tone mean read 65.82 dB at
+       ff_hot there and 66.10 dB on the other, from the same commit. The single-bit loop is
+       chaotic, so moving one coefficient by 1e-6 of its value moved that mean by up to
+       0.24 dB, and the ideal loop itself gave 65.99 dB on those tones.
+     - high
+     - sndr and sndr_loss judge the mean over every odd bin from 27 to 641 of a 65,536-cycle
+       record (308 tones, 20.6 to 489 kHz), with phases from the golden-ratio sequence and a
+       noise seed per tone, fixed in the bench before its first run. The bench prints the
+       standard error of the mean (0.07 to 0.08 dB), the worst tone (60.9 to 61.2 dB near
+       164 kHz, where the third harmonic folds in) and the mean below 250 kHz (65.60 to
+       65.64 dB). Moving b2 by 1e-6 of its value at tt's parameters moves the mean by
+       0.031 dB (standard error 0.022 dB of that move), under the 0.05 dB bar, so the records
+       and the tone count were left as they were. The datasheet gives SNDR against tone
+       frequency.
+     - model bench at every corner; tests/test_sensitivity.py (1e-6 move).
+   * - Q2
+     - The whole-modulator benches ran at reltol 1e-3, where the solver puts 3.3 ps rms of
+       random error on the rising DAC edges and 11 ps on the falling ones, a flat in-band floor
+       near -100 dBFS per bin that the 8192-cycle record showed.
+     - high
+     - Each bench's tolerance comes from a convergence check at 1e-3, 1e-4 and 1e-5 (design
+       failures, "Simulator timing error on the DAC edges at the default tolerance"). The ntf
+       bench and the spectrum decks run at 1e-4 (edge error 0.2 to 0.3 ps). The function and
+       power figures moved by 0.0002 dB and 0.0006 mW from 1e-3 to 1e-4, so they stay at 1e-3.
+       SPECTRUM_RESULT
+     - ntf, function, power and spectrum benches; make spectrum (2026-12-24), recorded in the
+       datasheet.
+   * - Q3
+     - make deps installed into the system Python, which Debian's Python refuses
+       (externally-managed-environment).
+     - medium
+     - make deps makes a virtual environment in build/venv from requirements.txt, and every
+       make target and CI put it first on PATH. .ci/run installs python3-venv where it is
+       missing.
+     - .ci/run on a clean clone with an empty HOME.
+   * - Q4
+     - README and datasheet disagreed on when dout is valid, run times in the Makefile and the
+       README disagreed, and the eld bench printed its clock ranges in seconds beside figures
+       in ns.
+     - medium
+     - One port table, in the datasheet, which the README links to. Run times stand only in
+       the README, each from one recorded run. Every measure that the eld, pins and
+       retime_jitter benches print carries its unit in its name.
+     - reading; eld bench (2026-12-24).
+   * - Q5
+     - A chip integrator found no electrical data for the pins.
+     - medium
+     - The pins bench measures clk and trim levels and capacitance, dout drive and edges, the
+       reference currents and edge charges with the decoupling they need (150 pF for 1 mV per
+       edge), and the supply current, at each corner. The datasheet's pin table gives them.
+     - pins bench at tt, ss_cold and ff_hot (2026-12-24).
+   * - Q6
+     - The retiming clock comes through a chain of long-channel inverters whose own jitter adds
+       to the clock's at every DAC edge, and no figure estimated it.
+     - low
+     - The retime_jitter bench divides each stage's .noise output at its trip point by its
+       edge slope and sums the stages: 3.9, 4.4 and 2.8 ps rms at tt, ss_cold and ff_hot. This
+       holds each stage at full small-signal gain for longer than an edge lasts, so it bounds
+       the jitter from above. The same bench's estimate from each device's current noise over
+       the stage delay gives 0.41 to 0.46 ps. The datasheet counts the bound.
+     - retime_jitter bench in the retime configuration, at three corners (2026-12-24).

@@ -250,19 +250,14 @@ def rows(folder, environ, out):
     ideal_filter, ideal_quantiser = ideal_loop(vref)
     ideal, _ = tone_sndr(ideal_filter, ideal_quantiser, AMPLITUDE * vref, tones=tones)
 
-    found = grid_figures(sndr[:count], GRID.bins)
-    figures["sndr_db"] = found["mean"]
-    figures["sndr_sem_db"] = found["sem"]
-    figures["worst_tone_sndr_db"] = found["worst"]
-    figures["worst_tone_bin"] = found["worst_bin"]
-    figures["sndr_below_250khz_db"] = found["low"]
+    for prefix, values in (("", sndr), ("ideal_", ideal)):
+        found = grid_figures(values[:count], GRID.bins)
+        figures[f"{prefix}sndr_db"] = found["mean"]
+        figures[f"{prefix}sndr_sem_db"] = found["sem"]
+        figures[f"{prefix}worst_tone_sndr_db"] = found["worst"]
+        figures[f"{prefix}worst_tone_bin"] = found["worst_bin"]
+        figures[f"{prefix}sndr_below_250khz_db"] = found["low"]
     figures["late_edges"] = late
-    reference = grid_figures(ideal[:count], GRID.bins)
-    figures["ideal_sndr_db"] = reference["mean"]
-    figures["ideal_sndr_sem_db"] = reference["sem"]
-    figures["ideal_worst_tone_sndr_db"] = reference["worst"]
-    figures["ideal_worst_tone_bin"] = reference["worst_bin"]
-    figures["ideal_sndr_below_250khz_db"] = reference["low"]
     figures["sndr_loss_db"] = figures["ideal_sndr_db"] - figures["sndr_db"]
     loss = np.subtract(ideal[:count], sndr[:count])
     figures["sndr_loss_sem_db"] = float(np.std(loss, ddof=1) / math.sqrt(count))

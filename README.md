@@ -51,14 +51,16 @@ Every row of the specification is met at tt, ss_cold (ss, 1.71 V, -40 C, RC high
 (ff, 1.89 V, 85 C, RC low), with the comparator-to-DAC path extracted and the OTAs, the bias, the
 trimmed loop filter and the wires between cells as schematics with estimated loads. The figures
 below come from `signoff run signoff/kemdelta.toml` on 2026-12-23, with offset from the 30-sample
-mismatch run at tt. The kemdelta datasheet gives every figure with its source and run, the long
+mismatch run at tt. The SNDR, SNDR-loss and NTF rows changed since then with the tone grid and the
+ntf bench's tolerance, and come from `make model` on 2026-12-24, whose block runs include the
+256-cycle transistor NTF run. The kemdelta datasheet gives every figure with its source and run, the long
 runs on the loop model and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS, mean of eight tones (dB) | at least 66 (stretch 72) | 66.14 | 66.13 | 66.10 | model |
-| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | -0.16 | -0.15 | -0.11 | model |
-| model NTF against transistors near fs/4 (dB) | at most 2 | 0.07 | 0.28 | 0.02 | model, transistors |
+| SNDR at -3 dBFS, mean of 308 tones across the band (dB) | at least 66 (stretch 72) | 66.21 | 66.17 | 66.19 | model |
+| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | 0.14 | 0.18 | 0.16 | model |
+| model NTF against transistors near fs/4 (dB) | at most 2 | 0.02 | 0.10 | 0.12 | model, transistors |
 | input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 31.5 | 29.7 | 32.3 | noise |
 | excess loop delay, extracted path (ns) | at most 3 (stretch 2) | 1.681 | 1.862 | 1.519 | eld |
 | OTA1 phase margin in the loop (deg) | at least 55 | 69.4 | 75.1 | 60.9 | stability |
@@ -69,18 +71,23 @@ runs on the loop model and the curves.
 | input-referred offset sigma, 30 samples (mV) | at most 5 | 3.61 | | | offset |
 | power, supply and references (mW) | at most 12 at tt | 6.14 | | | power |
 | signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.041 | | | function |
-| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 5.99 | 6.47 | 5.76 | ntf |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.09 | 6.65 | 5.66 | ntf |
 
-The SNDR row holds by about 0.1 dB, inside the scatter of an eight-tone mean, and the ideal loop
-gives 65.98 dB on the same tones, so the row has no margin of its own. The design failures record
-the two changes that brought the model there from 64.6 dB: the NTF's double pole and the retiming
-latch. Other figures that the benches print:
+The sndr row judges the mean over every odd bin from 27 to 641 of a 65,536-cycle record (20.6 to
+489 kHz), so that one machine's rounding cannot move it across its limit. Its standard error over
+the tones is 0.07 to 0.08 dB, and moving one loop-filter coefficient by 1e-6 of its value moves it
+by 0.03 dB (tests/test_sensitivity.py). The row holds by about 0.2 dB, and the ideal loop gives
+66.35 dB on the same tones, so that is the second-order loop's own ceiling. Tones below 250 kHz
+average 65.6 dB, and the worst tone, near 164 kHz where the third harmonic folds into the band,
+gets 60.9 to 61.2 dB. The design failures record the two changes that brought the model there:
+the NTF's double pole and the retiming latch. Other figures that the benches print:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
 | trim code (residual at 27 C, %) | 6 (0.00) | 1 (-0.77) | 13 (-1.11) | every loop bench |
 | OTA1 / OTA2 loop unity-gain frequency (MHz) | 707 / 559 | 533 / 462 | 891 / 645 | stability |
 | OTA1 / OTA2 closed-loop lag fitted by the model (MHz) | 1099 / 317 | 542 / 266 | 1230 / 409 | model |
+| mean SNDR of the tones below 250 kHz / worst tone (dB) | 65.63 / 60.86 | 65.65 / 61.23 | 65.60 / 60.93 | model |
 | loop delay at 0.1 mV / 300 mV (ns) | 1.681 / 1.681 | 1.862 / 1.862 | 1.521 / 1.520 | eld |
 | comparator / SR latch delay (ns) | 0.374 / 0.170 | 0.424 / 0.190 | 0.344 / 0.153 | eld |
 | clock to retimed output / driver / switch and resistor (ns) | 1.342 / 0.222 / 0.118 | 1.480 / 0.245 / 0.137 | 1.219 / 0.203 / 0.099 | eld |
@@ -171,31 +178,29 @@ resistor's drift after a static trim is included in every figure. The corners la
 
 ## Running it
 
-The project needs ngspice, Magic, the sky130A PDK under $PDK_ROOT, Python 3 with NumPy, SciPy
-and matplotlib (`make deps` installs them from the package registry), and `signoff`, the sign-off command installed on this machine. signoff's last line is the verdict, and
-only SIGNOFF PASS means signed off (SIGNOFF OPEN means that everything that failed is on the
-pending list).
+On a fresh machine four commands do the work:
 
-On a fresh machine three commands do the work:
-
+    make deps         # the virtual environment in build/venv
     make layout       # the six drawn cells, from layout/*.tcl into build/gds
     make modulator    # the whole modulator at tt: function, ntf and power benches, printing their figures
     make test         # the measurement code's tests
 
 Each bench can be run alone at one corner, for example `make eld CORNER=ss_cold`. `make signoff`
 runs every configuration at every corner, as CI does (`bash .ci/run`). The longer runs are make
-targets outside CI, and their results are recorded in the datasheet:
+targets outside CI, and their results are recorded in the datasheet. Each time below is the wall
+time of one recorded run on 8 cores shared with other runs.
 
-| target | what it runs | time on 8 cores |
-|---|---|---|
-| `make model` | the loop model bench at the three corners, with its block runs | 4 minutes |
-| `make amplitude` | model SNDR from -80 to 0 dBFS at the three corners | 5 minutes |
-| `make long` | 262,144-cycle model records of the eight tones at the three corners | 3 minutes |
-| `make jitter` | model SNDR against rms clock jitter at tt | 5 minutes |
-| `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 10 minutes |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes |
-| `make spectrum` | an 8192-cycle transistor spectrum at tt | 35 minutes |
-| `make plots` | the datasheet's curves, from the runs above | seconds |
+| target | what it runs | time | run |
+|---|---|---|---|
+| `make model` | the loop model bench at the three corners, with its block runs | 12 minutes | 2026-12-24 |
+| `make amplitude` | model SNDR from -80 to 0 dBFS at the three corners | 19 minutes | 2026-12-24 |
+| `make long` | 262,144-cycle model records of the tone grid at the three corners | 8 minutes | 2026-12-24 |
+| `make jitter` | model SNDR against rms clock jitter at tt | 9 minutes | 2026-12-24 |
+| `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 10 minutes | 2026-12-23 |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes | 2026-12-23 |
+| `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | SPECTRUM_TIME | 2026-12-24 |
+| `make pins CORNER=tt` | the pins' electrical data at one corner | 6 minutes | 2026-12-24 |
+| `make plots` | the datasheet's curves, from the runs above | seconds | |
 
 `make pictures` redraws the layout pictures in doc/ with KLayout's Python ($PYTHON_EXE).
 
@@ -211,10 +216,12 @@ bench (kemdelta/modelbench.py, bench model in the sign-off configuration) runs t
 corner first through signoff's header and netlist: the delay-law bench on the extracted path, the
 loop filter's ac and pulse responses from each DAC to y (to which the filter is fitted, within
 0.1 % at the sampling instants), the noise bench, the comparator's offset bench and its own
-256-cycle transistor NTF run. It prints every parameter that it uses, then the SNDR of eight fixed
-tones over 65,536 cycles (the row judges their mean), the same for the ideal loop, and the NTF
-against the transistor run. It takes about 200 s of CPU for the block runs and 21 s for the model
-at one corner.
+256-cycle transistor NTF run. It prints every parameter that it uses, then the mean SNDR over a
+fixed grid of 308 tones (every odd bin from 27 to 641 of a 65,536-cycle record, 20.6 to 489 kHz,
+phases from the golden-ratio sequence), with its standard error, the worst tone and the mean below
+250 kHz, the same for the ideal loop, and the NTF against the transistor run. All tones run as one
+NumPy array through a single time loop. At one corner the block runs take about 9 minutes of CPU
+and the model about 2 minutes.
 
 ## Layout of the repository
 

@@ -42,13 +42,62 @@ are schematics with estimated loads.
 | dout | out | bitstream from the SR latch, 1 when y is positive (the DAC then subtracts +full scale); valid from about 1 ns after a rising edge to the next rising edge, so sample it on the falling edge |
 | vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
 
+## Pin characteristics
+
+The pins bench runs the transistor modulator with the -3 dBFS tone for 128 cycles after 64
+settling cycles, on the same testbench as the power row, and then ramps clk and the trim pins
+slowly from 0 to vdd. The figures are from `signoff sim signoff/kemdelta.toml pins` on 2026-12-24
+at each corner (`make pins CORNER=...`).
+
+| pin | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| clk | input capacitance, charge per rising edge over vdd (fF) | 28.6 | 27.1 | 30.6 |
+| clk | threshold, comparator clock buffer / retiming chain (V) | 0.927 / 0.950 | 0.887 / 0.934 | 0.963 / 0.962 |
+| clk | VIL / VIH (V) | 0.83 / 1.02 | 0.83 / 0.98 | 0.79 / 1.08 |
+| trim0..trim3 | threshold (V) | 0.876 to 0.884 | 0.865 to 0.878 | 0.896 to 0.902 |
+| trim0..trim3 | VIL / VIH (V) | 0.77 / 0.96 | 0.81 / 0.93 | 0.73 / 1.03 |
+| trim0 / trim1 / trim2 / trim3 | input capacitance, pin low (fF) | 8.9 / 15.3 / 27.5 / 52.3 | 8.9 / 15.3 / 27.7 / 52.8 | 8.9 / 15.3 / 27.3 / 51.9 |
+| trim0 / trim1 / trim2 / trim3 | input capacitance, pin high (fF) | 10.7 / 20.4 / 40.1 / 79.2 | 9.9 / 18.9 / 37.0 / 73.0 | 11.4 / 21.7 / 42.6 / 84.0 |
+| dout | output resistance 100 mV from the rail, pull-up / pull-down (kOhm) | 2.24 / 0.88 | 2.41 / 0.85 | 2.10 / 0.87 |
+| dout | output current at vdd/2, source / sink (uA) | 268 / 426 | 212 / 366 | 319 / 499 |
+| dout | rise / fall time, 10 to 90 %, into 20 fF and a dfxtp_1 (ps) | 206 / 154 | 229 / 162 | 187 / 138 |
+| vrefp / vrefn | mean current into the pin, -3 dBFS (uA) | 50.2 / -50.2 | 45.4 / -46.2 | 56.7 / -56.4 |
+| vrefp / vrefn | charge per DAC edge, mean / largest (fC) | 120 / 141, -117 / -129 | 106 / 124, -108 / -114 | 134 / 150, -133 / -147 |
+| vrefp / vrefn | decoupling for 1 mV per edge (pF) | 141 / 129 | 124 / 114 | 150 / 147 |
+| vdd | mean supply current, -3 dBFS (mA) | 3.36 | 2.22 | 4.87 |
+
+clk and the trim pins are CMOS inputs. clk drives the comparator's clock buffer and the first
+inverter of the retiming delay chain, and its capacitance includes the inverters' Miller charge
+and the estimated wire. VIL and VIH are the inputs that put the first stage's output at 90 % and
+10 % of vdd. Over the three corners every one of these pins reads a level below 0.73 V as low and
+above 1.08 V as high.
+
+Each trim pin drives its bit's inverter and the NMOS gates of its bit's four capacitor switches,
+so its capacitance doubles with the bit and grows when the pin is high. A high level below vdd
+weakens the NMOS half of every switch, so the trim code must be driven rail to rail from vdd.
+
+dout is a small inverter meant for a flip-flop next to the pin. Its drive figures come from
+copies of the drawn SR latch with the output held by a source, and its edges slow about in
+proportion to a heavier load.
+
+vrefp sources and vrefn sinks the same mean current, 45 to 57 uA, through the DAC resistors and
+the common-mode divider. Each DAC edge also draws a short pulse of about 120 fC from vrefp, which
+returns almost entirely into vrefn, and at -3 dBFS about half the cycles have an edge. The largest
+edge charge at any corner is 150 fC, so 150 pF from each reference to vss holds it within 1 mV per
+edge. This assumes that the capacitor alone supplies each edge's charge, which is over within about
+10 ns, that the reference restores it before the next clock edge, and that the capacitor's series
+resistance and inductance are small. The capacitance scales inversely with the ripple allowed, so
+0.1 mV takes 1.5 nF. Because the charge drawn from vrefp returns into vrefn, a 150 pF capacitor
+across the two pins also holds their difference, which sets the DAC level, within 1 mV. The mean
+supply current includes the testbench's load flip-flop, as the power row does.
+
 ## Operating conditions
 
 | condition | range |
 |---|---|
 | supply vdd | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
-| clock | 50 MHz, rms jitter of 5 ps or less (0.26 dB of SNDR loss at 5 ps) |
+| clock | 50 MHz, rms jitter of 5 ps or less (0.28 dB of SNDR loss with the retiming chain's own jitter) |
 | DAC reference | vrefp = 1.4 V, vrefn = 0.4 V |
 | input common mode | 0.6 to 1.2 V (see the application notes) |
 | input signal | 1 V peak differential full scale, band 1 kHz to 500 kHz |
@@ -59,15 +108,19 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, RC high) and ff_ho
 85 C, RC low). The source column says where each figure comes from: the loop model, whose
 parameters come from transistor runs of the blocks at the same corner, or the transistor
 benches on the extracted comparator-to-DAC path with the other blocks as schematics. Unless a row
-says otherwise, the figures are from `signoff run signoff/kemdelta.toml` on 2026-12-23.
+says otherwise, the figures are from `signoff run signoff/kemdelta.toml` on 2026-12-23. The SNDR,
+SNDR-loss and NTF rows come from `make model` on 2026-12-24, after the tone grid and the ntf
+bench's tolerance changed.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, mean of eight tones, 65,536 cycles (dB) | at least 66 (stretch 72) | 66.14 | 66.13 | 66.10 | model |
-| SNDR of the worst of those tones, bin 197 (dB) | | 62.30 | 62.45 | 62.75 | model |
-| SNDR loss against the ideal loop (dB) | at most 0.5 | -0.16 | -0.15 | -0.11 | model |
-| model NTF near fs/4 against the transistors (dB) | at most 2 | 0.07 | 0.28 | 0.02 | model and transistors |
-| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 5.99 | 6.47 | 5.76 | transistors |
+| SNDR, -3 dBFS, mean of 308 tones from 20.6 to 489 kHz, 65,536 cycles (dB) | at least 66 (stretch 72) | 66.21 | 66.17 | 66.19 | model |
+| standard error of that mean over the tones (dB) | | 0.075 | 0.069 | 0.076 | model |
+| mean of the tones below 250 kHz (dB) | | 65.63 | 65.65 | 65.60 | model |
+| worst tone, bin of 65,536 (dB) | | 60.86, 215 | 61.23, 215 | 60.93, 211 | model |
+| SNDR loss against the ideal loop, same tones (dB) | at most 0.5 | 0.14 | 0.18 | 0.16 | model |
+| model NTF near fs/4 against the transistors (dB) | at most 2 | 0.02 | 0.10 | 0.12 | model and transistors |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.09 | 6.65 | 5.66 | transistors |
 | signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.041 | | | transistors |
 | input-referred noise, 1 kHz to 500 kHz (uVrms) | at most 100 | 31.5 | 29.7 | 32.3 | transistors, a .noise estimate |
 | excess loop delay, clock edge to DAC current (ns) | at most 3 (stretch 2) | 1.681 | 1.862 | 1.519 | transistors |
@@ -77,30 +130,46 @@ says otherwise, the figures are from `signoff run signoff/kemdelta.toml` on 2026
 | input-referred offset sigma, 30 samples (mV) | at most 5 | 3.61 | | | transistors |
 | power, supply and references (mW) | at most 12 at tt | 6.14 | | | transistors |
 
-Every row of the specification is met. The SNDR row is met by about 0.1 dB at each corner,
-which is less than the scatter of an eight-tone mean: the ideal loop itself gives 65.98 dB on
-these tones and 66.35 dB on sixteen others. The stretch SNDR of 72 dB needs a third-order loop.
+Every row of the specification is met. The SNDR row is met by about 0.2 dB at each corner,
+which is the second-order loop's own ceiling: the ideal loop gives 66.35 dB on the same tones.
+Moving one loop-filter coefficient by 1e-6 of its value moves the mean by 0.03 dB, so the figure
+does not depend on the last digits of the block runs. The stretch SNDR of 72 dB needs a
+third-order loop.
+
+### SNDR against tone frequency
+
+The curve below gives the SNDR of a -3 dBFS tone at every odd bin from 20.6 kHz to 489 kHz, for
+the loop model at tt and for the ideal loop with the same NTF (model bench, 2026-12-24). The
+single-bit second-order loop sets the ceiling. The ideal loop averages 66.35 dB over the band and
+66.9 dB for tones above 167 kHz. Between about 80 kHz and 167 kHz the quantiser's third harmonic
+lies inside the band, where the NTF has already raised the noise, and it takes the SNDR down to
+about 61 dB near 164 kHz. Above 500/3 kHz the harmonic leaves the band and the SNDR steps back up.
+A tone below 250 kHz therefore gets 65.6 dB on average (65.63 dB at tt, 65.65 dB at ss_cold,
+65.60 dB at ff_hot), against band means of 66.21, 66.17 and 66.19 dB, and the model loses 0.14 to
+0.18 dB against the ideal loop.
+
+![SNDR against tone frequency at tt](sndr_frequency.png)
 Devices are silent in ngspice's transient, so the transistor records hold quantisation noise and
 distortion only. The model adds the noise bench's input-referred noise as a seeded sequence,
 which costs about 0.1 dB.
 
 ### Long runs
 
-These are make targets on the loop model, each with its own block runs at the corner, run on
-2026-12-23.
+These are make targets on the loop model over the same 308-tone grid, each with its own block runs
+at the corner, run on 2026-12-24.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| peak SNDR (dB), at dBFS | 66.14 at -3 | 66.13 at -3 | 66.10 at -3 | `make amplitude` |
-| dynamic range (dB) | 71.5 | 71.6 | 71.3 | `make amplitude` |
+| peak SNDR (dB), at dBFS | 66.21 at -3 | 66.17 at -3 | 66.19 at -3 | `make amplitude` |
+| dynamic range (dB) | 71.4 | 71.7 | 71.3 | `make amplitude` |
 | overload, 6 dB under the peak (dBFS) | -0.5 | -0.5 | -0.5 | `make amplitude` |
-| SNDR, 262,144 cycles, mean of the eight tones (dB) | 66.00 | 66.03 | 66.14 | `make long` |
-| worst of those tones (dB) | 62.16 | 62.41 | 62.50 | `make long` |
-| rms clock jitter for 1 dB of SNDR loss (ps) | 11.7 | | | `make jitter` |
+| SNDR, 262,144 cycles, mean of the grid (dB) | 66.20 | 66.16 | 66.18 | `make long` |
+| worst tone of the grid, bin of 262,144 (dB) | 61.06, 869 | 61.35, 869 | 60.89, 869 | `make long` |
+| rms clock jitter for 1 dB of SNDR loss (ps) | 12.0 | | | `make jitter` |
 
 The dynamic range extends the small-signal law (SNDR = amplitude + DR) from the points at -20 dBFS
-and below. SNDR falls by 4.4 dB at -1 dBFS and by 12 dB at -0.5 dBFS, so the usable input ends
-near -1 dBFS.
+and below. At tt SNDR falls by 4.0 dB at -1 dBFS and by 11.6 dB at -0.5 dBFS, so the usable input
+ends near -1 dBFS.
 
 ### Transistor spectrum and the model
 
@@ -133,10 +202,20 @@ device and CMFB1's margin run out first. The sweep's table is in "Input common-m
 ### Clock and its jitter
 
 The NRZ DACs take their edges from the clock, so the clock's jitter adds white noise at the input
-that the loop does not shape. In the model, white rms jitter costs 0.04 dB at 2 ps, 0.26 dB at
-5 ps, 1 dB at 11.7 ps and 2.3 dB at 20 ps (`make jitter`, tt, 2026-12-23). A clock with 5 ps rms
-of jitter or less keeps the loss to a quarter of a decibel. The comparator decides on the rising
-edge and the DAC edges follow it by 1.5 to 1.9 ns, so dout must be sampled on the falling edge.
+that the loop does not shape. In the model, white rms jitter on the clock edges costs 0.04 dB at
+2 ps, 0.14 dB at 5 ps, 0.69 dB at 10 ps and 2.3 dB at 20 ps, and 12.0 ps costs 1 dB (`make
+jitter`, tt, 308 tones, 2026-12-24).
+
+The retiming latch takes the DAC edges from a delayed clock, whose inverter chain adds jitter of
+its own. The retime_jitter bench estimates it from .noise on the extracted chain, dividing each
+stage's output noise at its trip point by its edge slope: 3.9 ps rms at tt, 4.4 ps at ss_cold
+and 2.8 ps at ff_hot (`signoff sim signoff/retime.toml retime_jitter`, 2026-12-24). That
+estimate holds each stage at its full small-signal gain for longer than an edge lasts, so it is
+an upper bound, and the same bench's estimate from each device's current noise over the stage
+delay gives only 0.41 to 0.46 ps. We count the bound. Added in quadrature to a 5 ps clock it
+gives 6.7 ps at the DAC edge and about 0.28 dB of loss, and for 1 dB the clock may have 11.2 ps.
+The comparator decides on the rising edge and the DAC edges follow it by 1.5 to 1.9 ns, so dout
+must be sampled on the falling edge.
 
 ### Trimming the RC product
 
