@@ -91,7 +91,8 @@ which bench, test or run in this project covers it now.
        latch. Every row held there. The worst figures of the last run were 2.30 ns of loop
        delay (over the 2 ns stretch) and 6.66 dB of NTF (ss_hot_lowv), 59.2 and 47.3 degrees of
        OTA1 and OTA2 margin (ss_hot_rclow) and 36.7 uVrms of noise (ss_hot_lowv). Slow
-       transistors with low RC land on trim code 14, one step from the end code.
+       transistors with low RC land on trim code 14, one step from the end code. Those runs
+       had the ntf bench at reltol 1e-3 and were not repeated at its present 1e-4.
    * - S1
      - The benches found the trim code on a replica that no cell contained, so a chip's user
        had no way to find it, and the search ran at each corner's temperature, hiding the

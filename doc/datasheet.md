@@ -193,7 +193,8 @@ item is on the pending list.
 With Rin = Rd1, the first integrator's virtual grounds sit halfway between the input common mode
 and 0.9 V, so a charge amplifier at 0.6 V puts them at 0.75 V. `make input_cm` runs the transistor
 modulator's 256-cycle NTF bench and the stability bench at input common modes of 0.6, 0.75, 0.9,
-1.05 and 1.2 V at the three corners. On 2026-12-23 every row held at every point: the NTF
+1.05 and 1.2 V at the three corners. On 2026-12-23, with the ntf bench at reltol 1e-3 and the
+model on eight tones (neither was run again since), every row held at every point: the NTF
 read 5.5 to 7.4 dB, and the smallest margins were CMFB1's 45.8 degrees at ff_hot and 0.6 V and
 OTA1's 58.3 degrees at ff_hot and 1.2 V. The loop model at 0.6 V gave 66.06 dB at tt and 66.16 dB at
 ss_cold. The input common mode must therefore lie between 0.6 and 1.2 V; below 0.6 V OTA1's tail

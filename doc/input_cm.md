@@ -12,7 +12,9 @@ the gate voltage of the second stage.
 `make input_cm` runs the ntf and stability benches at tt, ss_cold and ff_hot for input common
 modes of 0.6, 0.75, 0.9, 1.05 and 1.2 V. It was run on 2026-12-23 on the final circuit (retiming
 latch, Rd2 = 43.2 kOhm, Rz = 688 Ohm, OTA2 Miller capacitors of 0.32 pF) and took 7 minutes on
-four cores.
+four cores. The ntf bench ran then at reltol 1e-3, and it now runs at 1e-4, which moved its
+figure at tt and 0.9 V from 5.99 to 6.09 dB. The sweep was not run again, and its model figures
+are on the eight tones that the sndr row used then.
 
     signoff sim signoff/kemdelta.toml ntf stability --corner tt,ss_cold,ff_hot --at vcmin=0.6,0.75,0.9,1.05,1.2 -j 4 --out build/sim/input_cm
 
