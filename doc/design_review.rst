@@ -123,8 +123,8 @@ which bench, test or run in this project covers it now.
        pulses to y, within 0.1 % at the sampling instants), and its NTF lies within 0.28 dB of
        the 256-cycle transistor run. One 8192-cycle record scatters by about 1 to 1.6 dB rms with
        the noise seed alone, so the bench prints the case's mean and spread over 32 seeds. The
-       final circuit's record (64.33 dB) sits 2.6 dB under the model's mean (66.96 dB) with a
-       flat floor below 100 kHz that the model lacks: an unshaped input error, not found yet.
+       final circuit's record at reltol 1e-3 (64.33 dB) sat 2.6 dB under the model's mean with a
+       flat floor below 100 kHz, which Q2 traced to the solver's edge timing; at 1e-4 see Q2.
      - model bench at tt (spectrum_check figures); make spectrum; open on the pending list.
    * - P2
      - The DAC edge moves with the comparator's decision time (0.824 ns at 0.1 mV and 0.702 ns
@@ -184,7 +184,11 @@ which bench, test or run in this project covers it now.
        failures, "Simulator timing error on the DAC edges at the default tolerance"). The ntf
        bench and the spectrum decks run at 1e-4 (edge error 0.2 to 0.3 ps). The function and
        power figures moved by 0.0002 dB and 0.0006 mW from 1e-3 to 1e-4, so they stay at 1e-3.
-       SPECTRUM_RESULT
+       The 8192-cycle records at 1e-4 gave 65.37 dB at bin 41 and 64.77 dB at bin 23, against
+       the noiseless model's 67.38 dB (lowest 65.81) and 63.35 dB (lowest 61.13) over 32
+       seeds. The flat floor is gone, but bin 41 lies 0.44 dB under the lowest seed and the
+       floors below 100 kHz lie 1.8 and 3.2 dB above the model's, so the comparison stays on
+       the pending list.
      - ntf, function, power and spectrum benches; make spectrum (2026-12-24), recorded in the
        datasheet.
    * - Q3

@@ -103,29 +103,36 @@ the comparator and SR latch take about 0.75 ns at 0.1 mV (the 10 mV figures plus
 ## Long transistor spectrum
 
 `make spectrum` runs the whole transistor modulator at tt for 8192 bits after 64 settling cycles,
-with a -3 dBFS tone at bin 41 (250.2 kHz). Devices are silent in ngspice's transient, so the
-record holds quantisation noise and distortion only. It was run three times on 2026-12-23:
+with a -3 dBFS tone at bin 41 (250.2 kHz) and, in a second record, at bin 23 (140.4 kHz).
+Devices are silent in ngspice's transient, so each record holds quantisation noise and distortion
+only, and the model's runs for the comparison leave out its thermal noise too, with each of 32
+seeds moving only the initial state.
 
-| circuit | SNDR (dB) | model at the same case, mean of 32 noise seeds (dB) |
+| circuit, record | SNDR (dB) | model at the same case (dB) |
 |---|---|---|
-| schematic path, Rz = 306 Ohm, NTF (1 - z^-1)^2 | 69.0 | not run |
-| extracted path, Rz = 377 Ohm, NTF (1 - z^-1)^2 | 67.0 | 65.75, 1.62 rms (model runs outside the benches) |
-| final: extracted path with the retiming latch, Rz = 688 Ohm, NTF pole at 0.15 | 64.33 (43 minutes) | 66.96, 0.86 rms (model bench) |
+| schematic path, Rz = 306 Ohm, NTF (1 - z^-1)^2, bin 41, reltol 1e-3 | 69.0 | not run |
+| extracted path, Rz = 377 Ohm, NTF (1 - z^-1)^2, bin 41, reltol 1e-3 | 67.0 | 65.75 mean, 1.62 rms, with noise |
+| final circuit, bin 41, reltol 1e-3 (2026-12-23) | 64.33 | 66.96 mean, 0.86 rms, with noise |
+| final circuit, bin 41, reltol 1e-4 (2026-12-24) | 65.37 | 67.38 mean, 0.93 rms, 65.81 lowest, noiseless |
+| final circuit, bin 23, reltol 1e-4 (2026-12-24) | 64.77 | 63.35 mean, 1.00 rms, 61.13 lowest, noiseless |
 
-One record at one tone scatters by 1 to 1.6 dB rms with the noise seed alone, so it says little
-about the sndr row, which is judged on the model over eight tones. The final record still sits
-2.6 dB under the model's mean. Its floor below 100 kHz is flat near -95 dBFS per bin, where the
-model's keeps falling, which points at an unshaped input error that the model does not hold. This
-is on the pending list, and the kemdelta datasheet shows both spectra.
+The record at reltol 1e-3 had a flat floor near -95 dBFS per bin below 100 kHz, which came from
+the solver's timing error on the DAC edges. At 1e-4 it is gone, the bin 23 record lies inside the
+model's spread and the bin 41 record 0.44 dB under its lowest seed. Below 100 kHz the transistor
+floor still lies 1.8 and 3.2 dB above the model's, a small unshaped error with no cause found
+yet, so the comparison stays on the pending list. The kemdelta datasheet shows both spectra.
 
 ## Continuous integration
 
-`bash .ci/run` installs NumPy, SciPy, matplotlib and pytest, prints the pending list, runs the
-tests, builds the layouts and then runs `signoff run` on every configuration in signoff/: the
-modulator's and one for each drawn cell. Its run on a clean clone with an empty HOME on
-2026-12-23 took 12 minutes on 8 cores, with 121 tests passed. Every configuration ended in
-SIGNOFF PASS, and both planted faults of the modulator were caught. The loop model bench runs at
-every corner inside the modulator's run.
+`bash .ci/run` installs python3-venv where it is missing, makes the virtual environment with
+NumPy, SciPy, matplotlib and pytest, prints the pending list, runs the tests, builds the layouts
+and then runs `signoff run` on every configuration in signoff/: the modulator's and one for each
+drawn cell. The loop model bench runs at every corner inside the modulator's run. Its run on a clean clone of 45b87b6 with an empty HOME on 2026-12-24
+took 45 minutes on 8 cores, with two 8192-cycle transistor spectra still running beside it for its
+first 13 minutes, and 143 tests passed. Every configuration ended in SIGNOFF PASS, and the three
+planted faults were caught (two in the modulator's configuration, one in dac_switch's). The
+modulator's sign-off took 31 minutes, 18 of them for the rows and 12 for the faults, which rerun
+the model bench at each corner. That is past the 30 minutes that CI aims at.
 
 ## Ports
 
@@ -198,7 +205,7 @@ time of one recorded run on 8 cores shared with other runs.
 | `make jitter` | model SNDR against rms clock jitter at tt | 9 minutes | 2026-12-24 |
 | `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 10 minutes | 2026-12-23 |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes | 2026-12-23 |
-| `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | SPECTRUM_TIME | 2026-12-24 |
+| `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | 197 minutes | 2026-12-24 |
 | `make pins CORNER=tt` | the pins' electrical data at one corner | 6 minutes | 2026-12-24 |
 | `make plots` | the datasheet's curves, from the runs above | seconds | |
 

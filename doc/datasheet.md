@@ -174,17 +174,27 @@ ends near -1 dBFS.
 ### Transistor spectrum and the model
 
 `make spectrum` runs the whole transistor modulator at tt for 8192 bits after 64 settling cycles,
-with a -3 dBFS tone at bin 41 (250.2 kHz). On the final circuit it gave 64.33 dB (2026-12-23, 43
-minutes). The model at the same case gives 66.69 dB for its first noise seed and 66.96 dB mean over
-32 seeds, with a spread of 0.86 dB rms and a lowest value of 64.96 dB. The two records agree on
-what does not depend on a single record (y's rms 0.168 V in both, NTF near fs/4 6.00 against
-6.04 dB, second and third harmonics together at -55.7 dBc in both), but the transistor record's
-SNDR sits 2.6 dB under the model's mean. The spectra show where: below about 100 kHz the
-transistor record's floor is flat near -95 dBFS per bin, where the model's keeps falling to about
--110 dBFS. A flat floor there is an error that the loop does not shape, entering at the input.
-A difference between the DAC's rising and falling edges beyond their half-value times, which the
-model's delay law does not hold, would add such an error; this is not confirmed yet, and the
-item is on the pending list.
+with a -3 dBFS tone at bin 41 (250.2 kHz) and at bin 23 (140.4 kHz), at reltol 1e-4. The second
+tone was chosen before the run. The transient is noiseless, so the model's runs for this
+comparison leave out its thermal noise, and each of its 32 seeds moves only the initial state of
+the loop filter. The transistor figures are from `make spectrum` on 2026-12-24 (197 minutes for
+both records at once on a loaded machine), and the model's from the model bench at tt on the
+same day.
+
+| case | transistors (dB) | model, mean and rms over 32 seeds (dB) | model, lowest to highest (dB) | floor below 100 kHz, transistors / model (dBc per bin) |
+|---|---|---|---|---|
+| bin 41, 250.2 kHz | 65.37 | 67.38, 0.93 | 65.81 to 69.05 | -110.87 / -112.64 |
+| bin 23, 140.4 kHz | 64.77 | 63.35, 1.00 | 61.13 to 66.23 | -109.93 / -113.08 |
+
+At bin 23 the transistor record lies inside the model's spread, and at bin 41 it lies 0.44 dB
+under the lowest seed. The flat floor near -95 dBFS per bin that the record at reltol 1e-3 showed
+is gone. It came from the solver's own timing error on the DAC edges (see the design failures), and
+the spectra below 100 kHz now fall together. The transistor floor there still lies 1.8 and 3.2 dB
+above the model's, so a small unshaped error remains that the model does not hold. Its cause is
+not known. One candidate is the trapezoidal integrator's ringing from one time point to the next
+after each DAC edge, which the pins bench sees on the reference currents, but it was not tested.
+The item stays on the pending list. Tones at bin 23 lie where the third harmonic falls inside the
+band, which is why both figures there are lower.
 
 ## Application notes
 

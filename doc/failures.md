@@ -207,6 +207,13 @@ unshaped error at the input is missing from the model. The DAC's rising and fall
 shape beyond their half-value times, which the model does not hold, and is the first candidate. Not
 fixed: it stays on the pending list.
 
+The flat floor was the solver's timing error on the DAC edges at reltol 1e-3 (see "Simulator
+timing error on the DAC edges at the default tolerance"). At reltol 1e-4 the records gave 65.37 dB
+at bin 41 and 64.77 dB at bin 23 (`make spectrum`, 2026-12-24), against noiseless model spreads
+of 67.38 dB mean, 65.81 lowest, and 63.35 dB mean, 61.13 lowest. The floors below 100 kHz now
+lie 1.8 and 3.2 dB above the model's. Bin 41 is still 0.44 dB under the model's lowest seed, and
+the remaining floor difference has no cause found yet, so the item stays pending.
+
 ## Realised NTF at 3.46 dB after the NTF pole
 With the double pole the ntf row read 3.46 dB at tt, under its 4 dB floor. The estimator
 E = V - Y/g still took the old comparator gain of 0.10 V per DAC unit, while the loop with the pole
