@@ -26,7 +26,7 @@ DAC2 = model.DelayLaw(
                                 0.08337077810204688, 0.08337091553695289, 0.0833668268296951, 0.08337245628934925)))
 TT_QUANTISER = model.Quantiser(6.10352e-05, 6.10352e-05, DAC1, DAC2, 0.9999999999999999)
 
-# the row's limit on how far the judged mean may move for a 1e-6 change of one coefficient
+# largest move of the judged mean allowed for a 1e-6 change of one coefficient
 MAX_MOVE_DB = 0.05
 
 
