@@ -12,12 +12,5 @@ xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib
 
 .include include/balance.sp
 
-.control
-noise v(yp,yn) vinp dec 20 1k 500k
-let vn_uvrms = inoise_total*1e6
-let vout_uvrms = onoise_total*1e6
-echo "noise: an estimate from .noise on the loop filter with the DAC resistors tied to the references"
-echo "vout_uvrms = $&vout_uvrms"
-echo "vn_uvrms = $&vn_uvrms"
-.endc
+.include include/noise_run.sp
 .end

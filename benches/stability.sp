@@ -51,97 +51,19 @@ echo "ota1_tail_margin_mv = $&ota1_tail_margin_mv"
 * driving-side voltage over the load-side voltage and Ti is i(break)/(Iinjected - i(break)),
 * both on differential or common-mode quantities.
 define tian(tv, ti) (tv*ti - 1)/(tv + ti + 2)
-
-* first OTA, differential break
-alter @v.xlf.vbreak1p[acmag] = 1
-alter @v.xlf.vbreak1n[acmag] = 1
-ac dec 20 1k 10g
-let tv = -(v(xlf.o1p) - v(xlf.o1n))/(v(xlf.x1p) - v(xlf.x1n))
-set voltage_plot = $curplot
-alter @v.xlf.vbreak1p[acmag] = 0
-alter @v.xlf.vbreak1n[acmag] = 0
-alter @i.xlf.iinject1p[acmag] = 1
-alter @i.xlf.iinject1n[acmag] = 1
-ac dec 20 1k 10g
-let ibreak = i(v.xlf.vbreak1p) - i(v.xlf.vbreak1n)
-let ti = ibreak/(2 - ibreak)
-let t = tian({$voltage_plot}.tv, ti)
-alter @i.xlf.iinject1p[acmag] = 0
-alter @i.xlf.iinject1n[acmag] = 0
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ota1_ugf when tdb=0 fall=last
-meas ac ota1_phase find tph when tdb=0 fall=last
-let ota1_pm_deg = 180 + ota1_phase - 360*floor((360 + ota1_phase)/360)
-let ota1_ugf_mhz = ota1_ugf/1e6
-echo "ota1_pm_deg = $&ota1_pm_deg"
-echo "ota1_ugf_mhz = $&ota1_ugf_mhz"
-
-* second OTA, differential break
-alter @v.xlf.vbreak2p[acmag] = 1
-alter @v.xlf.vbreak2n[acmag] = 1
-ac dec 20 1k 10g
-let tv = -(v(xlf.o2p) - v(xlf.o2n))/(v(yp) - v(yn))
-set voltage_plot = $curplot
-alter @v.xlf.vbreak2p[acmag] = 0
-alter @v.xlf.vbreak2n[acmag] = 0
-alter @i.xlf.iinject2p[acmag] = 1
-alter @i.xlf.iinject2n[acmag] = 1
-ac dec 20 1k 10g
-let ibreak = i(v.xlf.vbreak2p) - i(v.xlf.vbreak2n)
-let ti = ibreak/(2 - ibreak)
-let t = tian({$voltage_plot}.tv, ti)
-alter @i.xlf.iinject2p[acmag] = 0
-alter @i.xlf.iinject2n[acmag] = 0
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ota2_ugf when tdb=0 fall=last
-meas ac ota2_phase find tph when tdb=0 fall=last
-let ota2_pm_deg = 180 + ota2_phase - 360*floor((360 + ota2_phase)/360)
-let ota2_ugf_mhz = ota2_ugf/1e6
-echo "ota2_pm_deg = $&ota2_pm_deg"
-echo "ota2_ugf_mhz = $&ota2_ugf_mhz"
-
-* first OTA, common-mode break
-alter @v.xlf.vbreakcm1[acmag] = 1
-ac dec 20 1k 10g
-let tv = -v(xlf.cm1drive)/v(xlf.cm1load)
-set voltage_plot = $curplot
-alter @v.xlf.vbreakcm1[acmag] = 0
-alter @i.xlf.iinjectcm1[acmag] = 1
-ac dec 20 1k 10g
-let ibreak = i(v.xlf.vbreakcm1)
-let ti = ibreak/(1 - ibreak)
-let t = tian({$voltage_plot}.tv, ti)
-alter @i.xlf.iinjectcm1[acmag] = 0
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac cmfb1_ugf when tdb=0 fall=last
-meas ac cmfb1_phase find tph when tdb=0 fall=last
-let cmfb1_pm_deg = 180 + cmfb1_phase - 360*floor((360 + cmfb1_phase)/360)
-let cmfb1_ugf_mhz = cmfb1_ugf/1e6
-echo "cmfb1_pm_deg = $&cmfb1_pm_deg"
-echo "cmfb1_ugf_mhz = $&cmfb1_ugf_mhz"
-
-* second OTA, common-mode break
-alter @v.xlf.vbreakcm2[acmag] = 1
-ac dec 20 1k 10g
-let tv = -v(xlf.cm2drive)/v(xlf.cm2load)
-set voltage_plot = $curplot
-alter @v.xlf.vbreakcm2[acmag] = 0
-alter @i.xlf.iinjectcm2[acmag] = 1
-ac dec 20 1k 10g
-let ibreak = i(v.xlf.vbreakcm2)
-let ti = ibreak/(1 - ibreak)
-let t = tian({$voltage_plot}.tv, ti)
-alter @i.xlf.iinjectcm2[acmag] = 0
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac cmfb2_ugf when tdb=0 fall=last
-meas ac cmfb2_phase find tph when tdb=0 fall=last
-let cmfb2_pm_deg = 180 + cmfb2_phase - 360*floor((360 + cmfb2_phase)/360)
-let cmfb2_ugf_mhz = cmfb2_ugf/1e6
-echo "cmfb2_pm_deg = $&cmfb2_pm_deg"
-echo "cmfb2_ugf_mhz = $&cmfb2_ugf_mhz"
 .endc
+
+.control
+set stage = 1
+set loadp = xlf.x1p
+set loadn = xlf.x1n
+.endc
+.include include/loop_gain.sp
+
+.control
+set stage = 2
+set loadp = yp
+set loadn = yn
+.endc
+.include include/loop_gain.sp
 .end

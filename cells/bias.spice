@@ -1,5 +1,5 @@
 * Beta-multiplier bias with start-up
-.subckt bias ib1 ib2 vdd vss
+.subckt bias ib1 ib2 ib3 vdd vss
 
 * beta multiplier, K = 4, about 25 uA a branch at tt
 xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; unit device
@@ -11,6 +11,7 @@ xr source vss vss sky130_fd_pr__res_high_po_1p41 l=14 ; 3.5k sets the current
 * reference currents for the OTAs
 xmo1 ib1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 1:1 into ota1
 xmo2 ib2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 1:1 into ota2
+xmo3 ib3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 1:1 into ota3, tied off in the second-order mode
 
 * Start-up. kick follows vdd through the weak pull-up while nbias is low, and xms3 then
 * pulls pbias down into nbias. It needs only one NMOS threshold of supply.

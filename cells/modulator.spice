@@ -2,7 +2,7 @@
 .subckt modulator inp inn clk vrefp vrefn trim0 trim1 trim2 trim3 rtest_a rtest_b ctest_a ctest_b dout vdd vss
 
 * bias and loop filter
-xbias ib1 ib2 vdd vss bias
+xbias ib1 ib2 vdd vdd vss bias
 xlf inp inn vg1p vg1n vg2p vg2n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 vdd vss loop_filter
 
 * quantiser

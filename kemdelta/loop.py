@@ -75,3 +75,127 @@ def rz_and_rd2(tau, g=0.10, rin=20e3, c1=4.0e-12, r21=20e3, c2=2.5e-12, period=T
         raise ValueError(f"no real Rd2 for tau = {tau}")
     rd2 = (-linear - math.sqrt(discriminant)) / (2 * quadratic)
     return g * k.k0 * rd2, rd2
+
+
+# Third-order mode
+#
+# NTF = (1 - z^-1)(1 - 2 cos(theta) z^-1 + z^-2) / D(z), zeros at DC and at theta = sqrt(3/5) pi/50
+# (387 kHz), D the maximally flat poles for an out-of-band gain of 1.5. The loop filter is a chain of
+# three integrators with states x1, x2 and w (the charge on C3), a resonator from y back to the
+# second summing node, and Rz in series with C3:
+#
+#     x1' = b_in u + b1 d
+#     x2' = c21 x1 + b2 d - r y
+#     w'  = c32 x2 + b3 d
+#     y   = w + z (c32 x2 + b3 d)
+#
+# in clock periods, with b1 = T/(Rd1 C1), c21 = T/(R21 C2), b2 = T/(Rd2 C2), r = T/(Rres C2),
+# c32 = T/(R32 C3), b3 = T/(Rd3 C3) and z = Rz C3/T. The state scale is ours to pick (b1, c21,
+# c32), and g, b2, b3, z and r then follow from the NTF and the delay.
+
+THETA = math.sqrt(3 / 5) * math.pi / 50
+DENOMINATOR3 = (1.0, -2.1996, 1.6893, -0.4444)
+
+
+def numerator3(theta=THETA):
+    c = math.cos(theta)
+    return (1.0, -(1 + 2 * c), 1 + 2 * c, -1.0)
+
+
+def discrete_loop3(count, theta=THETA):
+    """First count samples of the impulse response of (D - N)/N, the discrete loop filter."""
+    numerator = numerator3(theta)
+    top = [d - n for d, n in zip(DENOMINATOR3, numerator)]
+    out = []
+    for k in range(count):
+        value = top[k] if k < 4 else 0.0
+        value -= sum(numerator[j] * out[k - j] for j in range(1, 4) if k >= j)
+        out.append(value)
+    return out
+
+
+@dataclasses.dataclass(frozen=True)
+class Filter3:
+    """Coefficients per clock period of the third-order loop filter, DAC volts in, y volts out."""
+    b1: float
+    c21: float
+    b2: float
+    r: float
+    c32: float
+    b3: float
+    z: float
+
+    def matrices(self):
+        """A, B (from the DAC, all three switching together), C and the direct term of (x1, x2, w)."""
+        import numpy as np
+        a = np.array([[0.0, 0.0, 0.0],
+                      [self.c21, -self.r * self.z * self.c32, -self.r],
+                      [0.0, self.c32, 0.0]])
+        b = np.array([self.b1, self.b2 - self.r * self.z * self.b3, self.b3])
+        c = np.array([0.0, self.z * self.c32, 1.0])
+        return a, b, c, self.z * self.b3
+
+    def sampled_pulse(self, tau, count):
+        """y at the clock edges 1 .. count after a DAC pulse of 1 V from tau to 1 + tau."""
+        import numpy as np
+        from scipy.linalg import expm
+        a, b, c, direct = self.matrices()
+        augmented = np.zeros((4, 4))
+        augmented[:3, :3] = a
+        augmented[:3, 3] = b
+
+        def move(state, length, drive):
+            grown = expm(augmented * length) @ np.append(state, drive)
+            return grown[:3]
+
+        state = move(np.zeros(3), 1 - tau, 1.0)
+        samples = [c @ state + direct]
+        state = move(state, tau, 1.0)
+        state = move(state, 1 - tau, 0.0)
+        samples.append(c @ state)
+        for _ in range(count - 2):
+            state = move(state, 1.0, 0.0)
+            samples.append(c @ state)
+        return np.array(samples)
+
+
+def resonator(c32, z, theta=THETA):
+    """r that puts the x2-y resonance at theta per period, with the damping that Rz adds."""
+    # s^2 + r z c32 s + r c32 = 0 has imaginary part theta when (z c32 / 2)^2 r^2 - c32 r + theta^2 = 0
+    quadratic = (z * c32 / 2) ** 2
+    if quadratic == 0:
+        return theta ** 2 / c32
+    return (c32 - math.sqrt(c32 ** 2 - 4 * quadratic * theta ** 2)) / (2 * quadratic)
+
+
+def third_order(tau, b1=0.15, c21=0.288, c32=0.40, theta=THETA):
+    """g and the Filter3 whose sampled NRZ pulse response is g times the discrete loop's, for a delay of tau periods."""
+    import numpy as np
+    from scipy.optimize import least_squares
+    if not 0 <= tau < 1:
+        raise ValueError(f"tau = {tau} periods is outside 0 to 1")
+    target = np.array(discrete_loop3(9, theta)[1:])
+
+    def build(p):
+        g, b2, b3, z = p
+        return g, Filter3(b1, c21, b2, resonator(c32, z, theta), c32, b3, z)
+
+    def residual(p):
+        g, filter_ = build(p)
+        return filter_.sampled_pulse(tau, len(target)) - g * target
+
+    # Rz damps the resonator a little (Q about 400), so the match is close but not exact.
+    found = least_squares(residual, [0.4, 0.2, 0.2, tau + 0.01], xtol=1e-14, ftol=1e-14)
+    if np.abs(found.fun).max() > 1e-5 * found.x[0] * target.max():
+        raise ValueError(f"no third-order loop filter matches the NTF for tau = {tau}")
+    return build(found.x)
+
+
+def elements3(tau, rd1=20e3, c1=6.667e-12, c2=2.5e-12, c3=2.5e-12, r32=20e3, c21=0.288, period=T):
+    """Resistor values (Ohm) of the third-order loop for a delay of tau periods and the given capacitors."""
+    b1 = period / (rd1 * c1)
+    c32 = period / (r32 * c3)
+    g, f = third_order(tau, b1, c21, c32)
+    return {"g": g, "rin": math.sqrt(2) * rd1, "rd1": rd1, "r21": period / (c21 * c2),
+            "rd2": period / (f.b2 * c2), "rres": period / (f.r * c2), "r32": r32,
+            "rd3": period / (f.b3 * c3), "rz": f.z * period / c3}

@@ -15,18 +15,21 @@ import numpy as np
 from kemdelta import spectrum, waves
 
 USAGE = """\
-usage: python3 -m kemdelta.post {function,ntf,spectrum} [--settle CYCLES] [--cycles N] [--bin M] [--g G]
+usage: python3 -m kemdelta.post {function,ntf,spectrum,recovery} [--settle CYCLES] [--cycles N] [--bin M] [--g G]
+                                [--dac-level RATIO]
 
   function  prints gain_db, the single-bin gain from the input to the bits (1024 cycles, bin 3)
   ntf       prints transistor_db, the realised NTF near fs/4 (256 cycles)
   spectrum  prints sndr_db, the in-band SNDR of a long record (8192 cycles)
+  recovery  prints cycles, the cycles after an overload ends until y stays inside --bound
 
 Reads $SIGNOFF_DIR/wave.txt (time clk dout u y) and takes $SIGNOFF_VDD, $SIGNOFF_VREFP and
 $SIGNOFF_VREFN from the environment. --settle drops cycles at the start (64), --g is the
-comparator volts per DAC unit (0.10).
+comparator volts per DAC unit (0.10), --dac-level the DAC level referred to the input over
+vrefp - vrefn (1, or sqrt(2) in the third-order mode).
 """
 
-DEFAULT_CYCLES = {"function": 1024, "ntf": 256, "spectrum": 8192}
+DEFAULT_CYCLES = {"function": 1024, "ntf": 256, "spectrum": 8192, "recovery": 250}
 
 # a coherent input keeps all but a trace of its AC power in the tone's bin
 MIN_COHERENT_FRACTION = 0.9
@@ -49,6 +52,8 @@ def _parser():
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--bin", type=int, default=3)
     parser.add_argument("--g", type=float, default=0.10)
+    parser.add_argument("--dac-level", type=float, default=1.0)
+    parser.add_argument("--bound", type=float, default=0.5)
     return parser
 
 
@@ -101,6 +106,18 @@ def measure_ntf(samples, settle, cycles, g):
     return spectrum.realised_ntf_db(record["v"], record["y"], g)
 
 
+def measure_recovery(samples, settle, cycles, bound):
+    """Cycles after decision settle until abs(y) stays at or below bound, within the next cycles.
+
+    A loop that never settles reads cycles, the whole window.
+    """
+    record = _window(samples, settle, cycles, ("y",))
+    if not bound > 0:
+        raise Refused(f"the swing bound {bound:g} V is not positive")
+    outside = np.flatnonzero(np.abs(record["y"]) > bound)
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 def run(argv, environ, out):
     options = _parser().parse_args(argv)
     cycles = options.cycles if options.cycles is not None else DEFAULT_CYCLES[options.command]
@@ -114,6 +131,9 @@ def run(argv, environ, out):
     dac_unit = _environment_volts(environ, "SIGNOFF_VREFP") - _environment_volts(environ, "SIGNOFF_VREFN")
     if not dac_unit > 0:
         raise Refused(f"vrefp - vrefn is {dac_unit:g} V, not positive")
+    if not options.dac_level > 0:
+        raise Refused(f"--dac-level {options.dac_level:g} is not positive")
+    dac_unit *= options.dac_level
     if not vdd > 0:
         raise Refused(f"vdd is {vdd:g} V, not positive")
 
@@ -125,6 +145,12 @@ def run(argv, environ, out):
         print(f"function: bin {options.bin} of {cycles} decisions after {options.settle} settling cycles, "
               f"DAC unit {dac_unit:.4f} V, phase {phase:.2f} deg", file=out)
         print(f"gain_db = {gain_db:.4f}", file=out)
+    elif options.command == "recovery":
+        cycles_out = measure_recovery(samples, options.settle, cycles, options.bound)
+        peak = float(np.max(np.abs(samples["y"][:options.settle]))) if options.settle else 0.0
+        print(f"recovery: {cycles} decisions after the step at decision {options.settle}, bound "
+              f"{options.bound:g} V on y, largest y before the step {peak:.3f} V", file=out)
+        print(f"cycles = {cycles_out}", file=out)
     elif options.command == "spectrum":
         record = _window(samples, options.settle, cycles, ("v",))
         sndr = spectrum.sndr_db(record["v"], options.bin)

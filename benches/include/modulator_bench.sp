@@ -3,33 +3,7 @@
 .include trim_code.sp
 .include ../../cells/loop_filter.spice
 .include ../../cells/modulator.spice
-
-.param fs=50e6
-.param tclk={1/fs}
-.param fin={bin*fs/cycles}
-.param amp={0.5*0.70795*(vrefp-vrefn)}
-.param vcmin={(vrefp+vrefn)/2}
-
-vdd vdd 0 {vdd}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
-
-* charge amplifier output, 100 Ohm and 1 pF per side, -3 dBFS
-vsigp srcp 0 sin({vcmin} {amp} {fin})
-vsign srcn 0 sin({vcmin} {-amp} {fin})
-rsrcp srcp inp 100
-rsrcn srcn inn 100
-csrcp inp 0 1p
-csrcn inn 0 1p
-
-* 50 MHz clock through 50 Ohm with 100 ps edges, rising at (n + 1/2) tclk
-vclk clksrc 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
-rclk clksrc clk 50
+.include modulator_source.sp
+.include tone_source.sp
 
 xmod inp inn clk vrefp vrefn trim0 trim1 trim2 trim3 trim_rtop 0 trim_ctop 0 dout vdd 0 modulator
-
-* dout into a flip-flop clocked on the falling edge, with 20 fF of wire
-vclkb clkbsrc 0 pulse({vdd} 0 {tclk/2} 100p 100p {tclk/2-100p} {tclk})
-rclkb clkbsrc clkb 50
-xff clkb dout 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
-cwire dout 0 20f

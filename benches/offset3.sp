@@ -1,0 +1,17 @@
+kemdelta3 offset: input-referred offset of the third-order loop filter, one mismatch sample
+* The balancing input DC is found with the DACs held in each state; their mean is the
+* offset. A static estimate, since the DAC edges' dynamic offset is systematic and small.
+.include ../cells/loop_filter3.spice
+.include include/held_loop_filter3.sp
+
+xlf inp inn vg1p vg1n vg2p vg2n vg3p vg3n yp yn vrefp vrefn trim0 trim1 trim2 trim3 ib1 ib2 ib3 vdd 0 loop_filter3
+
+.include include/balance3.sp
+
+.control
+set dacs = ( 1 2 3 )
+.endc
+.include include/offset_flip.sp
+.include include/balance3.sp
+.include include/offset_result.sp
+.end
