@@ -41,41 +41,7 @@ xref2d ref2c ref2 0 sky130_fd_pr__res_high_po_0p69 l=21.81
 vamref2 ref2 vg 0
 
 .control
-op
-
-* resistance of each half from its own pins, so the switch resistance drops out
-let r1p = (v(d1p) - v(g1p))/i(vam1p)
-let r1n = (v(d1n) - v(g1n))/i(vam1n)
-let r2p = (v(d2p) - v(g2p))/i(vam2p)
-let r2n = (v(d2n) - v(g2n))/i(vam2n)
-let rref1 = (v(vrefp) - v(ref1))/i(vamref1)
-let rref2 = (v(vrefp) - v(ref2))/i(vamref2)
-
-let rd1_mismatch_pct = 200*(r1p - r1n)/(r1p + r1n)
-let rd2_mismatch_pct = 200*(r2p - r2n)/(r2p + r2n)
-let rd1_kohm = (r1p + r1n)/2e3
-let rd2_kohm = (r2p + r2n)/2e3
-
-* worst value error over the four halves
-let error_1p = 100*abs(r1p/rref1 - 1)
-let error_1n = 100*abs(r1n/rref1 - 1)
-let error_2p = 100*abs(r2p/rref2 - 1)
-let error_2n = 100*abs(r2n/rref2 - 1)
-let value_error_pct = error_1p
-if error_1n > value_error_pct
-  let value_error_pct = error_1n
-end
-if error_2p > value_error_pct
-  let value_error_pct = error_2p
-end
-if error_2n > value_error_pct
-  let value_error_pct = error_2n
-end
-
-echo "rd1_kohm = $&rd1_kohm"
-echo "rd2_kohm = $&rd2_kohm"
-echo "rd1_mismatch_pct = $&rd1_mismatch_pct"
-echo "rd2_mismatch_pct = $&rd2_mismatch_pct"
-echo "value_error_pct = $&value_error_pct"
+set pairs = ( 1 2 )
 .endc
+.include include/dac_match.sp
 .end

@@ -8,7 +8,8 @@ import sys
 
 import klayout.lay as lay
 
-CELLS = ["comparator", "sr_latch", "retime", "dac_driver", "dac_switch", "dac_resistor"]
+CELLS = ["comparator", "sr_latch", "retime", "dac_driver", "dac_switch", "dac_resistor",
+         "dac_resistor3"]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 

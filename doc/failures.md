@@ -260,3 +260,15 @@ error. At 1e-4 the residual of 0.3 ps rms adds noise about 1.7e-4 of the quantis
 floor near -128 dBFS per bin, far under the loop's own floor below 100 kHz. Tightening to 1e-5
 would move the SNDR by less than a tenth of the model's seed spread, so the spectrum decks run at
 1e-4. Each deck sets its reltol in an .option card after the testbench include.
+
+## Rd1 p/n matching 0.420 % in dac_resistor3
+The first dac_resistor3 drew Rd1 from dac_resistor's unit, four res_high_po_1p41 units of
+l = 20.5 um a half, and its rd1_mismatch row read 0.420 % against 0.3 % over 30 samples. The kit's
+mismatch model gives 0.307 % for that unit area, and a 300-sample run of the extracted cell gave
+0.310 %, so the units sat on the limit by construction. The row's 30 fixed-seed samples could fall
+on either side, and dac_resistor's own draws had passed at 0.233 % only by chance. Rd1 now takes
+four res_high_po_2p85 units of l = 42.64 um a half (5.000 kOhm each at tt), 4.2 times the area,
+which read 0.171 % over 30 samples and 0.150 % over 300 (2026-12-24). The cell grew from 1689 to
+3603 um2. The wider poly puts about three times the capacitance on DAC1's path, so DAC1's current
+now sets the third-order loop delay, 1.825 ns at tt and 2.043 ns at ss_cold against 1.701 and
+1.883 ns before (eld bench of signoff/kemdelta3.toml).

@@ -22,11 +22,45 @@ function and power benches simulate the extracted path.
 | dac_driver | p and n sides mirrored, drvp and drvn extract to the same wiring | 191 | 33.9 |
 | dac_switch | one cell for all four switches; PMOS in its own n-well tapped to vrefp | 142 | 24.2 |
 | dac_resistor | p and n halves mirrored, units interleaved in pairs (p p n n p p n n) with a dummy at each row end, each pair in its own guard ring | 1256 | 21.7 |
+| dac_resistor3 | three rows drawn like dac_resistor's (Rd3, Rd2 and Rd1 from the bottom), Rd1 from wide units | 3603 | 41.9 |
 
 In the DAC resistors a grounded guard-ring line stands wherever a p pair meets an n pair. The two
 halves swing in opposite directions on every DAC edge, so any capacitance between them counts
 twice. The first layout interleaved single units and doubled the DAC2 current delay (see the
 design failures).
+
+The third-order mode (top cell modulator3) reuses every cell above except the DAC resistors, and
+takes its three pairs from dac_resistor3. Each half is four series units of res_high_po, and the
+lengths come from .op runs of single units at tt and 27 C, since the contact heads add a fixed
+part to each unit and the value is not proportional to l.
+
+| pair | unit | l (um) | unit at tt (kOhm) | half (kOhm) |
+|---|---|---|---|---|
+| Rd1 | res_high_po_2p85 | 42.64 | 5.000 | 20.0 |
+| Rd2 | res_high_po_0p69 | 17.29 | 8.669 | 34.67 |
+| Rd3 | res_high_po_0p69 | 15.55 | 7.849 | 31.40 |
+
+Each row is drawn as in dac_resistor, with the same chain order (units 2, 1, 5 and 6
+of the row for p, their mirror images for n), pairs behind guard-ring lines and a dummy at each
+end. Rd3, whose current reaches the comparator through Rz, lies at the bottom with its ports on
+the lower edge, and Rd2 faces it inner side to inner side 1 um away. Rd1 lies on top with its
+ports on the upper edge. Rd2's ports open into a 3 um channel between the Rd2 and Rd1 rows, and
+two metal2 tracks take them out to the cell's sides (d2p and g2n on the left, g2p and d2n on the
+right), so the halves stay mirror images. The Rd1 row, 36.32 um wide against 14.5 um for the
+other two, sets the cell's sides, and the cell measures 36.32 by 99.19 um. Both resistor cells
+draw their rows with the procedures in layout/resistor_rows.tcl.
+
+Rd1 takes wider units than dac_resistor's Rd1 for matching (see the budgets below). The 2p85 units
+carry about three times the poly capacitance, 82 fF a half at tt by the kit's model against 27 fF
+for 1p41 units, and DAC1's current now sets the third-order loop delay. The eld bench of
+signoff/kemdelta3.toml gives the figures below (`signoff sim signoff/kemdelta3.toml eld`, the
+1p41 cell through a copy of that configuration, 2026-12-24). The 3 ns row holds, and the 2 ns
+stretch row is now missed at ss_cold.
+
+| eld delay (ns) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rd1 from 1p41 units | 1.701 | 1.883 | 1.545 |
+| Rd1 from 2p85 units | 1.825 | 2.043 | 1.636 |
 
 The NAND latch sets its rising output first and its falling output one gate later, so q and qb
 cross half supply about 80 ps apart at tt and drvp and drvn about 72 ps apart (extracted latch and
@@ -37,7 +71,7 @@ includes all of it.
 ## Rows of the drawn cells
 
 Each limit comes from a budget of the modulator. Figures are from `signoff run` of each
-configuration on the extracted layout, 2026-12-23.
+configuration on the extracted layout, 2026-12-23, and for dac_resistor3 on 2026-12-24.
 
 | cell | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -50,6 +84,8 @@ configuration on the extracted layout, 2026-12-23.
 | dac_switch | ron (Ohm) | at most 200 | 110.9 | 111.5 | 110.9 |
 | dac_resistor | rd1_mismatch (%, 30 samples at tt) | at most 0.3 | 0.233 | | |
 | dac_resistor | values (worst abs(R/Rref - 1), %) | at most 1 | 1.2e-11 | 9.3e-12 | 1.5e-11 |
+| dac_resistor3 | rd1_mismatch (%, 30 samples at tt) | at most 0.3 | 0.171 | | |
+| dac_resistor3 | values (worst abs(R/Rref - 1), %) | at most 1 | 7.2e-12 | 7.5e-12 | 8.8e-12 |
 
 The budgets behind the limits:
 
@@ -78,6 +114,16 @@ The budgets behind the limits:
   mismatch gives 1.5 mV of input offset. The 30-sample figure passes, but a 200-sample run gives
   0.302 %, so this row has no margin. Rd2's mismatch is absorbed by the first integrator and is
   printed, not judged.
+- **Rd1 matching, third-order mode.** dac_resistor3 keeps the 0.3 % limit. With Rin = sqrt(2)·Rd1
+  the first virtual grounds sit 0.124 V from the DAC's mean level, so each 1 % costs 1.76 mV and
+  0.3 % already takes 0.53 mV. The first cut drew Rd1 from dac_resistor's unit, four 1p41 units
+  a half, and missed the row at 0.420 %. The kit's mismatch model gives 0.307 % for that unit
+  area and a 300-sample run of the extracted cell gave 0.310 %, so the units sat on the limit by
+  construction. The fixed seeds' draws fall on the devices in netlist order, so each cell gets its
+  own 30 samples, and which side of the limit they land on is chance. Four 2p85 units a half have
+  4.2 times the area and read 0.171 % on the row's 30 samples and 0.150 % on 300 samples at tt
+  (`signoff run signoff/dac_resistor3.toml` and `signoff sim signoff/dac_resistor3.toml
+  dac_resistor3 --corner tt --samples 300`, 2026-12-24).
 - **Resistor values.** LVS does not compare resistor bodies, so each half is held within 1 % of kit
   references of the schematic's width and length in the same bench, where the corner cancels.
 
@@ -97,3 +143,4 @@ pictures`).
 ![dac_driver](layout_dac_driver.png)
 ![dac_switch](layout_dac_switch.png)
 ![dac_resistor](layout_dac_resistor.png)
+![dac_resistor3](layout_dac_resistor3.png)
