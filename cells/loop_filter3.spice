@@ -44,8 +44,8 @@ xrinn2 rinn_2 rinn_3 vss sky130_fd_pr__res_high_po_1p41 l=29.5
 xrinn3 rinn_3 vg1n vss sky130_fd_pr__res_high_po_1p41 l=29.5
 
 * C1 = 6.67 pF (16 + trim)/22 in 303 fF units, so that x1 stays within 0.45 V a side at +0.5 dBFS
-xc1p vg1p x1n vcm trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 vdd vss trim_capacitor side=12.16 switch=3
-xc1n vg1n x1p vcm trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 vdd vss trim_capacitor side=12.16 switch=3
+xc1p vg1p x1n vcm trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 vdd vss trim_capacitor side=12.16 switch=2
+xc1n vg1n x1p vcm trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 vdd vss trim_capacitor side=12.16 switch=2
 
 * R21 = 27.78 kOhm, four 6.94 kOhm units
 xr21p0 x1p r21p_1 vss sky130_fd_pr__res_high_po_1p41 l=28.95

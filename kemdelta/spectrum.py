@@ -6,6 +6,7 @@ samples do I need?" and "Estimating NTF".
 """
 
 import numpy as np
+from scipy.signal.windows import dpss
 
 FS = 50e6
 FB = 500e3
@@ -159,18 +160,24 @@ def fs4_bins(n):
     return np.arange(n // 4 - n // 32, n // 4 + n // 32 + 1)
 
 
-def realised_ntf_db(v, y, g):
-    """Realised NTF magnitude near fs/4, in dB.
+# the realised NTF's fit: taps of the impulse response, and the band below which the input tone
+# and any offset lie (fs/64, 781 kHz at 50 MHz, above the 500 kHz band edge)
+NTF_TAPS = 24
+NTF_LOW_BAND = 1 / 64
+MIN_NTF_RECORD = 128
 
-    From V = STF U + NTF (V - Y/g), where v is the bit (+1/-1), y the comparator input in
-    volts and g the comparator volts per DAC unit, so E = V - Y/g is the quantisation error
-    in DAC units. Near fs/4 the STF U term is negligible. Both v and E are Hann-windowed over
-    the same power-of-two record. At each of the K bins k within fs/32 of fs/4 (fs4_bins) we
-    take the power ratio abs(V[k])^2 / abs(E[k])^2, and the result is the plain mean of these
-    K ratios in dB, 10 log10(sum(abs(V[k] / E[k])^2) / K). For the ideal (1 - z^-1)^2 loop this
-    is the mean of abs(NTF)^2 over those bins (6.08 dB at 256 points) whatever the colour of E.
-    A ratio of summed powers would instead weight the bins by the spectrum of E, which a
-    single-bit loop leaves far from flat over a 256-point record.
+
+def realised_ntf_db(v, y, g):
+    """Realised NTF near fs/4, in dB: the mean of abs(NTF)^2 at the frequencies of fs4_bins.
+
+    v is the bit (+1/-1), y the comparator input in volts and g the comparator volts per DAC
+    unit, so E = V - Y/g is the quantisation error in DAC units and V = STF U + NTF E. A
+    least-squares fit over the whole record finds NTF_TAPS taps of the NTF's impulse response
+    from e[n] to v[n], with the Slepian sequences of the band below NTF_LOW_BAND as further
+    regressors that take up the input tone and any offset, and abs(NTF)^2 of the fitted response
+    is averaged over the fs4_bins frequencies. Unlike a mean of per-bin ratios abs(V[k]/E[k])^2,
+    it is not thrown by a bin where E nearly vanishes. 24 taps truncate the third-order mode's
+    response, the slowest to decay (as 0.82^n), by 0.002 dB.
     """
     v = np.asarray(v, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -178,11 +185,28 @@ def realised_ntf_db(v, y, g):
         raise ValueError(f"the bits ({len(v)}) and comparator samples ({len(y)}) differ in length")
     if not g > 0:
         raise ValueError(f"comparator gain {g} is not positive")
-    bins = fs4_bins(len(v))
-    error = v - y / g
+    n = len(v)
+    bins = fs4_bins(n)
+    if n < MIN_NTF_RECORD:
+        raise ValueError(f"a {n}-point record is too short for a {NTF_TAPS}-tap NTF fit, "
+                         f"which needs {MIN_NTF_RECORD}")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(y))):
+        raise ValueError("the bits or comparator samples are not all finite")
 
-    output = hann_spectrum(v)[bins]
-    quantisation = hann_spectrum(error)[bins]
-    if np.any(quantisation == 0):
-        raise ValueError("the quantiser input equals the bits near fs/4, so the NTF is undefined")
-    return 10 * np.log10(np.mean(np.abs(output / quantisation) ** 2))
+    error = v - y / g
+    rows = n - NTF_TAPS + 1
+    lags = np.column_stack([error[NTF_TAPS - 1 - k:n - k] for k in range(NTF_TAPS)])
+    target = v[NTF_TAPS - 1:]
+
+    # project the tone and offset out of both sides
+    half_bandwidth = rows * NTF_LOW_BAND
+    low, _ = np.linalg.qr(dpss(rows, half_bandwidth, int(np.ceil(2 * half_bandwidth)) + 8).T)
+    lags = lags - low @ (low.T @ lags)
+    target = target - low @ (low.T @ target)
+
+    response, _, rank, _ = np.linalg.lstsq(lags, target, rcond=1e-9)
+    if rank < NTF_TAPS:
+        raise ValueError("the quantisation error V - Y/g holds too little above the input's band "
+                         "to fit the NTF")
+    phasors = np.exp(-2j * np.pi * np.outer(bins, np.arange(NTF_TAPS)) / n)
+    return 10 * np.log10(np.mean(np.abs(phasors @ response) ** 2))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kemdelta import spectrum
-from modulator_cases import ideal_loop, ntf_squared, shaped
+from modulator_cases import NTF2, NTF3, ideal_loop, ntf_loop, ntf_mean_db, ntf_squared, shaped
 
 FS = 50e6
 
@@ -139,7 +139,51 @@ def test_tone_off_its_bin_drops_sndr(tone_bin):
 
 # realised NTF near fs/4
 
-@pytest.mark.parametrize("n, tolerance", [(256, 0.15), (8192, 0.01)])
+def mean_of_ratios_db(v, y, g):
+    """The estimator that realised_ntf_db replaced: the mean over the fs/4 bins of abs(V/E)^2, Hann-windowed."""
+    window = periodic_hann(len(v))
+    bins = fs4_band(len(v))
+    output = np.fft.rfft(v * window)[bins]
+    error = np.fft.rfft((v - y / g) * window)[bins]
+    return 10 * np.log10(np.mean(np.abs(output / error) ** 2)), np.abs(output / error) ** 2
+
+
+def impulse_response(ntf, count):
+    numerator, denominator = (np.asarray(c, dtype=float) for c in ntf)
+    h = np.zeros(count)
+    for k in range(count):
+        h[k] = (numerator[k] if k < len(numerator) else 0.0) - sum(
+            denominator[j] * h[k - j] for j in range(1, min(k, len(denominator) - 1) + 1))
+    return h
+
+
+DESIGN_NTF2 = (NTF2[0], tuple(np.convolve([1, -0.15], [1, -0.15])))
+
+
+@pytest.mark.parametrize("ntf", [NTF2, DESIGN_NTF2, NTF3], ids=["ideal2", "design2", "third"])
+def test_ntf_taps_hold_the_impulse_response(ntf):
+    # truncating the exact impulse response at the fit's tap count moves the figure by under 0.05 dB
+    n = 256
+    bins = fs4_band(n)
+    h = impulse_response(ntf, spectrum.NTF_TAPS)
+    truncated = np.exp(-2j * np.pi * np.outer(bins, np.arange(len(h))) / n) @ h
+    error = 10 * np.log10(np.mean(np.abs(truncated) ** 2)) - ntf_mean_db(ntf, bins, n)
+    assert abs(error) < 0.05
+
+
+def test_ntf_taps_fit_the_third_order_mode():
+    # the third-order response decays as 0.82^n, the slowest of the two; at 24 taps the fit lands
+    # within 0.003 dB over these records (at 16 taps within 0.016 dB over 300 of them)
+    n = 256
+    exact = ntf_mean_db(NTF3, fs4_band(n), n)
+    errors = []
+    for seed in range(40):
+        loop = ntf_loop(NTF3, n, 1, seed=seed)
+        errors.append(spectrum.realised_ntf_db(loop["v"], 0.10 * loop["y"], 0.10) - exact)
+    assert np.max(np.abs(errors)) < 0.01
+
+
+@pytest.mark.parametrize("n, tolerance", [(256, 1e-3), (8192, 1e-3)])
 def test_ntf_of_ideal_loop(n, tolerance):
     settle = 64
     loop = ideal_loop(n + settle, 3, record=n)
@@ -147,23 +191,70 @@ def test_ntf_of_ideal_loop(n, tolerance):
     comparator = 0.10 * loop["y"][settle:]
 
     expected = 10 * np.log10(np.mean(ntf_squared(fs4_band(n), n)))
-    assert expected == pytest.approx(6.02, abs=0.1)
+    assert expected == pytest.approx(6.08, abs=0.01)
     assert spectrum.realised_ntf_db(bits, comparator, 0.10) == pytest.approx(expected, abs=tolerance)
+
+
+# Seed 471 was found by running ntf_loop(NTF2, 256, 1, seed=s) for s = 0 to 3999 and taking the
+# one where mean_of_ratios_db lands furthest from the exact mean (3.36 dB high; seeds 1835 and
+# 2080 also land more than 2 dB high, 3 records in 4000).
+VANISHING_BIN_SEED = 471
+
+
+def test_ntf_is_not_thrown_by_a_vanishing_bin():
+    n = 256
+    loop = ntf_loop(NTF2, n, 1, seed=VANISHING_BIN_SEED)
+    bits, comparator = loop["v"], 0.10 * loop["y"]
+    exact = ntf_mean_db(NTF2, fs4_band(n), n)
+
+    old, ratios = mean_of_ratios_db(bits, comparator, 0.10)
+    assert old - exact > 2
+    # one bin, where E nearly vanishes, carries it
+    assert 10 * np.log10(ratios.max()) > exact + 10
+    assert 10 * np.log10(np.mean(np.sort(ratios)[:-1])) == pytest.approx(exact, abs=1)
+
+    assert spectrum.realised_ntf_db(bits, comparator, 0.10) == pytest.approx(exact, abs=1e-3)
+
+
+# Seed 16581 was found the same way among seeds 0 to 23999 of ntf_loop(NTF3, 256, 1, seed=s):
+# mean_of_ratios_db lands 1.41 dB high there, the furthest off, with one bin at 12.3 dB.
+THIRD_ORDER_SEED = 16581
+
+
+def test_ntf_of_ideal_third_order_loop():
+    n = 256
+    loop = ntf_loop(NTF3, n, 1, seed=THIRD_ORDER_SEED)
+    bits, comparator = loop["v"], 0.10 * loop["y"]
+    exact = ntf_mean_db(NTF3, fs4_band(n), n)
+    assert exact == pytest.approx(3.51, abs=0.01)
+    assert np.abs(loop["y"]).max() < 3
+
+    assert mean_of_ratios_db(bits, comparator, 0.10)[0] - exact > 1
+    assert spectrum.realised_ntf_db(bits, comparator, 0.10) == pytest.approx(exact, abs=0.005)
 
 
 def test_ntf_catches_comparator_gain_off_by_two():
     loop = ideal_loop(320, 3, record=256)
     bits, comparator = loop["v"][64:], 0.10 * loop["y"][64:]
     right = spectrum.realised_ntf_db(bits, comparator, 0.10)
+
+    # g twice too large: E' = (V + E)/2, so the fit reads 2H/(1 + H), whose poles lie inside the circle
+    response = (1 - np.exp(-2j * np.pi * fs4_band(256) / 256)) ** 2
+    expected = 10 * np.log10(np.mean(np.abs(2 * response / (1 + response)) ** 2))
+    assert spectrum.realised_ntf_db(bits, comparator, 0.20) == pytest.approx(expected, abs=0.01)
     assert abs(spectrum.realised_ntf_db(bits, comparator, 0.20) - right) > 0.8
     assert abs(spectrum.realised_ntf_db(bits, comparator, 0.05) - right) > 0.8
 
 
-def test_ntf_needs_matching_lengths_and_positive_gain():
+def test_ntf_needs_matching_lengths_positive_gain_and_an_error_to_fit():
     with pytest.raises(ValueError, match="length"):
         spectrum.realised_ntf_db(np.ones(256), np.ones(128), 0.1)
     with pytest.raises(ValueError, match="positive"):
         spectrum.realised_ntf_db(np.ones(256), np.ones(256), 0.0)
+    with pytest.raises(ValueError, match="too short"):
+        spectrum.realised_ntf_db(np.ones(64), np.ones(64), 0.1)
+    with pytest.raises(ValueError, match="too little"):
+        spectrum.realised_ntf_db(np.ones(256), np.ones(256), 0.1)
 
 
 # swapped DAC polarity
@@ -182,10 +273,10 @@ def test_swapped_polarity_gives_a_wrong_ntf():
     n = 256
     loop = ideal_loop(n + 64, 3, record=n)
     bits, comparator = loop["v"][64:], 0.10 * loop["y"][64:]
+    right = spectrum.realised_ntf_db(bits, comparator, 0.10)
 
-    # V inverted but not Y: E' = E - 2V, so each bin reads abs(H / (1 - 2H))
-    response = (1 - np.exp(-2j * np.pi * fs4_band(n) / n)) ** 2
-    expected = 10 * np.log10(np.mean(np.abs(response / (1 - 2 * response)) ** 2))
+    # V inverted but not Y: E' = E - 2V, so V' = -H/(1 - 2H) E' + ..., whose pole at 3.4 lies
+    # outside the circle; no causal response fits it, and the fit reads far below 0 dB
     measured = spectrum.realised_ntf_db(-bits, comparator, 0.10)
-    assert measured == pytest.approx(expected, abs=0.3)
     assert measured < 0
+    assert right - measured > 6

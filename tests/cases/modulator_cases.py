@@ -37,6 +37,56 @@ def ideal_loop(n, tone_bin, record=None, dbfs=-3.0, phase=0.4):
             "amplitude": amplitude, "phase": phase}
 
 
+# NTFs as (numerator, denominator) in powers of z^-1: the ideal second-order one, and the
+# third-order mode's, with zeros at DC and at theta = sqrt(3/5) pi/50 and poles D(z)
+NTF2 = ((1.0, -2.0, 1.0), (1.0,))
+THETA3 = np.sqrt(3 / 5) * np.pi / 50
+NTF3 = ((1.0, -(1 + 2 * np.cos(THETA3)), 1 + 2 * np.cos(THETA3), -1.0), (1.0, -2.1996, 1.6893, -0.4444))
+
+
+def ntf_loop(ntf, n, tone_bin, record=None, dbfs=-3.0, phase=0.4, seed=None, warmup=64):
+    """Single-bit loop V = U + NTF E in DAC units, with NTF = B/D given as (B, D), b0 = d0 = 1.
+
+    The quantiser input is Y = U + (NTF - 1) E, the output of the loop filter (1 - NTF)/NTF
+    driven by U - V, and V = sign(Y), E = V - Y. The loop starts from rest. With a seed it
+    first runs warmup cycles with a dither uniform in -0.1 to 0.1 on the input, so that the
+    record of n cycles after them starts from a random state of the loop's own.
+    """
+    numerator, denominator = (np.asarray(c, dtype=float) for c in ntf)
+    order = max(len(numerator), len(denominator)) - 1
+    b = np.zeros(order + 1)
+    d = np.zeros(order + 1)
+    b[:len(numerator)] = numerator
+    d[:len(denominator)] = denominator
+    record = n if record is None else record
+    amplitude = 10 ** (dbfs / 20)
+    first = -warmup if seed is not None else 0
+    u = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(first, n) / record + phase)
+    if seed is not None:
+        u[:warmup] += np.random.default_rng(seed).uniform(-0.1, 0.1, warmup)
+    # past errors and past outputs (NTF - 1) E, newest first
+    errors = np.zeros(order)
+    outputs = np.zeros(order)
+    y = np.empty(len(u))
+    v = np.empty(len(u))
+    e = np.empty(len(u))
+    for k in range(len(u)):
+        w = np.dot(b[1:] - d[1:], errors) - np.dot(d[1:], outputs)
+        y[k] = u[k] + w
+        v[k] = 1.0 if y[k] >= 0 else -1.0
+        e[k] = v[k] - y[k]
+        errors = np.concatenate([[e[k]], errors[:-1]])
+        outputs = np.concatenate([[w], outputs[:-1]])
+    return {"u": u[-first:], "y": y[-first:], "v": v[-first:], "e": e[-first:], "n": n}
+
+
+def ntf_mean_db(ntf, bins, n):
+    """Mean of abs(NTF)^2 on the unit circle at the given bins of an n-point record, in dB."""
+    z = np.exp(-2j * np.pi * np.asarray(bins) / n)
+    numerator, denominator = (np.polyval(np.asarray(c, dtype=float)[::-1], z) for c in ntf)
+    return 10 * np.log10(np.mean(np.abs(numerator / denominator) ** 2))
+
+
 def shaped(e):
     """(1 - z^-1)^2 applied to e, starting from rest."""
     padded = np.concatenate([[0.0, 0.0], e])

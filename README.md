@@ -185,12 +185,16 @@ resistor's drift after a static trim is included in every figure. The corners la
 
 ## Running it
 
-On a fresh machine four commands do the work:
+On a fresh machine two commands do the work:
 
-    make deps         # the virtual environment in build/venv
-    make layout       # the six drawn cells, from layout/*.tcl into build/gds
-    make modulator    # the whole modulator at tt: function, ntf and power benches, printing their figures
+    make modulator    # set-up, layouts and the whole modulator at tt: function, ntf and power benches
     make test         # the measurement code's tests
+
+`make modulator MODE=3` runs the third-order mode (signoff/kemdelta3.toml) the same way. Every
+target that simulates a drawn cell first makes the virtual environment in build/venv (`make deps`)
+and the drawn cells' layouts from layout/*.tcl into build/gds (`make layout`), so it runs from a
+fresh clone. MODE=3 applies to every target that runs the configuration, with its results under
+build/sim/mode3.
 
 Each bench can be run alone at one corner, for example `make eld CORNER=ss_cold`. `make signoff`
 runs every configuration at every corner, as CI does (`bash .ci/run`). The longer runs are make
@@ -203,7 +207,7 @@ time of one recorded run on 8 cores shared with other runs.
 | `make amplitude` | model SNDR from -80 to 0 dBFS at the three corners | 19 minutes | 2026-12-24 |
 | `make long` | 262,144-cycle model records of the tone grid at the three corners | 8 minutes | 2026-12-24 |
 | `make jitter` | model SNDR against rms clock jitter at tt | 9 minutes | 2026-12-24 |
-| `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 10 minutes | 2026-12-23 |
+| `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 18 minutes | 2026-12-24 |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes | 2026-12-23 |
 | `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | 197 minutes | 2026-12-24 |
 | `make pins CORNER=tt` | the pins' electrical data at one corner | 6 minutes | 2026-12-24 |

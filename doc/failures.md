@@ -272,3 +272,24 @@ which read 0.171 % over 30 samples and 0.150 % over 300 (2026-12-24). The cell g
 3603 um2. The wider poly puts about three times the capacitance on DAC1's path, so DAC1's current
 now sets the third-order loop delay, 1.825 ns at tt and 2.043 ns at ss_cold against 1.701 and
 1.883 ns before (eld bench of signoff/kemdelta3.toml).
+
+## Third-order noise read 98 uVrms at ss_cold
+The first noise run of the third-order loop filter read 47.7, 98.3 and 44.2 uVrms at tt, ss_cold
+and ff_hot, against 35 to 38 uVrms from the same run's noise densities summed by hand. ngspice
+sums the input-referred noise between the points of its grid, and with 20 points a decade the
+gain's sharp peak at the resonator's 387 kHz fell between two points, so the sum followed the
+interpolation and not the circuit. The noise bench of both modes now runs 200 points a decade.
+Against 1000 points the total moves by 0.3 %, and it reads 38.4 uVrms at tt and 35.7 uVrms at
+ss_cold (ngspice runs of the benches' decks, 2026-12-24). The second-order figure at tt moved
+from 31.5 to 29.8 uVrms for the same reason, since its integrators' response also bends between
+grid points, less sharply.
+
+## Clamps left out did not fail the recovery row
+The planted fault first chosen for the third-order mode left the clamps of the second and third
+integrators out, aimed at the recovery row (at most 100 cycles, chosen from the decimator's step
+response before the first run). Without clamps the loop still came back in 32, 27 and 32 cycles
+at tt, ss_cold and ff_hot, against 11, 15 and 9 cycles with them (recovery bench, 2026-12-24).
+The OTAs' own output limits, about 0.7 V a side, already hold the states where the loop can
+recover, and the clamps only shorten the recovery threefold. The limit was left where it was
+chosen, and the mode's planted fault is now a slip that a short bench catches: the C3 array
+instanced with C1's unit, which takes OTA3's margin to 41.9 degrees at ff_hot (stability bench).
