@@ -291,5 +291,19 @@ response before the first run). Without clamps the loop still came back in 32, 2
 at tt, ss_cold and ff_hot, against 11, 15 and 9 cycles with them (recovery bench, 2026-12-24).
 The OTAs' own output limits, about 0.7 V a side, already hold the states where the loop can
 recover, and the clamps only shorten the recovery threefold. The limit was left where it was
-chosen, and the mode's planted fault is now a slip that a short bench catches: the C3 array
-instanced with C1's unit, which takes OTA3's margin to 41.9 degrees at ff_hot (stability bench).
+chosen. Two other slips were tried in their place: C3 instanced with C1's unit took OTA3's margin
+to 41.9 degrees at ff_hot with C1's first switch size, but only to 46.7 degrees once the C1
+switches were made smaller for OTA1 (see "OTA1 margin 54.4 degrees at a crossing"), so it was
+dropped. The mode's planted fault is now the clamps wired to the output of their own side, as if
+the capacitors did not cross, which latches the states after an overload (250 cycles, the whole
+window, at tt).
+
+## OTA1 margin 54.4 degrees at a crossing
+The third-order loop filter's C1 is 6.67 pF in 303 fF units, and its trim switches were first
+scaled up with the unit (3 um against 2 um for bit 0). OTA1's margin then read 56.1 degrees at
+ff_hot and 54.4 degrees at the ss_hot_rclow crossing (make crossings MODE=3), under the
+specification's 55. The switches' junctions sit on the virtual ground and load OTA1's output
+through C1. Back at 2 um, with about 90 ps for bit 0's unit, the margin reads 58.7 degrees at
+ff_hot and 57.2 degrees at ss_hot_rclow (stability bench, 2026-12-24). A 1 pF capacitor from each
+virtual ground to vss, tried first to lower the feedback factor, took the margin down to 46.9
+degrees at ff_hot instead, since it loads the output the same way.
