@@ -94,7 +94,9 @@ xr32n3 r32n_3 vg3n vss sky130_fd_pr__res_high_po_1p41 l=20.5
 xc3p vg3p z3p vcm trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 vdd vss trim_capacitor side=7.39 switch=2
 xc3n vg3n z3n vcm trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 vdd vss trim_capacitor side=7.39 switch=2
 
-* Rz = 688 Ohm for the loop delay of the retimed path, four 2.75 kOhm units in parallel
+* Rz = 688 Ohm for the 1.68 ns from the clock edge to DAC3's current at tt (delay-law bench), the
+* path that Rz compensates, four 2.75 kOhm units in parallel. DAC1's wide resistors put its
+* current 0.14 ns later, which the loop model holds.
 xrzp0 z3p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75
 xrzp1 z3p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75
 xrzp2 z3p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75

@@ -35,13 +35,13 @@ AC_LOW = 1e3
 AC_HIGH = 1e7
 
 
-def delay_law(path, vdd, threshold_after_high, threshold_after_low, period=PERIOD):
-    """DelayLaw of DAC1 and DAC2 from the delay-law deck's waves.
+def delay_law(path, vdd, threshold_after_high, threshold_after_low, period=PERIOD, names=("dac1", "dac2")):
+    """DelayLaw of each DAC current in names, in order, from the delay-law deck's waves.
 
     Each decision's level is abs(y - threshold), with the threshold set by the decision before
     it. The two decisions of each level and direction are averaged.
     """
-    record = waves.read_waves(path, columns=("clk", "ydrive", "dac1", "dac2"))
+    record = waves.read_waves(path, columns=("clk", "ydrive") + tuple(names))
     time = record["time"]
     rising, _ = waves.clock_edges(time, record["clk"], vdd)
     rising = rising[rising + AFTER < time[-1]]
@@ -50,7 +50,7 @@ def delay_law(path, vdd, threshold_after_high, threshold_after_low, period=PERIO
 
     inputs = waves.sample_at(time, record["ydrive"], rising)
     laws = []
-    for name in ("dac1", "dac2"):
+    for name in names:
         before = waves.sample_at(time, record[name], rising - BEFORE)
         after = waves.sample_at(time, record[name], rising + AFTER)
         full = np.median(np.abs(after - before)[SETTLING_DECISIONS:])
@@ -68,7 +68,7 @@ def delay_law(path, vdd, threshold_after_high, threshold_after_low, period=PERIO
             key = (inputs[index] > 0, round(math.log10(abs(inputs[index])), 3))
             table.setdefault(key, []).append((level, (crossing - rising[index]) / period))
         laws.append(model.DelayLaw(_edge(table, True, path), _edge(table, False, path)))
-    return laws[0], laws[1]
+    return tuple(laws)
 
 
 def _first_crossing(time, values, level, start, stop):
@@ -155,8 +155,71 @@ def loop_filter(folder, period=PERIOD):
     return FilterFit(fitted, worst, float(np.abs(ac_db).max()))
 
 
+def loop_filter3(folder, design, period=PERIOD):
+    """LoopFilter3 fitted to the third-order deck's ac responses and DAC pulses, as loop_filter.
+
+    The pulses from d1, d2 and d3 set b1, b2, b3, r, z and the lags; the ac points from 1 kHz
+    to 10 MHz, which hold the resonator's peak, set the leaks. The fit starts from the
+    coefficients of design, a LoopFilter3, and keeps its c21 and c32.
+    """
+    folder = Path(folder)
+    frequency, input_ac = _ac(folder, "in")
+    measured_ac = [_ac(folder, name)[1] for name in ("d1", "d2", "d3")]
+    chosen = (frequency >= AC_LOW) & (frequency <= AC_HIGH)
+    s = 2j * np.pi * frequency[chosen] * period
+
+    instants = np.arange(PULSE_START, FIT_END, FIT_STEP)
+    baseline = _pulse(folder, "none", instants)
+    pulses = [(_pulse(folder, name, instants) - baseline) / PULSE_VOLTS for name in ("d1", "d2", "d3")]
+    elapsed = (instants - PULSE_START) / period
+    scales = [np.abs(measured).max() for measured in pulses]
+
+    # The state scale inside the filter is not observable from y: x1 scaled by k, with b_in and
+    # b1 by k and c21 by 1/k, gives the same y, and so does x2 with c32. So c21 and c32 stay at
+    # the design's values, and x1 and x2 read in volts as far as the circuit holds them.
+    def build(theta):
+        b1, b2, b3, r, z = theta[:5]
+        leak1, leak2, leak3, lag1, lag2, lag3 = np.exp(theta[5:])
+        return model.LoopFilter3(b_in=b1, b1=b1, b2=b2, b3=b3, c21=design.c21, c32=design.c32, r=r, z=z,
+                                 leak1=leak1, leak2=leak2, leak3=leak3, lag1=lag1, lag2=lag2, lag3=lag3)
+
+    def residuals(theta):
+        candidate = build(theta)
+        responses = pulse_responses(candidate, (1, 2, 3), elapsed)
+        parts = [10 * (response - measured) / scale for response, measured, scale in zip(responses, pulses, scales)]
+        fitted_ac = candidate.response(s)[1:]
+        error = np.concatenate([np.log(f / m[chosen]) for f, m in zip(fitted_ac, measured_ac)])
+        return np.concatenate(parts + [0.1 * error.real, 0.1 * error.imag])
+
+    # starts for the three lags, kept apart because OTA2 and OTA3 are the same cell and equal
+    # lags would make A defective
+    leaks = [math.log(3e-4)] * 3
+    lower = [-1.0, -1.0, -1.0, 0.0, -1.0] + [math.log(1e-7)] * 3 + [math.log(1.0)] * 3
+    upper = [1.0, 1.0, 1.0, 0.1, 1.0] + [math.log(0.1)] * 3 + [math.log(1e4)] * 3
+    best = None
+    for lags in ((150.0, 35.0, 45.0), (50.0, 20.0, 25.0), (500.0, 80.0, 60.0), (100.0, 80.0, 100.0)):
+        start = np.array([design.b1, design.b2, design.b3, design.r, design.z] + leaks + [math.log(lag) for lag in lags])
+        found = least_squares(residuals, start, bounds=(lower, upper))
+        if best is None or found.cost < best.cost:
+            best = found
+    fitted = build(best.x)
+    ratio = float(np.mean((input_ac[chosen] / measured_ac[0][chosen]).real))
+    fitted = dataclasses.replace(fitted, b_in=fitted.b1 * ratio)
+
+    sampled = np.isclose(elapsed, np.round(elapsed), atol=1e-6) & (elapsed >= 1)
+    worst = 0.0
+    for response, measured, scale in zip(pulse_responses(fitted, (1, 2, 3), elapsed), pulses, scales):
+        worst = max(worst, float(np.abs((response - measured)[sampled]).max() / scale))
+    fitted_ac = fitted.response(s)[1:]
+    ac_db = 20 * np.log10(np.abs(np.concatenate([f / m[chosen] for f, m in zip(fitted_ac, measured_ac)])))
+    if worst > MAX_PULSE_ERROR:
+        raise ValueError(f"the third-order loop filter fit misses the transistor pulses by {100 * worst:.2f} % "
+                         f"of their size at a sampling instant, more than {100 * MAX_PULSE_ERROR:g} %")
+    return FilterFit(fitted, worst, float(np.abs(ac_db).max()))
+
+
 def pulse_response(filter_, column, elapsed):
-    """y after a one-period rectangle of 1 V on input column (0 u, 1 d1, 2 d2), from rest."""
+    """y after a one-period rectangle of 1 V on input column (0 u, 1 d1, 2 d2, ...), from rest."""
     a, b, c = filter_.matrices()
     lam, vectors = np.linalg.eig(a)
     driven = np.linalg.solve(vectors, b[:, column])
@@ -168,6 +231,24 @@ def pulse_response(filter_, column, elapsed):
         return (gain * driven) @ seen
 
     return (step(elapsed) - step(elapsed - 1)).real
+
+
+def pulse_responses(filter_, columns, elapsed):
+    """pulse_response of each input column, on one eigenbasis.
+
+    The sums are taken elementwise, since a matrix product this long starts OpenBLAS threads
+    that spin on a loaded machine for a hundred times the work.
+    """
+    a, b, c = filter_.matrices()
+    lam, vectors = np.linalg.eig(a)
+    seen = c @ vectors
+
+    def gain(x):
+        x = np.maximum(x, 0.0)[:, None]
+        return np.where(np.abs(lam) * x > 1e-12, np.expm1(lam * x) / np.where(lam == 0, 1, lam), x)
+
+    pulse = gain(elapsed) - gain(elapsed - 1)
+    return [(pulse * (np.linalg.solve(vectors, b[:, column]) * seen)).sum(axis=1).real for column in columns]
 
 
 def _ac(folder, name):

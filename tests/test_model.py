@@ -1,4 +1,5 @@
 import dataclasses
+import hashlib
 import math
 
 import numpy as np
@@ -110,6 +111,47 @@ def test_comparator_threshold_moves_y_not_the_bits():
         means.append(np.mean(record.y[0, 256:]))
     # the integrators hold y about the threshold
     assert means[1] - means[0] == pytest.approx(0.05, abs=0.01)
+
+
+def bits_digest(bits):
+    return hashlib.sha256(np.ascontiguousarray(bits, dtype=np.int8).tobytes()).hexdigest()[:16]
+
+
+def test_simulate_keeps_the_records_of_the_two_stretch_code():
+    # digests and samples from simulate as it was with two DACs and three fixed stretches
+    filter_ = model.LoopFilter(b_in=0.0984, b1=0.0989, b2=0.1848, leak1=1.4e-4, leak2=1.2e-3, z=0.1019,
+                               lag1=138.0, lag2=39.9)
+    levels = (1e-4, 1e-2, 0.3)
+    dac1 = model.DelayLaw(model.Edge(levels, (0.0830, 0.0827, 0.0826)), model.Edge(levels, (0.0832, 0.0828, 0.0827)))
+    dac2 = model.DelayLaw(model.Edge(levels, (0.0836, 0.0833, 0.0832)), model.Edge(levels, (0.0831, 0.0834, 0.0834)))
+    quantiser = model.Quantiser(6e-5, -4e-5, dac1, dac2, 1.0)
+
+    noisy = model.simulate(filter_, quantiser, 2048, [11 / 2048, 41 / 2048, 73 / 2048], 0.708, [0.3, 1.9, 4.1],
+                           noise_rms=2.2e-4, seeds=[11, 12, 13])
+    assert bits_digest(noisy.v) == "f3cdafc3c2d8bade"
+    assert noisy.y[:, [1, 100, 2047]] == pytest.approx(np.array([
+        [-0.19508036453681044, -0.28934446706698225, 0.04830067750024014],
+        [-0.1704399824413012, -0.05459902469836031, 0.28957355209813773],
+        [-0.2411284931496287, 0.1718033601213904, -0.0668298146351195]]), rel=1e-12, abs=1e-15)
+
+    start = np.array([[0.01, -0.02, 0.03, 0.05], [-0.04, 0.0, 0.02, -0.1]])
+    jittered = model.simulate(filter_, quantiser, 1000, [23 / 1024, 97 / 1024], 0.5, [0.7, 2.2], noise_rms=2.2e-4,
+                              jitter_rms=0.001, seeds=[5, 6], offset_input=0.01, initial_state=start)
+    assert bits_digest(jittered.v) == "92b1b837fe1adc9e"
+    assert jittered.y[:, [1, 500, 999]] == pytest.approx(np.array([
+        [-0.1475175283180188, -0.1342591610314463, -0.16095104969927165],
+        [0.2516776944637619, -0.24593025103535304, -0.12056797672535607]]), rel=1e-12, abs=1e-15)
+
+
+def test_quantiser_takes_one_path_per_dac():
+    law = model.DelayLaw.constant(TAU)
+    quantiser = model.Quantiser(0.01, -0.01, law, law, law, 1.0)
+    assert quantiser.dacs == (law, law, law) and quantiser.vref == 1.0
+    assert model.Quantiser(0.01, -0.01, dacs=[law, law], vref=2.0) == model.Quantiser(0.01, -0.01, law, law, 2.0)
+    with pytest.raises(ValueError):
+        model.Quantiser(0.0, 0.0, law, law)
+    with pytest.raises(ValueError, match="DAC paths"):
+        model.simulate(model.ideal_filter(TAU), quantiser, 10, [0.01], 0.5, [0.0])
 
 
 def test_seeds_must_match_the_tones():
