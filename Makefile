@@ -89,7 +89,7 @@ jitter: $(SETUP)
 
 # datasheet curves from the runs above and the transistor spectrum
 plots: deps
-	python3 -m kemdelta.plots
+	python3 -m kemdelta.plots --mode $(MODE)
 
 # 8192-cycle transistor spectra at tt, tones in bins 41 and 23 (bin 41 alone in MODE 3); record
 # the results in the datasheet

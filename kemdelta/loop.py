@@ -91,7 +91,8 @@ def rz_and_rd2(tau, g=0.10, rin=20e3, c1=4.0e-12, r21=20e3, c2=2.5e-12, period=T
 #
 # in clock periods, with b1 = T/(Rd1 C1), c21 = T/(R21 C2), b2 = T/(Rd2 C2), r = T/(Rres C2),
 # c32 = T/(R32 C3), b3 = T/(Rd3 C3) and z = Rz C3/T. The state scale is ours to pick (b1, c21,
-# c32), and g, b2, b3, z and r then follow from the NTF and the delay.
+# c32), and g, b2, b3, z and r then follow from the NTF and the delay. The defaults hold x1, x2
+# and y within 0.5 V a side at +0.5 dBFS at every corner, the lowest tones included.
 
 THETA = math.sqrt(3 / 5) * math.pi / 50
 DENOMINATOR3 = (1.0, -2.1996, 1.6893, -0.4444)
@@ -168,7 +169,7 @@ def resonator(c32, z, theta=THETA):
     return (c32 - math.sqrt(c32 ** 2 - 4 * quadratic * theta ** 2)) / (2 * quadratic)
 
 
-def third_order(tau, b1=0.15, c21=0.288, c32=0.40, theta=THETA):
+def third_order(tau, b1=0.1425, c21=0.2789, c32=0.3391, theta=THETA):
     """g and the Filter3 whose sampled NRZ pulse response is g times the discrete loop's, for a delay of tau periods."""
     import numpy as np
     from scipy.optimize import least_squares
@@ -191,11 +192,14 @@ def third_order(tau, b1=0.15, c21=0.288, c32=0.40, theta=THETA):
     return build(found.x)
 
 
-def elements3(tau, rd1=20e3, c1=6.667e-12, c2=2.5e-12, c3=2.5e-12, r32=20e3, c21=0.288, period=T):
-    """Resistor values (Ohm) of the third-order loop for a delay of tau periods and the given capacitors."""
-    b1 = period / (rd1 * c1)
-    c32 = period / (r32 * c3)
+def elements3(tau, rd1=20e3, rd2=34.67e3, rd3=31.40e3, b1=0.1425, c21=0.2789, c32=0.3391, period=T):
+    """Element values of the third-order loop for a delay of tau periods, the DAC resistors given.
+
+    The DAC resistors are drawn, so the capacitors and the other resistors take up the state scale.
+    """
     g, f = third_order(tau, b1, c21, c32)
-    return {"g": g, "rin": math.sqrt(2) * rd1, "rd1": rd1, "r21": period / (c21 * c2),
-            "rd2": period / (f.b2 * c2), "rres": period / (f.r * c2), "r32": r32,
-            "rd3": period / (f.b3 * c3), "rz": f.z * period / c3}
+    c1 = period / (rd1 * b1)
+    c2 = period / (rd2 * f.b2)
+    c3 = period / (rd3 * f.b3)
+    return {"g": g, "rin": math.sqrt(2) * rd1, "c1": c1, "r21": period / (c21 * c2), "c2": c2,
+            "rres": period / (f.r * c2), "r32": period / (c32 * c3), "c3": c3, "rz": f.z * period / c3}

@@ -87,15 +87,15 @@ SWING_CYCLES = 16384
 SWING_STATES = ("x1", "x2", "y")
 
 # The overload bench's case: a tone in bin 1 of 512 cycles (97.66 kHz) from rest, +3 dBFS for
-# 150 cycles, then -6 dBFS for 250. The loop has recovered once y stays within 0.5 V, 30 % above
-# the ideal loop's largest sampled y at -6 dBFS (0.38 V). Like the bench's transient, the run is
+# 150 cycles, then -6 dBFS for 250. The loop has recovered once y stays within 0.39 V, 30 % above
+# the ideal loop's largest sampled y at -6 dBFS (0.30 V). Like the bench's transient, the run is
 # noiseless.
 OVERLOAD_RECORD = 512
 OVERLOAD_DBFS = 3
 OVERLOAD_CYCLES = 150
 RECOVERY_DBFS = -6
 RECOVERY_CYCLES = 250
-RECOVERY_BOUND = 0.5
+RECOVERY_BOUND = 0.39
 
 DECKS = {
     "delay_law": "benches/delay_law.sp",
@@ -343,9 +343,10 @@ def spectrum_check(corner, vref, bins=CHECK_BINS, seeds=CHECK_SEEDS):
     Decision n sees the sine at phase 2 pi m (n + 1/2) / N, as the deck's sine starts half a
     period before the first rising clock edge.
     """
-    scale = np.abs(model.state_change(corner.filter, (0.0, vref, vref)))
+    dacs = len(corner.quantiser.dacs)
+    scale = np.abs(model.state_change(corner.filter, (0.0,) + (vref,) * dacs))
     cases = [(m, seed) for m in bins for seed in seeds]
-    start = np.array([np.random.default_rng(seed).normal(0.0, 1.0, 4) * scale for _, seed in cases])
+    start = np.array([np.random.default_rng(seed).normal(0.0, 1.0, len(scale)) * scale for _, seed in cases])
     result = model.simulate(corner.filter, corner.quantiser, CHECK_SETTLE + CHECK_RECORD,
                             [m / CHECK_RECORD for m, _ in cases], AMPLITUDE * vref,
                             [math.pi * m / CHECK_RECORD for m, _ in cases], seeds=[seed for _, seed in cases],
@@ -458,6 +459,17 @@ def rows3(folder, environ, out):
         figures[f"swing_{name}_v"] = peak
     figures["recovery_cycles"] = recovery(corner, vref, corner.clamps)
     unclamped = recovery(corner, vref, None)
+
+    # the 8192-cycle transistor record's case, bin 41 alone in this mode
+    check, record = spectrum_check(corner, vref, bins=CHECK_BINS[:1])
+    for m, case in check.items():
+        figures[f"spectrum_check_{m}_mean_db"] = float(np.mean(case["sndr_db"]))
+        figures[f"spectrum_check_{m}_sigma_db"] = float(np.std(case["sndr_db"], ddof=1))
+        figures[f"spectrum_check_{m}_lowest_db"] = float(np.min(case["sndr_db"]))
+        figures[f"spectrum_check_{m}_highest_db"] = float(np.max(case["sndr_db"]))
+        figures[f"spectrum_check_{m}_floor_dbc"] = float(np.mean(case["floor_dbc"]))
+    np.savez(folder / "spectrum_check.npz", bin=CHECK_BINS[0], v=record.v[0, CHECK_SETTLE:],
+             y=record.y[0, CHECK_SETTLE:])
     figures["model_cpu_s"] = time.process_time() - started
 
     figures["transistor_ntf_db"] = transistor_ntf(folder, environ, mode)

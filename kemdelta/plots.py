@@ -1,4 +1,8 @@
-"""Datasheet curves, generated into doc/ from the runs of make model, amplitude, jitter and spectrum."""
+"""Datasheet curves, generated into doc/ from the runs of make model, amplitude, jitter and spectrum.
+
+`python3 -m kemdelta.plots` draws the second-order mode's curves, `--mode 3` the third-order
+mode's from the runs under build/sim/mode3.
+"""
 
 import json
 import sys
@@ -24,15 +28,15 @@ def _need(path):
     return path
 
 
-def _transistor_record():
-    path = _need(SIM / "spectrum/spec/spectrum/tt/wave.txt")
+def _transistor_record(sim=SIM):
+    path = _need(sim / "spectrum/spec/spectrum/tt/wave.txt")
     record = waves.read_waves(path, columns=("clk", "dout", "u", "y"))
     samples = waves.decisions(record, 1.8)
     return samples["v"][64:64 + 8192], samples["y"][64:64 + 8192]
 
 
-def _model_record():
-    data = np.load(_need(SIM / "model/spec/model/tt/spectrum_check.npz"))
+def _model_record(sim=SIM):
+    data = np.load(_need(sim / "model/spec/model/tt/spectrum_check.npz"))
     return data["v"], data["y"]
 
 
@@ -42,7 +46,7 @@ def _psd_db(v):
     return 10 * np.log10(np.maximum(power, 1e-20))
 
 
-def spectra(transistor, model):
+def spectra(transistor, model, name="spectrum_tt.png", title="Output spectrum at tt"):
     frequency = np.arange(4097) / 8192 * spectrum.FS
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for (v, _), label, colour in ((transistor, "transistors, extracted path", "tab:blue"),
@@ -52,10 +56,10 @@ def spectra(transistor, model):
     axis.axvline(spectrum.FB, color="grey", ls="--", lw=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS per bin")
-    axis.set_title("Output spectrum at tt, -3 dBFS at bin 41 of 8192", fontsize=10)
+    axis.set_title(f"{title}, -3 dBFS at bin 41 of 8192", fontsize=10)
     axis.set_ylim(-160, 5)
     axis.legend(fontsize=8, loc="lower right")
-    _save(figure, "spectrum_tt.png")
+    _save(figure, name)
 
 
 def ntf(transistor, model):
@@ -80,7 +84,7 @@ def ntf(transistor, model):
     _save(figure, "ntf_tt.png")
 
 
-def sndr_frequency(path=SIM / "model/spec/model/tt/corner.json"):
+def sndr_frequency(path=SIM / "model/spec/model/tt/corner.json", name="sndr_frequency.png", limits=(66,)):
     """Each grid tone's SNDR at -3 dBFS, the model at tt beside the ideal loop."""
     data = json.loads(_need(path).read_text())
     bins = np.array(data["tone_bins"], dtype=float)
@@ -92,26 +96,28 @@ def sndr_frequency(path=SIM / "model/spec/model/tt/corner.json"):
         if len(values) != len(bins):
             raise ValueError(f"{path} holds {len(values)} {label} values for {len(bins)} tones")
         axis.plot(frequency, values, lw=0.8, color=colour, label=f"{label}, mean {np.mean(values):.2f} dB")
-    axis.axhline(66, color="grey", ls="--", lw=0.8)
+    for limit in limits:
+        axis.axhline(limit, color="grey", ls="--", lw=0.8)
     axis.set_xlabel("tone frequency (kHz)")
     axis.set_ylabel("SNDR (dB)")
     axis.set_title(f"SNDR at -3 dBFS over {len(bins)} tones, {data['record']:,} cycles each", fontsize=10)
     axis.legend(fontsize=8, loc="lower right")
-    _save(figure, "sndr_frequency.png")
+    _save(figure, name)
 
 
-def amplitude():
+def amplitude(sim=SIM, name="sndr_amplitude.png", limits=(66,)):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
-        data = json.loads(_need(SIM / f"amplitude/spec/amplitude/{corner}/amplitude.json").read_text())
+        data = json.loads(_need(sim / f"amplitude/spec/amplitude/{corner}/amplitude.json").read_text())
         table = np.array(data["dbfs_mean_worst"])
         axis.plot(table[:, 0], table[:, 1], marker=".", label=f"{corner} (mean of {len(data['tone_bins'])} tones)")
-    axis.axhline(66, color="grey", ls="--", lw=0.8)
+    for limit in limits:
+        axis.axhline(limit, color="grey", ls="--", lw=0.8)
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR (dB)")
     axis.set_title("Loop model: SNDR against amplitude, 65,536 cycles", fontsize=10)
     axis.legend(fontsize=8)
-    _save(figure, "sndr_amplitude.png")
+    _save(figure, name)
 
 
 def jitter():
@@ -132,8 +138,23 @@ def _save(figure, name):
     plt.close(figure)
 
 
-def main():
+def third_order():
+    """The third-order mode's curves, with its 66 dB row and 72 dB stretch drawn in."""
+    sim = SIM / "mode3"
+    spectra(_transistor_record(sim), _model_record(sim), "spectrum3_tt.png", "Third-order mode at tt")
+    sndr_frequency(sim / "model/spec/model/tt/corner.json", "sndr_frequency3.png", (66, 72))
+    amplitude(sim, "sndr_amplitude3.png", (66, 72))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--mode", "2"], ["--mode", "3"]):
+        print("usage: python3 -m kemdelta.plots [--mode 2|3]", file=sys.stderr)
+        return 2
     try:
+        if argv == ["--mode", "3"]:
+            third_order()
+            return 0
         transistor = _transistor_record()
         model = _model_record()
         spectra(transistor, model)

@@ -68,7 +68,7 @@ def test_ideal_loop_gives_the_plans_sndr():
 
 
 def test_design_gain_of_the_ntf():
-    assert modelbench.ntf_gain(modelbench.MODES[3]) == pytest.approx(0.3806, abs=2e-4)
+    assert modelbench.ntf_gain(modelbench.MODES[3]) == pytest.approx(0.2969, abs=2e-4)
     assert modelbench.ntf_gain(modelbench.MODES[2]) == modelbench.NTF_G
 
 
@@ -85,10 +85,10 @@ def run(filter_, **options):
 def test_clamps_hold_x2_and_y_at_their_levels():
     filter_ = model.ideal_filter3(TAU)
     free = run(filter_, swing=("x2", "y"))
-    assert free.swing["x2"] > 1.0 and free.swing["y"] > 1.0
+    assert free.swing["x2"] > 0.9 and free.swing["y"] > 0.9
 
     # each clamp acts on its own in the overload, each holding its state at its level
-    for clamps in (model.Clamps(x2=0.8, y=1.4), model.Clamps(x2=1.4, y=0.7)):
+    for clamps in (model.Clamps(x2=0.7, y=1.4), model.Clamps(x2=1.4, y=0.55)):
         held = run(filter_, clamps=clamps, swing=("x2", "y"))
         for name in ("x2", "y"):
             level = getattr(clamps, name)
