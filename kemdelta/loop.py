@@ -169,7 +169,7 @@ def resonator(c32, z, theta=THETA):
     return (c32 - math.sqrt(c32 ** 2 - 4 * quadratic * theta ** 2)) / (2 * quadratic)
 
 
-def third_order(tau, b1=0.1425, c21=0.2789, c32=0.3391, theta=THETA):
+def third_order(tau, b1=0.138, c21=0.288, c32=0.3043, theta=THETA):
     """g and the Filter3 whose sampled NRZ pulse response is g times the discrete loop's, for a delay of tau periods."""
     import numpy as np
     from scipy.optimize import least_squares
@@ -192,7 +192,7 @@ def third_order(tau, b1=0.1425, c21=0.2789, c32=0.3391, theta=THETA):
     return build(found.x)
 
 
-def elements3(tau, rd1=20e3, rd2=34.67e3, rd3=31.40e3, b1=0.1425, c21=0.2789, c32=0.3391, period=T):
+def elements3(tau, rd1=20e3, rd2=34.67e3, rd3=31.40e3, b1=0.138, c21=0.288, c32=0.3043, period=T):
     """Element values of the third-order loop for a delay of tau periods, the DAC resistors given.
 
     The DAC resistors are drawn, so the capacitors and the other resistors take up the state scale.

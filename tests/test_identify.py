@@ -157,7 +157,7 @@ def test_third_order_fit_recovers_a_known_filter(tmp_path):
     found = fit.filter
     for name in ("b1", "b2", "b3", "r", "z", "leak1", "leak2", "leak3", "lag2", "lag3"):
         assert getattr(found, name) == pytest.approx(getattr(KNOWN3, name), rel=0.02), name
-    assert (found.c21, found.c32) == (0.2789, 0.3391)
+    assert (found.c21, found.c32) == (0.288, 0.3043)
     assert found.b_in == pytest.approx(0.104, rel=1e-3)
     assert fit.pulse_error < 2e-3
 

@@ -68,7 +68,7 @@ def test_ideal_loop_gives_the_plans_sndr():
 
 
 def test_design_gain_of_the_ntf():
-    assert modelbench.ntf_gain(modelbench.MODES[3]) == pytest.approx(0.2969, abs=2e-4)
+    assert modelbench.ntf_gain(modelbench.MODES[3]) == pytest.approx(0.2664, abs=2e-4)
     assert modelbench.ntf_gain(modelbench.MODES[2]) == modelbench.NTF_G
 
 
@@ -159,7 +159,7 @@ def test_recovery_count():
 
 def test_clamps_shorten_the_ideal_loops_overload_recovery():
     filter_, quantiser = modelbench.ideal_loop(1.0, modelbench.MODES[3])
-    corner = modelbench.Corner(filter_, quantiser, 0.0, {}, "", model.Clamps(x2=1.3, y=1.3))
+    corner = modelbench.Corner(filter_, quantiser, 0.0, {}, "", model.Clamps(x2=1.2, y=0.9))
     clamped = modelbench.recovery(corner, 1.0, corner.clamps)
     assert 0 < clamped < 20
 

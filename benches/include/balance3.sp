@@ -2,12 +2,12 @@
 .include balance_search.sp
 
 .control
-* x1 that cancels DAC2 through R21 (26.39 kOhm) against Rd2 (34.67 kOhm), and x2 that cancels
+* x1 that cancels DAC2 through R21 (25.56 kOhm) against Rd2 (34.67 kOhm), and x2 that cancels
 * DAC3 through R32 (18.40 kOhm) against Rd3 (31.40 kOhm)
 let x1_mv = 1000*(v(xlf.x1p) - v(xlf.x1n))
 let x2_mv = 1000*(v(xlf.x2p) - v(xlf.x2n))
 let y_mv = 1000*(v(yp) - v(yn))
-let balance_x1_mv = 1000*(v(d2n) - v(d2p))*26.39/34.67
+let balance_x1_mv = 1000*(v(d2n) - v(d2p))*25.56/34.67
 let balance_x2_mv = 1000*(v(d3n) - v(d3p))*18.40/31.40
 echo "x1_mv = $&x1_mv"
 echo "x2_mv = $&x2_mv"
