@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification and the plan and worked concrete cases through it with numbers and short
 behavioural runs of the loop. A second reading of the plan and the specification added the
 cases S1 and S2, a review of the first cut at transistor level added P1 to P5, and a review of
-the drawn and modelled design added Q1 to Q6. The table
+the drawn and modelled design added Q1 to Q6. The review of the third-order mode added T3 to T7
+(T1 and T2 concern the decimation filter, not built yet), and a review of the reproducible
+second-order sign-off added Q7 to Q9. The table
 keeps each failing case, how severe it is, what was changed, and
 which bench, test or run in this project covers it now.
 
@@ -225,3 +227,61 @@ which bench, test or run in this project covers it now.
        the jitter from above. The same bench's estimate from each device's current noise over
        the stage delay gives 0.41 to 0.46 ps. The datasheet counts the bound.
      - retime_jitter bench in the retime configuration, at three corners (2026-12-24).
+   * - T3
+     - With Rin = sqrt(2)·Rd1 the bitstream carries the tone 3.01 dB under the input, so the
+       function row could not pass in the third-order mode.
+     - high
+     - The function bench refers the bits to the input through the mode's DAC level, given once
+       as its post script's --dac-level (1.41421356). It reads 0.042 dB at tt.
+     - function bench of signoff/kemdelta3.toml; tests/test_post_modes.py.
+   * - T4
+     - States scaled at -1 dBFS need 25 % more at full scale, and clamps just beyond them cut
+       SQNR at 0 dBFS.
+     - high
+     - The states are scaled so that x1, x2 and y stay within 0.5 V a side at +0.5 dBFS at every
+       corner, the lowest tones included, after two recorded rescales (design failures, "Third-order
+       swing 0.605 V a side at ss_cold"): 0.41, 0.47 and 0.37 V. The clamps reach the third
+       integrator's full current at 0.64 to 0.74 V a side and are never reached on the grid.
+     - swing row (model) and recovery row (transistors, 12 to 37 cycles) at every corner; the
+       planted fault that wires the clamps to their own side (250 cycles at tt).
+   * - T5
+     - 3 ps rms of jitter costs 1.5 dB in the third-order mode, not 0.5 dB.
+     - medium
+     - The plan's budget is 1.6 ps for 0.5 dB.
+     - make jitter MODE=3, started on 2026-12-24 and not finished, so the figure is open.
+   * - T6
+     - OTA3 from the ota2 cell brings the mode to 8.5 to 8.8 mW against an 8 mW budget.
+     - low
+     - 9 mW budget. The power row reads 8.79 mW at tt.
+     - power bench of signoff/kemdelta3.toml.
+   * - T7
+     - The scaled noise of 40 to 44 uVrms left a 40 uVrms budget no margin.
+     - low
+     - 45 uVrms budget. The noise bench reads 38.5, 35.9 and 40.7 uVrms, after its grid went to
+       200 points a decade, since 20 points doubled the total at ss_cold around the resonator's
+       gain peak (design failures).
+     - noise bench of signoff/kemdelta3.toml.
+   * - Q7
+     - One bin near fs/4 where E nearly vanished threw the realised NTF to 9.52 dB in a record
+       whose NTF is about 6 dB.
+     - high
+     - The estimator fits 24 taps of the NTF's impulse response over the whole record, with the
+       band below fs/64 projected out, and averages abs(NTF)^2 over the bins within fs/32 of
+       fs/4, for the model and the transistors alike. The record reads 6.004 dB, and make input_cm
+       (2026-12-24) reads 6.006 dB at tt and 0.9 V. At ss_cold and 0.6 V the loop stalls for a few
+       decisions and the fit explains only half the bits, which doc/input_cm.md records.
+     - tests/test_spectrum.py (second-order seed 471 and third-order seed 16581); ntf and model
+       benches.
+   * - Q8
+     - make modulator failed on a fresh clone for want of the layouts.
+     - medium
+     - Every target that simulates a drawn cell depends on the virtual environment and the
+       layouts, and MODE=3 selects the third-order configuration.
+     - a fresh clone with an empty HOME (make layout, then the power bench, 6.139 mW).
+   * - Q9
+     - A second mode of the same cost would double CI to about 160 CPU-minutes.
+     - medium
+     - The two modes' configurations run side by side, the third-order fault aims at the
+       400-cycle recovery bench, and .ci/run prints its wall time and `times`: 27.7 minutes and
+       161.9 CPU-minutes on 8 cores on 2026-12-24.
+     - .ci/run's own report.

@@ -25,6 +25,13 @@ the comparator through Rz as a direct path, and the noise transfer function is
    bias: beta multiplier with start-up ─► OTA1, OTA2     vcm = (vrefp + vrefn)/2 by divider
 ```
 
+The product has a second mode, kemdelta3, a third-order loop in its own top cell (modulator3)
+that reuses every drawn cell. Its NTF is (1 - z^-1)(1 - 2 cos(theta) z^-1 + z^-2)/D(z) with the
+zero pair at 387 kHz, realised by a resonator resistor from y back to the second summing node,
+with Rz in series with the third integrating capacitor and clamps across the second and third
+integrators. Its DAC level lies 3 dB above full scale (Rin = sqrt(2) Rd1), and a new drawn cell,
+dac_resistor3, holds Rd1, Rd2 and Rd3. The element values come from kemdelta.loop.elements3.
+
 ## Setup
 
 The project runs on these tools, at the versions it was last run with:
@@ -47,31 +54,37 @@ means signed off.
 
 ## Results
 
-Every row of the specification is met at tt, ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot
-(ff, 1.89 V, 85 C, RC low), with the comparator-to-DAC path extracted and the OTAs, the bias, the
-trimmed loop filter and the wires between cells as schematics with estimated loads. The figures
-below come from `signoff run signoff/kemdelta.toml` on 2026-12-23, with offset from the 30-sample
-mismatch run at tt. The SNDR, SNDR-loss and NTF rows changed since then with the tone grid and the
-ntf bench's tolerance, and come from `make model` on 2026-12-24, whose block runs include the
-256-cycle transistor NTF run. The kemdelta datasheet gives every figure with its source and run, the long
+Every row of the specification is met in both modes at tt, ss_cold (ss, 1.71 V, -40 C, RC high)
+and ff_hot (ff, 1.89 V, 85 C, RC low), with the comparator-to-DAC path extracted and the OTAs, the
+bias, the trimmed loop filter and the wires between cells as schematics with estimated loads.
+The figures below come from `bash .ci/run` on a clean clone of a88b993 on 2026-12-24 (the
+configurations signoff/kemdelta.toml and signoff/kemdelta3.toml), with offset from the 30-sample
+mismatch run at tt. The kemdelta datasheet gives every figure with its source and run, the long
 runs on the loop model and the curves.
 
-| row | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| SNDR at -3 dBFS, mean of 308 tones across the band (dB) | at least 66 (stretch 72) | 66.21 | 66.17 | 66.19 | model |
-| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | 0.14 | 0.18 | 0.16 | model |
-| model NTF against transistors near fs/4 (dB) | at most 2 | 0.02 | 0.10 | 0.12 | model, transistors |
-| input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 31.5 | 29.7 | 32.3 | noise |
-| excess loop delay, extracted path (ns) | at most 3 (stretch 2) | 1.681 | 1.862 | 1.519 | eld |
-| OTA1 phase margin in the loop (deg) | at least 55 | 69.4 | 75.1 | 60.9 | stability |
-| OTA2 phase margin in the loop (deg) | at least 45 | 58.4 | 66.4 | 49.0 | stability |
-| CMFB1 phase margin (deg) | at least 45 | 62.9 | 68.5 | 55.1 | stability |
-| CMFB2 phase margin (deg) | at least 45 | 62.9 | 68.7 | 55.4 | stability |
-| bias start-up after the ramp (us) | at most 5 | 0 | 0 | 0 | startup |
-| input-referred offset sigma, 30 samples (mV) | at most 5 | 3.61 | | | offset |
-| power, supply and references (mW) | at most 12 at tt | 6.14 | | | power |
-| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.041 | | | function |
-| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.09 | 6.65 | 5.66 | ntf |
+| row | limit | second order, tt / ss_cold / ff_hot | third order, tt / ss_cold / ff_hot | source |
+|---|---|---|---|---|
+| SNDR at -3 dBFS, mean of 308 tones across the band (dB) | at least 66 (stretch 72) | 66.23 / 66.18 / 66.20 | 78.55 / 79.15 / 78.06 | model |
+| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | 0.12 / 0.17 / 0.15 | 0.05 / -0.29 / 0.32 | model |
+| model NTF against transistors near fs/4 (dB) | at most 2 | 0.03 / 0.05 / 0.04 | 0.005 / 0.017 / 0.011 | model, transistors |
+| input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 29.8 / 28.1 / 30.6 | 38.5 / 35.9 / 40.7 | noise |
+| excess loop delay, extracted path (ns) | at most 3 (stretch 2) | 1.681 / 1.862 / 1.519 | 1.826 / 2.043 / 1.636 | eld |
+| OTA1 phase margin in the loop (deg) | at least 55 | 69.4 / 75.2 / 60.9 | 67.2 / 73.1 / 58.5 | stability |
+| OTA2 phase margin in the loop (deg) | at least 45 | 58.4 / 66.4 / 49.0 | 84.2 / 87.5 / 77.7 | stability |
+| OTA3 phase margin in the loop (deg) | at least 45 | | 62.5 / 70.4 / 52.9 | stability |
+| CMFB1 / CMFB2 / CMFB3 phase margin, worst at ff_hot (deg) | at least 45 | 55.1 / 55.4 / | 54.1 / 54.4 / 54.3 | stability |
+| bias start-up after the ramp (us) | at most 5 | 0 / 0 / 0 | 0 / 0 / 0 | startup |
+| input-referred offset sigma, 30 samples at tt (mV) | at most 5 | 3.48 | 3.94 | offset |
+| power, supply and references, tt (mW) | at most 12 | 6.14 | 8.79 | power |
+| signal gain at -3 dBFS, 1024 bits, tt (dB) | -0.3 to 0.3 | 0.042 | 0.042 | function |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8, third order 1.5 to 5.5 | 6.01 / 6.49 / 5.73 | 3.50 / 3.68 / 3.36 | ntf |
+| largest integrator swing at +0.5 dBFS, per side (V, the project's own row) | at most 0.5 | | 0.41 / 0.47 / 0.37 | model |
+| overload recovery, cycles after +3 dBFS (the project's own row) | at most 100 | | 12 / 37 / 16 | recovery |
+
+The third-order mode misses the 2 ns stretch delay at ss_cold, because DAC1's wide resistors add
+0.14 ns to its current. DAC3, whose path Rz compensates, reads 1.68 ns at tt. Its SNDR carries
+about 2.4 dB of thermal noise against the noiseless ideal loop's 80.96 dB, as the plan's noise
+budget expects, so its SNDR-loss row compares with the ideal loop under the same input noise.
 
 The sndr row judges the mean over every odd bin from 27 to 641 of a 65,536-cycle record (20.6 to
 489 kHz), so that one machine's rounding cannot move it across its limit. Its standard error over
@@ -126,13 +139,15 @@ yet, so the comparison stays on the pending list. The kemdelta datasheet shows b
 
 `bash .ci/run` installs python3-venv where it is missing, makes the virtual environment with
 NumPy, SciPy, matplotlib and pytest, prints the pending list, runs the tests, builds the layouts
-and then runs `signoff run` on every configuration in signoff/: the modulator's and one for each
-drawn cell. The loop model bench runs at every corner inside the modulator's run. Its run on a clean clone of 45b87b6 with an empty HOME on 2026-12-24
-took 45 minutes on 8 cores, with two 8192-cycle transistor spectra still running beside it for its
-first 13 minutes, and 143 tests passed. Every configuration ended in SIGNOFF PASS, and the three
-planted faults were caught (two in the modulator's configuration, one in dac_switch's). The
-modulator's sign-off took 31 minutes, 18 of them for the rows and 12 for the faults, which rerun
-the model bench at each corner. That is past the 30 minutes that CI aims at.
+and then runs `signoff run` on every configuration in signoff/: both modes' and one for each drawn
+cell. The two modes' configurations run side by side on half the cores each, and the script ends
+by printing its wall time and bash's `times`. Its run on a clean clone of a88b993 with an empty
+HOME and a read-only copy of shared beside it, on 2026-12-24, took 27.7 minutes and 161.9
+CPU-minutes (160.9 user and 1.0 system) on 8 cores, with one 8192-cycle transistor spectrum
+running beside it on one core. 178 tests passed, and every configuration ended in SIGNOFF PASS,
+with the planted faults caught (two in the second-order configuration, one in the third-order
+one and one in dac_switch's). The second-order sign-off took 26 minutes (834 s of rows and 724 s
+of faults) and sets the wall time, and the third-order one 25 minutes (1324 s and 170 s).
 
 ## Ports
 
@@ -211,6 +226,11 @@ time of one recorded run on 8 cores shared with other runs.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes | 2026-12-23 |
 | `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | 197 minutes | 2026-12-24 |
 | `make pins CORNER=tt` | the pins' electrical data at one corner | 6 minutes | 2026-12-24 |
+
+The times are the second-order mode's. In the third-order mode, `make amplitude`, `make long`,
+`make jitter`, `make crossings` and `make spectrum` (one 8192-cycle record at bin 41) were
+started on 2026-12-24 and had not finished when this was written, so their results are not
+recorded yet and stand on the pending list.
 | `make plots` | the datasheet's curves, from the runs above | seconds | |
 
 `make pictures` redraws the layout pictures in doc/ with KLayout's Python ($PYTHON_EXE).
@@ -240,7 +260,7 @@ and the model about 2 minutes.
 |---|---|
 | cells/ | one block a file, as SPICE subcircuits: ota1, ota2, bias, loop_filter, trim_replica, comparator, sr_latch, retime, dac_driver, dac_switch, dac_resistor, modulator |
 | layout/ | one Magic Tcl script for each drawn cell, the drawing procedures that the latch and driver share, and the picture script |
-| benches/ | ngspice testbenches, one for each figure, shared fragments in benches/include, and the crossing corners (crossings.toml) for make crossings |
+| benches/ | ngspice testbenches, one for each figure (the third-order mode's end in 3), shared fragments in benches/include, and the crossing corners (crossings.toml, crossings3.toml) for make crossings |
 | kemdelta/ | Python measurement code (spectra, SNDR, realised NTF, waveform reader, bench post-processing), the loop coefficient equations that size Rz and Rd2, the loop model, its parameter fits and bench, and the datasheet's plots |
 | tests/ | tests of the measurement code, the inputs they write in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the modulator's sign-off configuration with the locked limits, one configuration for each drawn cell, and the pending list |

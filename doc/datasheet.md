@@ -196,6 +196,74 @@ after each DAC edge, which the pins bench sees on the reference currents, but it
 The item stays on the pending list. Tones at bin 23 lie where the third harmonic falls inside the
 band, which is why both figures there are lower.
 
+## Third-order mode
+
+kemdelta3 is the product's second mode, a top cell of its own (modulator3) that reuses the
+comparator, SR latch, retiming latch, DAC driver, DAC switches (six), bias and trim replica. Its
+loop filter (cells/loop_filter3.spice) is a chain of three active-RC integrators. OTA1 is the ota1
+cell, and OTA2 and OTA3 are the ota2 cell. A resonator resistor pair, crossed so that it
+subtracts, runs from y back to the second summing node and puts the NTF's zero pair at 387 kHz.
+Rz in series with C3 compensates the 1.68 ns from the clock edge to DAC3's current. The NTF is
+(1 - z^-1)(1 - 2 cos(theta) z^-1 + z^-2)/D(z), with theta = sqrt(3/5) pi/50 and
+D = 1 - 2.1996 z^-1 + 1.6893 z^-2 - 0.4444 z^-3, whose out-of-band gain is 1.5 and whose mean
+|NTF|^2 near fs/4 is 3.5 dB. The input resistors are sqrt(2) times Rd1, so the DAC level lies
+3 dB above the 1 V full scale and the -3 dBFS test tone sits 6 dB below it.
+
+| element | value | element | value |
+|---|---|---|---|
+| Rin | 28.28 kOhm | C1 | 7.25 pF |
+| Rd1 | 20.0 kOhm | R21 | 25.56 kOhm |
+| Rd2 | 34.67 kOhm | C2 | 2.72 pF |
+| Rd3 | 31.40 kOhm | Rres | 945.5 kOhm |
+| R32 | 18.40 kOhm | C3 | 3.57 pF |
+| Rz | 478 Ohm | comparator gain | 0.266 V of y per DAC unit |
+
+All three capacitors carry the same 4-bit trim, with one code. The clamps, two diode-connected
+devices back to back across the second and third integrators, pass 0.06 nA at the normal swing
+and reach the third integrator's full input current at 0.64 to 0.74 V a side (clamp bench inside
+the model bench). Because the DAC level is sqrt(2) V, a 1 V peak input will read 278043 at the
+decimation filter's output in this mode, against 393216 in the second-order mode.
+
+### Rows of the mode
+
+From `bash .ci/run` on a clean clone of a88b993 (2026-12-24), configuration signoff/kemdelta3.toml.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| SNDR, -3 dBFS, mean of 308 tones (dB) | at least 66 (stretch 72) | 78.55 | 79.15 | 78.06 | model |
+| worst tone (dB) | | 77.21 | 77.98 | 76.60 | model |
+| ideal loop with the same input noise / without noise (dB) | | 78.60 / 80.96 | 78.86 / 80.96 | 78.37 / 80.96 | model |
+| SNDR loss against the ideal loop with noise (dB) | at most 0.5 | 0.05 | -0.29 | 0.32 | model |
+| model NTF against the transistors near fs/4 (dB) | at most 2 | 0.005 | 0.017 | 0.011 | model and transistors |
+| realised NTF near fs/4, 256 cycles (dB) | 1.5 to 5.5 | 3.50 | 3.68 | 3.36 | transistors |
+| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.042 | | | transistors |
+| input-referred noise (uVrms) | at most 100 | 38.5 | 35.9 | 40.7 | transistors, a .noise estimate |
+| loop delay, worst DAC (ns) | at most 3 (stretch 2) | 1.826 | 2.043 | 1.636 | transistors |
+| OTA1 / OTA2 / OTA3 phase margin (deg) | 55 / 45 / 45 | 67.2 / 84.2 / 62.5 | 73.1 / 87.5 / 70.4 | 58.5 / 77.7 / 52.9 | transistors |
+| CMFB1 / CMFB2 / CMFB3 phase margin (deg) | at least 45 | 62.0 / 62.7 / 62.3 | 67.9 / 68.9 / 68.4 | 54.1 / 54.4 / 54.3 | transistors |
+| bias start-up (us) | at most 5 | 0 | 0 | 0 | transistors |
+| offset sigma, 30 samples (mV) | at most 5 | 3.94 | | | transistors |
+| power (mW) | at most 12 at tt | 8.79 | | | transistors |
+| largest swing of x1, x2 and y at +0.5 dBFS, per side (V) | at most 0.5 | 0.41 | 0.47 | 0.37 | model |
+| overload recovery after +3 dBFS (cycles) | at most 100 | 12 | 37 | 16 | transistors |
+
+Schreier's figure of merit, SNDR + 10 log10(bandwidth / power), is 78.55 + 10 log10(500 kHz /
+8.79 mW) = 126.1 dB for this mode at tt, against 66.23 + 10 log10(500 kHz / 6.14 mW) = 115.3 dB
+for the second-order mode (same CI run). The SNDR includes the thermal noise, which costs about
+2.4 dB against the noiseless ideal loop, as the noise budget expects.
+
+The input range ends where the loop stops being stable. In the overload bench a +3 dBFS tone
+saturates the loop (y reaches the clamps), and after the input steps to -6 dBFS y is back inside
+its normal swing within 12 to 37 cycles. Inputs up to 0 dBFS are inside the stable range, and
++0.5 dBFS keeps every state within 0.5 V a side.
+
+The clock jitter for 0.5 dB of loss, SNDR against amplitude and the long records come from `make
+jitter MODE=3`, `make amplitude MODE=3` and `make long MODE=3`, which had not finished when this
+was written, so the plan's 1.6 ps rms for 0.5 dB stands unchecked here. The transistor spectrum of the mode (`make spectrum MODE=3`) had not finished
+either.
+
+![SNDR against tone frequency, third-order mode at tt](sndr_frequency3.png)
+
 ## Application notes
 
 ### Input common mode

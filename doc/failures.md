@@ -307,3 +307,23 @@ through C1. Back at 2 um, with about 90 ps for bit 0's unit, the margin reads 58
 ff_hot and 57.2 degrees at ss_hot_rclow (stability bench, 2026-12-24). A 1 pF capacitor from each
 virtual ground to vss, tried first to lower the feedback factor, took the margin down to 46.9
 degrees at ff_hot instead, since it loads the output the same way.
+
+## Third-order swing 0.605 V a side at ss_cold
+The swing row holds the largest of x1, x2 and y at +0.5 dBFS over the grid's tones to 0.5 V a
+side. The first cut (b1 = 0.15, c21 = 0.288, c32 = 0.40, from runs of the plan's eight tones)
+read 0.453, 0.605 and 0.430 V at tt, ss_cold and ff_hot (model bench, 2026-12-24). The peak at
+ss_cold is y on the lowest tones, 0.603 V at 20.6 kHz and 0.533 V at 54 kHz, against 0.36 to
+0.43 V on the rest: at +0.5 dBFS the loop sits near the end of its stable range, and the slow
+corner's longer delays bring it closer. Since the DAC resistors are drawn, the states were
+scaled by the capacitors and the coupling resistors, which leaves every DAC current as it was.
+
+| attempt | x1, x2, y against the first cut | swing at ss_cold (V) | y at ss_cold (V) |
+|---|---|---|---|
+| first cut | 1, 1, 1 | 0.605 | 0.605 |
+| 1 | 0.95, 0.92, 0.78 | 0.5001 | 0.5001 |
+| 2 | 0.92, 0.92, 0.70 | 0.472 | 0.472 |
+
+The first rescale took y down by 0.83, not by 0.78, because the comparator's thresholds and the
+delay law do not scale with y, and it missed the row by 0.1 mV. The second holds it with 28 mV
+to spare (`signoff sim signoff/kemdelta3.toml model --corner ss_cold`, 2026-12-24). The
+comparator now sees 0.266 V of y per DAC unit, still about twice the second-order mode's 0.138 V.
