@@ -97,6 +97,9 @@ def rz_and_rd2(tau, g=0.10, rin=20e3, c1=4.0e-12, r21=20e3, c2=2.5e-12, period=T
 THETA = math.sqrt(3 / 5) * math.pi / 50
 DENOMINATOR3 = (1.0, -2.1996, 1.6893, -0.4444)
 
+# state scale of the circuit: b1, c21 and c32
+SCALE3 = (0.138, 0.288, 0.3043)
+
 
 def numerator3(theta=THETA):
     c = math.cos(theta)
@@ -169,7 +172,7 @@ def resonator(c32, z, theta=THETA):
     return (c32 - math.sqrt(c32 ** 2 - 4 * quadratic * theta ** 2)) / (2 * quadratic)
 
 
-def third_order(tau, b1=0.138, c21=0.288, c32=0.3043, theta=THETA):
+def third_order(tau, b1=SCALE3[0], c21=SCALE3[1], c32=SCALE3[2], theta=THETA):
     """g and the Filter3 whose sampled NRZ pulse response is g times the discrete loop's, for a delay of tau periods."""
     import numpy as np
     from scipy.optimize import least_squares
@@ -192,7 +195,7 @@ def third_order(tau, b1=0.138, c21=0.288, c32=0.3043, theta=THETA):
     return build(found.x)
 
 
-def elements3(tau, rd1=20e3, rd2=34.67e3, rd3=31.40e3, b1=0.138, c21=0.288, c32=0.3043, period=T):
+def elements3(tau, rd1=20e3, rd2=34.67e3, rd3=31.40e3, b1=SCALE3[0], c21=SCALE3[1], c32=SCALE3[2], period=T):
     """Element values of the third-order loop for a delay of tau periods, the DAC resistors given.
 
     The DAC resistors are drawn, so the capacitors and the other resistors take up the state scale.

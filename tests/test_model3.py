@@ -169,3 +169,14 @@ def test_mode_is_parsed():
     assert modelbench.main(["jitter", "--mode=3"], environ={}) == 1
     assert modelbench.main(["rows", "--mode", "4"], environ={}) == 2
     assert modelbench.main(["rows", "--mode"], environ={}) == 2
+
+
+def test_configuration_repeats_the_models_gain_and_bound():
+    # the ntf and recovery benches' post lines must carry the numbers the model bench uses
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "signoff/kemdelta3.toml").read_text()
+    gain = float(re.search(r"post ntf .*--g ([0-9.]+)", text)[1])
+    bound = float(re.search(r"post recovery .*--bound ([0-9.]+)", text)[1])
+    assert gain == pytest.approx(modelbench.ntf_gain(modelbench.MODES[3]), abs=1e-4)
+    assert bound == modelbench.RECOVERY_BOUND
