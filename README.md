@@ -227,10 +227,10 @@ time of one recorded run on 8 cores shared with other runs.
 | `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | 197 minutes | 2026-12-24 |
 | `make pins CORNER=tt` | the pins' electrical data at one corner | 6 minutes | 2026-12-24 |
 
-The times are the second-order mode's. In the third-order mode, `make amplitude`, `make long`,
-`make jitter`, `make crossings` and `make spectrum` (one 8192-cycle record at bin 41) were
-started on 2026-12-24 and had not finished when this was written, so their results are not
-recorded yet and stand on the pending list.
+The times are the second-order mode's. In the third-order mode, `make long` and `make crossings`
+ran on 2026-12-24 and their results are in the datasheet, and `make spectrum` ran on the circuit of
+the first rescale (see the datasheet). `make amplitude` and `make jitter` had not finished, so
+their results are not recorded and stand on the pending list.
 | `make plots` | the datasheet's curves, from the runs above | seconds | |
 
 `make pictures` redraws the layout pictures in doc/ with KLayout's Python ($PYTHON_EXE).

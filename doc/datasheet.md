@@ -257,10 +257,25 @@ saturates the loop (y reaches the clamps), and after the input steps to -6 dBFS 
 its normal swing within 12 to 37 cycles. Inputs up to 0 dBFS are inside the stable range, and
 +0.5 dBFS keeps every state within 0.5 V a side.
 
-The clock jitter for 0.5 dB of loss, SNDR against amplitude and the long records come from `make
-jitter MODE=3`, `make amplitude MODE=3` and `make long MODE=3`, which had not finished when this
-was written, so the plan's 1.6 ps rms for 0.5 dB stands unchecked here. The transistor spectrum of the mode (`make spectrum MODE=3`) had not finished
-either.
+`make long MODE=3` (262,144 cycles, the same 308 tones, 2026-12-24) gives 78.53, 79.12 and
+78.02 dB at tt, ss_cold and ff_hot, with worst tones of 77.31, 78.04 and 76.50 dB. `make
+crossings MODE=3` on the same circuit held every row at the five crossings. The tightest were
+OTA1 at 56.9 degrees, OTA3 at 50.9 degrees and CMFB1 at 52.5 degrees (ss_hot_rclow), 45.2 uVrms
+of noise and 2.52 ns of loop delay (ss_hot_lowv, over the 2 ns stretch). The clock jitter for
+0.5 dB of loss and SNDR against amplitude come from `make jitter MODE=3` and `make amplitude
+MODE=3`, which had not finished, so the plan's 1.6 ps rms for 0.5 dB stands unchecked here.
+
+`make spectrum MODE=3` ran the 8192-cycle record at bin 41 at reltol 1e-4 on the circuit of the
+first rescale (design failures, "Third-order swing 0.605 V a side at ss_cold"), whose states
+differ from the final ones by the second rescale. It reads 79.71 dB with a floor of -105.96 dBc
+per bin below 100 kHz. The noiseless model of the same circuit at tt gives 81.41 dB mean over its
+32 seeds, 1.00 dB rms, 79.38 dB lowest, and a floor of -107.10 dBc per bin (signoff run of that
+commit, 2026-12-24), so the record lies inside the model's spread, 1.7 of its standard deviations
+under the mean, with its floor 1.1 dB above the model's. The record was not repeated on the final
+circuit, whose model gives 81.56 dB mean and 79.99 dB lowest at the same case. The curve below
+pairs the two records of the first rescale, drawn by kemdelta/plots.py's spectra().
+
+![Output spectrum of the third-order mode at tt](spectrum3_tt.png)
 
 ![SNDR against tone frequency, third-order mode at tt](sndr_frequency3.png)
 

@@ -327,3 +327,13 @@ The first rescale took y down by 0.83, not by 0.78, because the comparator's thr
 delay law do not scale with y, and it missed the row by 0.1 mV. The second holds it with 28 mV
 to spare (`signoff sim signoff/kemdelta3.toml model --corner ss_cold`, 2026-12-24). The
 comparator now sees 0.266 V of y per DAC unit, still about twice the second-order mode's 0.138 V.
+
+## Third-order SNDR loss 2.41 dB against a noiseless ideal loop
+The third-order model bench first took its SNDR-loss row against the ideal loop without noise,
+as the second-order bench does, and read 2.41 dB at tt against 0.5 dB (model bench, 2026-12-24).
+The loss was the mode's own thermal noise, 38 uVrms, about 82 dB of SNR against an 81 dB
+quantisation ceiling, which the plan's noise budget counts on. With the noise left out of the
+fitted loop as well, the two lay within about 0.1 dB on a subset of the tones. The ideal loop of
+this mode now carries the corner's input noise with the same seeds, so the row holds what the
+realised circuit loses beyond the planned noise, and the noiseless ideal loop's 80.96 dB is
+printed beside it.
