@@ -247,8 +247,10 @@ which bench, test or run in this project covers it now.
    * - T5
      - 3 ps rms of jitter costs 1.5 dB in the third-order mode, not 0.5 dB.
      - medium
-     - The plan's budget is 1.6 ps for 0.5 dB.
-     - make jitter MODE=3, started on 2026-12-24 and not finished, so the figure is open.
+     - The plan's budget is 1.6 ps for 0.5 dB. The model gives 0.5 dB at 1.23 ps and 1 dB at
+       1.86 ps, so the budget is not met once the thermal noise is counted; the retiming chain's
+       bound of 3.9 ps would cost about 3 dB. Open, on the pending list.
+     - make jitter MODE=3 (tt, 2026-12-24), recorded in the datasheet.
    * - T6
      - OTA3 from the ota2 cell brings the mode to 8.5 to 8.8 mW against an 8 mW budget.
      - low

@@ -229,8 +229,9 @@ time of one recorded run on 8 cores shared with other runs.
 
 The times are the second-order mode's. In the third-order mode, `make long` and `make crossings`
 ran on 2026-12-24 and their results are in the datasheet, and `make spectrum` ran on the circuit of
-the first rescale (see the datasheet). `make amplitude` and `make jitter` had not finished, so
-their results are not recorded and stand on the pending list.
+the first rescale (see the datasheet). `make jitter` puts 0.5 dB of loss at 1.23 ps rms
+(datasheet). `make amplitude` was stopped unfinished, so its result is not recorded and stands on
+the pending list.
 | `make plots` | the datasheet's curves, from the runs above | seconds | |
 
 `make pictures` redraws the layout pictures in doc/ with KLayout's Python ($PYTHON_EXE).

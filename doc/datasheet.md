@@ -261,9 +261,12 @@ its normal swing within 12 to 37 cycles. Inputs up to 0 dBFS are inside the stab
 78.02 dB at tt, ss_cold and ff_hot, with worst tones of 77.31, 78.04 and 76.50 dB. `make
 crossings MODE=3` on the same circuit held every row at the five crossings. The tightest were
 OTA1 at 56.9 degrees, OTA3 at 50.9 degrees and CMFB1 at 52.5 degrees (ss_hot_rclow), 45.2 uVrms
-of noise and 2.52 ns of loop delay (ss_hot_lowv, over the 2 ns stretch). The clock jitter for
-0.5 dB of loss and SNDR against amplitude come from `make jitter MODE=3` and `make amplitude
-MODE=3`, which had not finished, so the plan's 1.6 ps rms for 0.5 dB stands unchecked here.
+of noise and 2.52 ns of loop delay (ss_hot_lowv, over the 2 ns stretch). `make jitter MODE=3` (tt, 2026-12-24) puts 0.5 dB of loss at 1.23 ps rms of white clock jitter
+and 1 dB at 1.86 ps, and 3 ps costs 2.2 dB (78.55 dB clean, 76.35 dB at 3 ps, 74.02 dB at 5 ps).
+That is tighter than the plan's 1.6 ps, because the thermal noise already takes part of the
+margin. The retiming chain's own jitter, bounded at 3.9 ps rms at tt (second-order section), would
+alone cost about 3 dB here, and its current-noise estimate of 0.42 ps about 0.05 dB. SNDR against
+amplitude (`make amplitude MODE=3`) was not finished and is not recorded.
 
 `make spectrum MODE=3` ran the 8192-cycle record at bin 41 at reltol 1e-4 on the circuit of the
 first rescale (design failures, "Third-order swing 0.605 V a side at ss_cold"), whose states
