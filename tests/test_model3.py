@@ -85,7 +85,7 @@ def run(filter_, **options):
 def test_clamps_hold_x2_and_y_at_their_levels():
     filter_ = model.ideal_filter3(TAU)
     free = run(filter_, swing=("x2", "y"))
-    assert free.swing["x2"] > 0.9 and free.swing["y"] > 0.9
+    assert free.swing["x2"] > 1.0 and free.swing["y"] > 1.0
 
     # each clamp acts on its own in the overload, each holding its state at its level
     for clamps in (model.Clamps(x2=0.7, y=1.4), model.Clamps(x2=1.4, y=0.55)):
