@@ -141,13 +141,20 @@ yet, so the comparison stays on the pending list. The kemdelta datasheet shows b
 NumPy, SciPy, matplotlib and pytest, prints the pending list, runs the tests, builds the layouts
 and then runs `signoff run` on every configuration in signoff/: both modes' and one for each drawn
 cell. The two modes' configurations run side by side on half the cores each, and the script ends
-by printing its wall time and bash's `times`. Its run on a clean clone of a88b993 with an empty
-HOME and a read-only copy of shared beside it, on 2026-12-24, took 27.7 minutes and 161.9
-CPU-minutes (160.9 user and 1.0 system) on 8 cores, with one 8192-cycle transistor spectrum
-running beside it on one core. 178 tests passed, and every configuration ended in SIGNOFF PASS,
-with the planted faults caught (two in the second-order configuration, one in the third-order
-one and one in dac_switch's). The second-order sign-off took 26 minutes (834 s of rows and 724 s
-of faults) and sets the wall time, and the third-order one 25 minutes (1324 s and 170 s).
+by printing its wall time and bash's `times`. Two runs on clean clones with an empty HOME and a
+read-only copy of shared beside it, on 8 cores on 2026-12-24, gave:
+
+| commit | wall time | CPU time (user + system) | second-order sign-off, rows + faults | third-order sign-off, rows + faults |
+|---|---|---|---|---|
+| a88b993 (one transistor spectrum running beside it) | 27.7 minutes | 161.9 minutes | 834 s + 724 s | 1324 s + 170 s |
+| e455f5a (nothing beside it) | 31.8 minutes | 186.9 minutes | 920 s + 872 s | 1542 s + 190 s |
+
+The two commits differ only in documents and tests, so the spread is the machine's. The second
+run is past the 30 minutes and 180 CPU-minutes that CI must hold on 8 cores, so the budget is not
+held reliably yet. In both runs the 179 (178 in the first) tests passed, every configuration
+ended in SIGNOFF PASS, and the planted faults were caught (two in the second-order configuration,
+one in the third-order one and one in dac_switch's). The second-order sign-off sets the wall time;
+its fault that leaves Rz out reruns the model bench at every corner.
 
 ## Ports
 
