@@ -94,7 +94,7 @@ which bench, test or run in this project covers it now.
        delay (over the 2 ns stretch) and 6.66 dB of NTF (ss_hot_lowv), 59.2 and 47.3 degrees of
        OTA1 and OTA2 margin (ss_hot_rclow) and 36.7 uVrms of noise (ss_hot_lowv). Slow
        transistors with low RC land on trim code 14, one step from the end code. Those runs
-       had the ntf bench at reltol 1e-3 and were not repeated at its present 1e-4.
+       had the ntf bench at reltol 1e-3 and the per-bin estimator that Q7 replaced.
    * - S1
      - The benches found the trim code on a replica that no cell contained, so a chip's user
        had no way to find it, and the search ran at each corner's temperature, hiding the
@@ -183,9 +183,11 @@ which bench, test or run in this project covers it now.
        near -100 dBFS per bin that the 8192-cycle record showed.
      - high
      - Each bench's tolerance comes from a convergence check at 1e-3, 1e-4 and 1e-5 (design
-       failures, "Simulator timing error on the DAC edges at the default tolerance"). The ntf
-       bench and the spectrum decks run at 1e-4 (edge error 0.2 to 0.3 ps). The function and
-       power figures moved by 0.0002 dB and 0.0006 mW from 1e-3 to 1e-4, so they stay at 1e-3.
+       failures, "Simulator timing error on the DAC edges at the default tolerance"). The
+       spectrum decks run at 1e-4 (edge error 0.2 to 0.3 ps). The function and power figures
+       moved by 0.0002 dB and 0.0006 mW from 1e-3 to 1e-4, so they stay at 1e-3, and the ntf
+       figure of the least-squares estimator moved by at most 0.017 dB over both modes' three
+       corners, so the ntf decks run at 1e-3 too.
        The 8192-cycle records at 1e-4 gave 65.37 dB at bin 41 and 64.77 dB at bin 23, against
        the noiseless model's 67.38 dB (lowest 65.81) and 63.35 dB (lowest 61.13) over 32
        seeds. The flat floor is gone, but bin 41 lies 0.44 dB under the lowest seed and the

@@ -1,6 +1,6 @@
 * ntf bench run, shared by both modes
 * tolerance from the convergence check in the design failures
-.option reltol=1e-4
+.option reltol=1e-3
 
 .control
 * saved after the trim search, which reads its own currents

@@ -261,6 +261,20 @@ floor near -128 dBFS per bin, far under the loop's own floor below 100 kHz. Tigh
 would move the SNDR by less than a tenth of the model's seed spread, so the spectrum decks run at
 1e-4. Each deck sets its reltol in an .option card after the testbench include.
 
+The ntf figures of that table came from the old mean of per-bin ratios, which one bin where E
+nearly vanishes could throw (design review, Q7). With the least-squares estimator that replaced
+it, the check was run again at 1e-3 against the 1e-4 figures of CI's run of e455f5a, at every
+corner of both modes (`signoff sim ... ntf --corner tt,ss_cold,ff_hot`, 2026-12-24):
+
+| mode, corner | 1e-4 | 1e-3 |
+|---|---|---|
+| second order, tt / ss_cold / ff_hot (dB) | 6.006 / 6.491 / 5.732 | 6.005 / 6.486 / 5.749 |
+| third order, tt / ss_cold / ff_hot (dB) | 3.497 / 3.677 / 3.357 | 3.497 / 3.682 / 3.359 |
+
+The largest move is 0.017 dB, a tenth of the allowance, so the ntf decks (the ntf bench and the
+model bench's transistor run) now run at 1e-3, in 0.55 of the time. The 0.096 dB of the old
+estimator was its sensitivity to the record, not the solver's error on the NTF.
+
 ## Rd1 p/n matching 0.420 % in dac_resistor3
 The first dac_resistor3 drew Rd1 from dac_resistor's unit, four res_high_po_1p41 units of
 l = 20.5 um a half, and its rd1_mismatch row read 0.420 % against 0.3 % over 30 samples. The kit's
