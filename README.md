@@ -233,13 +233,11 @@ time of one recorded run on 8 cores shared with other runs.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes | 2026-12-23 |
 | `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | 197 minutes | 2026-12-24 |
 | `make pins CORNER=tt` | the pins' electrical data at one corner | 6 minutes | 2026-12-24 |
-
-The times are the second-order mode's. In the third-order mode, `make long` and `make crossings`
-ran on 2026-12-24 and their results are in the datasheet, and `make spectrum` ran on the circuit of
-the first rescale (see the datasheet). `make jitter` puts 0.5 dB of loss at 1.23 ps rms
-(datasheet). `make amplitude` was stopped unfinished, so its result is not recorded and stands on
-the pending list.
 | `make plots` | the datasheet's curves, from the runs above | seconds | |
+
+The times are the second-order mode's. In the third-order mode, `make amplitude` took 23 minutes
+and `make long`, `make jitter` and `make crossings` ran too, all on 2026-12-24, with their results
+in the datasheet. `make spectrum MODE=3` is reported there with the circuit it ran on.
 
 `make pictures` redraws the layout pictures in doc/ with KLayout's Python ($PYTHON_EXE).
 

@@ -265,8 +265,18 @@ of noise and 2.52 ns of loop delay (ss_hot_lowv, over the 2 ns stretch). `make j
 and 1 dB at 1.86 ps, and 3 ps costs 2.2 dB (78.55 dB clean, 76.35 dB at 3 ps, 74.02 dB at 5 ps).
 That is tighter than the plan's 1.6 ps, because the thermal noise already takes part of the
 margin. The retiming chain's own jitter, bounded at 3.9 ps rms at tt (second-order section), would
-alone cost about 3 dB here, and its current-noise estimate of 0.42 ps about 0.05 dB. SNDR against
-amplitude (`make amplitude MODE=3`) was not finished and is not recorded.
+alone cost about 3 dB here, and its current-noise estimate of 0.42 ps about 0.05 dB.
+
+`make amplitude MODE=3` (the 308-tone grid from -80 to 0 dBFS, 2026-12-24) gives:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| peak SNDR (dB), at dBFS | 80.58 at 0 | 80.93 at -0.5 | 80.27 at 0 |
+| dynamic range (dB) | 82.3 | 83.0 | 81.7 |
+| SNDR at -6 / -1 dBFS (dB) | 75.61 / 80.26 | 76.22 / 80.76 | 75.12 / 79.80 |
+
+No amplitude up to 0 dBFS falls 6 dB under the peak, so the sweep finds no overload point, and
+the mode's usable input reaches full scale, where the second-order mode ends near -1 dBFS.
 
 `make spectrum MODE=3` ran the 8192-cycle record at bin 41 at reltol 1e-4 on the circuit of the
 first rescale (design failures, "Third-order swing 0.605 V a side at ss_cold"), whose states
