@@ -221,7 +221,7 @@ D = 1 - 2.1996 z^-1 + 1.6893 z^-2 - 0.4444 z^-3, whose out-of-band gain is 1.5 a
 All three capacitors carry the same 4-bit trim, with one code. The clamps, two diode-connected
 devices back to back across the second and third integrators, pass 0.06 nA at the normal swing
 and reach the third integrator's full input current at 0.64 to 0.74 V a side (clamp bench inside
-the model bench). Because the DAC level is sqrt(2) V, a 1 V peak input will read 278043 at the
+the model bench). Because the DAC level is sqrt(2) V, a 1 V peak input will read 278046 (393216/sqrt(2)) at the
 decimation filter's output in this mode, against 393216 in the second-order mode.
 
 ### Rows of the mode
