@@ -129,6 +129,10 @@ seeds moving only the initial state.
 | final circuit, bin 41, reltol 1e-4 (2026-12-24) | 65.37 | 67.38 mean, 0.93 rms, 65.81 lowest, noiseless |
 | final circuit, bin 23, reltol 1e-4 (2026-12-24) | 64.77 | 63.35 mean, 1.00 rms, 61.13 lowest, noiseless |
 
+In the third-order mode (`make spectrum MODE=3`, final circuit, bin 41, reltol 1e-4,
+2026-12-24) the record reads 82.88 dB against the noiseless model's 81.56 dB mean, 1.09 rms and
+79.99 lowest over 32 seeds, and its floor below 100 kHz lies 0.55 dB under the model's.
+
 The record at reltol 1e-3 had a flat floor near -95 dBFS per bin below 100 kHz, which came from
 the solver's timing error on the DAC edges. At 1e-4 it is gone, the bin 23 record lies inside the
 model's spread and the bin 41 record 0.44 dB under its lowest seed. Below 100 kHz the transistor

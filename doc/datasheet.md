@@ -278,19 +278,73 @@ alone cost about 3 dB here, and its current-noise estimate of 0.42 ps about 0.05
 No amplitude up to 0 dBFS falls 6 dB under the peak, so the sweep finds no overload point, and
 the mode's usable input reaches full scale, where the second-order mode ends near -1 dBFS.
 
-`make spectrum MODE=3` ran the 8192-cycle record at bin 41 at reltol 1e-4 on the circuit of the
-first rescale (design failures, "Third-order swing 0.605 V a side at ss_cold"), whose states
-differ from the final ones by the second rescale. It reads 79.71 dB with a floor of -105.96 dBc
-per bin below 100 kHz. The noiseless model of the same circuit at tt gives 81.41 dB mean over its
-32 seeds, 1.00 dB rms, 79.38 dB lowest, and a floor of -107.10 dBc per bin (signoff run of that
-commit, 2026-12-24), so the record lies inside the model's spread, 1.7 of its standard deviations
-under the mean, with its floor 1.1 dB above the model's. The record was not repeated on the final
-circuit, whose model gives 81.56 dB mean and 79.99 dB lowest at the same case. The curve below
-pairs the two records of the first rescale, drawn by kemdelta/plots.py's spectra().
+![SNDR against amplitude, third-order mode](sndr_amplitude3.png)
+
+`make spectrum MODE=3` (2026-12-24) ran the 8192-cycle record at bin 41 at reltol 1e-4 on the
+final circuit. It reads 82.88 dB with a floor of -107.05 dBc per bin below 100 kHz. The noiseless
+model of the same circuit at tt gives 81.56 dB mean over its 32 seeds, 1.09 dB rms, 79.99 dB
+lowest and 84.11 dB highest, with a floor of -106.50 dBc per bin (model bench of the .ci/run of
+ff9df8d, 2026-12-24), so the record lies inside the model's spread, 1.2 of its standard
+deviations above the mean, with its floor 0.55 dB under the model's. An earlier record on the
+circuit of the first rescale (design failures, "Third-order swing 0.605 V a side at ss_cold")
+read 79.71 dB, also inside that circuit's spread (81.41 mean, 79.38 lowest). The curve below
+pairs the final record with the model's first seed from the same run.
 
 ![Output spectrum of the third-order mode at tt](spectrum3_tt.png)
 
 ![SNDR against tone frequency, third-order mode at tt](sndr_frequency3.png)
+
+## Decimation filter
+
+The decimator turns either mode's bitstream into 20-bit two's-complement words at 1.25 MS/s, on
+the modulator's own 50 MHz clock. It is synthesisable SystemVerilog in rtl/, and
+kemdelta/decimator.py is its bit-true model, which also designs the FIR.
+
+| stage | function | rate out |
+|---|---|---|
+| input | din taken on the falling clock edge, then again on the rising edge | 50 MHz |
+| CIC | sinc^5, decimation 20, 24-bit wrap-around registers | 2.5 MS/s |
+| FIR | 40 symmetric taps, 19-bit coefficients, decimation 2, one multiplier-accumulator over 20 tap pairs | 1.25 MS/s |
+| output | rounded at bit 21 and saturated at ±(2^19 - 1), with a one-clock valid strobe | 1.25 MS/s |
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the modulator's 50 MHz clock |
+| rst_n | in | asynchronous assert, release on the second rising edge; pcm is 0 and valid low in reset |
+| din | in | the modulator's dout |
+| pcm[19:0] | out | decimated word, two's complement |
+| valid | out | high for one clock with each new word |
+
+A bitstream of all ones reads +393216 (0.75 of 2^19) and all zeros -393216, so a 1 V peak input
+reads 393216 in the second-order mode and 278046 (393216/sqrt(2)) in the third-order mode, whose
+DAC level is sqrt(2) V. The 2.5 dB of headroom above the DAC level covers the FIR's 8.6 %
+overshoot on a full-scale step, and beyond it the words saturate rather than wrap.
+
+The FIR compensates the CIC's droop and was designed by an iterated weighted least-squares fit
+(`python3 -m kemdelta.decimator coefficients` writes rtl/fir_coefficients.sv). Its multiplier
+and accumulator are carry-save, through one Wallace tree, so that no carry runs across the
+44-bit accumulator within a clock. The bit-true model gives, from `make decimator` (2026-12-24):
+
+| figure | value |
+|---|---|
+| passband ripple, 0 to 500 kHz, CIC and FIR (dB) | ±0.021 |
+| FIR stopband, 750 kHz to 1.25 MHz (dB) | 72.0 |
+| worst alias into the band, CIC and FIR (dB) | 60.1 |
+| SNDR lost through the decimator, third-order bitstream, mean of 64 tones (dB) | 0.056 (worst tone 0.24) |
+| SNDR lost, second-order bitstream (dB) | -0.0001 (worst tone 0.03) |
+| latency, din step to the valid of the word at half the step (clocks) | 474 (9.48 us) |
+
+The SNDR loss compares each tone's bitstream with its words over 0 to 500 kHz, both Hann-windowed
+over the same 40,960 clocks of the noiseless ideal loop at -3 dBFS, where the quantisation
+noise alone sets the SNDR and any alias shows most. A sinc^4
+CIC would fold the third-order loop's noise near 2 MHz into the band (design review, T1), and
+the sinc^5 keeps that alias 60 dB down.
+
+The self-checking Icarus bench compares every word of the RTL with the model's: both modes'
+bitstreams, fixed random streams, long runs of ones and zeros and a full-scale step (1736 words,
+no mismatch). The reset test resets the RTL five times at different points of the count and
+finds no unknown output bit after any release, pcm at 0 and valid low throughout each reset,
+and the same words after each restart as from a fresh start.
 
 ## Application notes
 
