@@ -17,7 +17,7 @@ endif
 CORNER ?= tt
 BENCHES := noise eld stability startup offset power ntf function pins recovery
 
-.PHONY: deps test layout pictures plots signoff modulator model amplitude long jitter spectrum crossings input_cm $(BENCHES) clean
+.PHONY: deps test layout pictures flow plots signoff modulator model amplitude long jitter spectrum crossings input_cm decimator $(BENCHES) clean
 
 # Python packages in a virtual environment under build/, first on PATH for every recipe and for
 # the benches' scripts that signoff starts
@@ -58,6 +58,12 @@ build/gds/%.gds: layout/%.tcl
 PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) layout/render.py
+
+# the decimator through the stock OpenROAD flow at the slow and fast corners, printing its figures,
+# then its layout picture for doc/
+flow:
+	bash flow/run.sh
+	$(PYTHON_EXE) flow/render.py
 
 signoff: $(SETUP)
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
@@ -105,6 +111,10 @@ crossings: $(SETUP)
 INPUT_CM := 0.6,0.75,0.9,1.05,1.2
 input_cm: $(SETUP)
 	signoff sim $(CONFIG) ntf stability --corner $(CORNERS) --at vcmin=$(INPUT_CM) -j 4 --out $(SIM)/input_cm
+
+# decimation filter: the bit-true model's figures, the self-checking RTL bench and the reset test
+decimator: deps
+	signoff sim signoff/decimator.toml decimator --out build/sim/decimator
 
 clean:
 	rm -rf build

@@ -1,0 +1,8 @@
+# Port budgets against the built tree
+set ::clock_tree_built 1
+source $::env(DECIMATOR_SDC)
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

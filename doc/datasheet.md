@@ -346,6 +346,25 @@ no mismatch). The reset test resets the RTL five times at different points of th
 finds no unknown output bit after any release, pcm at 0 and valid low throughout each reset,
 and the same words after each restart as from a fresh start.
 
+The stock OpenROAD flow on sky130hd (`make flow`, flow/run.sh, 2026-12-24) closes the 50 MHz
+clock at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate:
+
+| figure | value |
+|---|---|
+| detailed-routing violations | 0 |
+| setup / hold slack, slow corner (ns) | 5.42 / 0.29 |
+| setup / hold slack, fast corner (ns) | 6.90 / 0.10 |
+| standard-cell area, fill and tap cells left out (um2) | 104,942 |
+| cells, fill and tap left out | 11,623 (1,634 flip-flops) |
+| power at the fast corner, OpenSTA's default activity (mW) | 36.4 |
+
+The power is the flow's estimate with a default switching activity on every net, not a figure
+from the bench's bitstreams, and about 70 % of it is the multiplier's logic. Most of the area is
+the 40 by 24-bit delay line with its reset and the two 20-input multiplexers that read it.
+Rotating the delay line past fixed taps would remove the multiplexers, and we have not done it.
+
+![Decimator layout, routing layers only](decimator_layout.png)
+
 ## Application notes
 
 ### Input common mode
