@@ -351,3 +351,29 @@ fitted loop as well, the two lay within about 0.1 dB on a subset of the tones. T
 this mode now carries the corner's input noise with the same seeds, so the row holds what the
 realised circuit loses beyond the planned noise, and the noiseless ideal loop's 80.96 dB is
 printed beside it.
+
+## Decimator FIR missed 50 MHz at the slow corner
+The first FIR multiplied each tap pair by its coefficient and added the product to the
+accumulator in one clock. The stock flow's synthesis maps adders to ripple carries, and the
+25 by 19-bit product with its 44-bit sum had about 0 ns of setup slack at ss, 1.60 V, 100 C with
+the 5 % derate, even after resizing (a quick synthesis and placement estimate, 2026-12-24). The
+product and the sum are now carry-save through one Wallace tree (rtl/compressor_tree.sv), the
+final add is resolved in two halves over two clocks, and din is taken again on the rising edge so
+that the first CIC integrator has a whole period. The routed flow then gave 5.42 ns of setup
+slack at the slow corner (`make flow`, 2026-12-24).
+
+## Decimator flow past its 25-minute time-out
+The first full flow on the final RTL ran past the script's 25-minute time-out on one thread,
+most of it in detailed routing, which began with about 1,500 met1 shorts. Two sites of padding
+beside each cell in global placement and one in detailed placement cut pin access from 4.5 to
+1.2 CPU minutes, and holding met1 back 70 % in global routing (flow/decimator/fastroute.tcl) cut
+the first pass's shorts to 640 and detailed routing from 13.7 to 9.2 CPU minutes. The flow now
+takes about 11 minutes on two threads (`make flow`, 2026-12-24).
+
+## Offset balance by a DC servo did not converge
+To cut the 46 operating points of each offset sample, we tried closing a DC servo from y back to
+the input (a controlled source of 10 or 10^4 V/V in the held loop-filter bench) so that one
+operating point would find the balance. Newton, gmin and source stepping all failed, and the
+transient operating point settled on a solution with OTA1 at its rail (y at -1.46 V and
++0.86 V for the two signs), even with node sets at the balanced states. The offset benches keep
+the bisection, which gives the same figures to the last digit (two samples at tt, 2026-12-24).
