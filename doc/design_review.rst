@@ -229,6 +229,25 @@ which bench, test or run in this project covers it now.
        the jitter from above. The same bench's estimate from each device's current noise over
        the stage delay gives 0.41 to 0.46 ps. The datasheet counts the bound.
      - retime_jitter bench in the retime configuration, at three corners (2026-12-24).
+   * - T1
+     - A sinc^4 CIC decimating by 20 is only 50 dB down near 2 MHz, where the third-order noise is
+       high, and a bench that compares the RTL with a bit-true model of the same arithmetic would
+       not see the SNDR that folds into the band.
+     - high
+     - The CIC is sinc^5 with 24-bit registers, and the bit-true model prints the SNDR lost
+       through the decimator as a row of its own (at most 0.2 dB): 0.056 dB mean over 64 tones of
+       the noiseless ideal third-order loop, 0.24 dB on the worst tone, and -0.0001 dB in the
+       second-order mode. The worst alias into the band lies 60.1 dB down.
+     - decimator bench of signoff/decimator.toml (sndr_loss row); `make decimator`, 2026-12-24.
+   * - T2
+     - +2^19 does not fit pcm[19:0], so a bitstream of all ones wraps, and the FIR's step
+       overshoot overflows near full scale.
+     - high
+     - All ones reads +393216 and all zeros -393216, and the words saturate at ±(2^19 - 1). The
+       1 V codes are 393216 and 278046 (the plan's 278043 is 393216/sqrt(2) rounded wrongly).
+       The bench drives long runs of ones and zeros and a full-scale step (8.6 % overshoot, five
+       saturated words), and every word matches the model.
+     - decimator bench (bench_failures row); tests/test_decimator.py.
    * - T3
      - With Rin = sqrt(2)·Rd1 the bitstream carries the tone 3.01 dB under the input, so the
        function row could not pass in the third-order mode.
