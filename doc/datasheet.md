@@ -226,7 +226,9 @@ decimation filter's output in this mode, against 393216 in the second-order mode
 
 ### Rows of the mode
 
-From `bash .ci/run` on a clean clone of a88b993 (2026-12-24), configuration signoff/kemdelta3.toml.
+From `bash .ci/run` on a clean clone of 7109820 (2026-12-24), configuration signoff/kemdelta3.toml;
+the ntf decks ran at reltol 1e-3 there, and every other figure equals that of the earlier run of
+a88b993.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -234,7 +236,7 @@ From `bash .ci/run` on a clean clone of a88b993 (2026-12-24), configuration sign
 | worst tone (dB) | | 77.21 | 77.98 | 76.60 | model |
 | ideal loop with the same input noise / without noise (dB) | | 78.60 / 80.96 | 78.86 / 80.96 | 78.37 / 80.96 | model |
 | SNDR loss against the ideal loop with noise (dB) | at most 0.5 | 0.05 | -0.29 | 0.32 | model |
-| model NTF against the transistors near fs/4 (dB) | at most 2 | 0.005 | 0.017 | 0.011 | model and transistors |
+| model NTF against the transistors near fs/4 (dB) | at most 2 | 0.005 | 0.011 | 0.008 | model and transistors |
 | realised NTF near fs/4, 256 cycles (dB) | 1.5 to 5.5 | 3.50 | 3.68 | 3.36 | transistors |
 | signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.042 | | | transistors |
 | input-referred noise (uVrms) | at most 100 | 38.5 | 35.9 | 40.7 | transistors, a .noise estimate |
