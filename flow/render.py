@@ -13,7 +13,7 @@ ROUTING = {(68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (68, 44), (69, 44),
            (235, 4)}
 
 
-def main(width=800):
+def main(width=480):
     if not os.path.exists(GDS):
         sys.exit(f"{GDS} is missing; run bash flow/run.sh first")
     view = lay.LayoutView()
