@@ -429,7 +429,7 @@ def run_icarus(folder, top, plusargs):
     for path in sources:
         if not Path(path).is_file():
             raise Refused(f"{path} is missing")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + sources,
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(binary), "-s", top] + sources,
                               capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not binary.is_file():

@@ -35,33 +35,10 @@ module decimator_tb;
 
     always #10 clk = ~clk;
 
+    `include "model_files.svh"
+
     task automatic load();
-        string path;
-        int    file, found, value, clock;
-
-        if (!$value$plusargs("stimulus=%s", path))
-            $fatal(1, "error: no +stimulus file");
-        file = $fopen(path, "r");
-        if (file == 0)
-            $fatal(1, "error: cannot open %0s", path);
-        while (bit_count < MAX_BITS && $fscanf(file, "%d\n", value) == 1) begin
-            stimulus[bit_count] = value[0];
-            bit_count++;
-        end
-        $fclose(file);
-
-        if (!$value$plusargs("expected=%s", path))
-            $fatal(1, "error: no +expected file");
-        file = $fopen(path, "r");
-        if (file == 0)
-            $fatal(1, "error: cannot open %0s", path);
-        while (word_count < MAX_WORDS && $fscanf(file, "%d %d\n", clock, value) == 2) begin
-            expected_clock[word_count] = clock;
-            expected_word[word_count] = value;
-            word_count++;
-        end
-        $fclose(file);
-
+        read_model_files();
         if (!$value$plusargs("step=%d", step))
             $fatal(1, "error: no +step edge");
         if (bit_count == 0 || word_count == 0)
