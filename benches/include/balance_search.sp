@@ -15,16 +15,20 @@ setplot const
 * a 100 mV window about the input that balances DAC1
 let balance_lo = {$balance_plot}.balance_now - 0.05
 let balance_hi = balance_lo + 0.1
-let balance_ylo = -1
-let balance_yhi = 1
+* y of 10 V marks an end not yet simulated
+let balance_ylo = -10
+let balance_yhi = 10
+let balance_y = 10
 let balance_step = 0
 
-* bisection on the sign of y, then two false-position steps
-repeat 22
-  if balance_step < 20
-    let balance_vin = (balance_lo + balance_hi)/2
-  else
+* Bisection while an end of the window has y at a rail, then false position once both ends
+* lie inside y's linear range (about 150 uV of input wide), until y is within 1 mV of zero.
+* 1 mV of y is about 0.05 uV at the input.
+while balance_step < 24 & abs(balance_y) > 1e-3
+  if abs(balance_ylo) < 1 & abs(balance_yhi) < 1
     let balance_vin = balance_lo - (balance_hi - balance_lo)*balance_ylo/(balance_yhi - balance_ylo)
+  else
+    let balance_vin = (balance_lo + balance_hi)/2
   end
   let balance_vp = balance_cm + balance_vin/2
   let balance_vn = balance_cm - balance_vin/2
