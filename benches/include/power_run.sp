@@ -1,11 +1,11 @@
 * power bench run, shared by both modes
-* tolerance from the convergence check in the design failures
+* tolerance and maximum step from the convergence checks in the design failures
 .option reltol=1e-3
 
 .control
 * saved after the trim search, which reads its own currents
 save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp) i(vrefn)
-tran 0.5n 5.3u 0 0.2n
+tran 0.5n 5.3u 0 0.5n
 let p_vdd = -v(vdd)*i(vdd)
 let p_vrefp = -v(vrefp)*i(vrefp)
 let p_vrefn = -v(vrefn)*i(vrefn)
