@@ -1,6 +1,6 @@
 kemdelta3 recovery: overload recovery of the third-order modulator
 * From rest, a tone at bin 1 of 512 cycles (97.7 kHz) at +3 dBFS for 150 cycles, then at -6 dBFS
-* for 250 more. The post script counts the cycles after the step until y stays inside its
+* for 150 more. The post script counts the cycles after the step until y stays inside its
 * normal swing.
 .param settle=0 cycles=512 bin=1
 .param switch_cycles=150
@@ -17,14 +17,15 @@ bsign srcn 0 v = {vcmin} - v(amplitude)*sin(2*pi*{fin}*time)
 
 xmod inp inn clk vrefp vrefn trim0 trim1 trim2 trim3 trim_rtop 0 trim_ctop 0 dout vdd 0 modulator3
 
-* tolerance of the other dynamic benches whose edges matter little
+* Tolerance of the other whole-modulator benches. The step stays at 0.2 ns, since the count
+* follows the loop's chaotic path and moved from 37 to 14 cycles at ss_cold with 0.5 ns.
 .option reltol=1e-3
 
 .control
 * saved after the trim search, which reads its own currents
 save v(clk) v(dout) v(inp) v(inn) v(xmod.yp) v(xmod.yn)
-* 401 periods
-tran 0.5n 8.03u 0 0.2n
+* 301 periods
+tran 0.5n 6.03u 0 0.2n
 .endc
 .include include/write_wave.sp
 .end

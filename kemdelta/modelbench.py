@@ -87,14 +87,14 @@ SWING_CYCLES = 16384
 SWING_STATES = ("x1", "x2", "y")
 
 # The overload bench's case: a tone in bin 1 of 512 cycles (97.66 kHz) from rest, +3 dBFS for
-# 150 cycles, then -6 dBFS for 250. The loop has recovered once y stays within 0.35 V, 30 % above
+# 150 cycles, then -6 dBFS for 150. The loop has recovered once y stays within 0.35 V, 30 % above
 # the ideal loop's largest sampled y at -6 dBFS (0.27 V). Like the bench's transient, the run is
 # noiseless.
 OVERLOAD_RECORD = 512
 OVERLOAD_DBFS = 3
 OVERLOAD_CYCLES = 150
 RECOVERY_DBFS = -6
-RECOVERY_CYCLES = 250
+RECOVERY_CYCLES = 150
 RECOVERY_BOUND = 0.35
 
 DECKS = {

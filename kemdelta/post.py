@@ -29,7 +29,7 @@ comparator volts per DAC unit (0.10), --dac-level the DAC level referred to the 
 vrefp - vrefn (1, or sqrt(2) in the third-order mode).
 """
 
-DEFAULT_CYCLES = {"function": 1024, "ntf": 256, "spectrum": 8192, "recovery": 250}
+DEFAULT_CYCLES = {"function": 1024, "ntf": 256, "spectrum": 8192, "recovery": 150}
 
 # a coherent input keeps all but a trace of its AC power in the tone's bin
 MIN_COHERENT_FRACTION = 0.9

@@ -178,5 +178,8 @@ def test_configuration_repeats_the_models_gain_and_bound():
     text = (Path(__file__).resolve().parents[1] / "signoff/kemdelta3.toml").read_text()
     gain = float(re.search(r"post ntf .*--g ([0-9.]+)", text)[1])
     bound = float(re.search(r"post recovery .*--bound ([0-9.]+)", text)[1])
+    step = int(re.search(r"post recovery .*--settle ([0-9]+)", text)[1])
+    after = int(re.search(r"post recovery .*--cycles ([0-9]+)", text)[1])
     assert gain == pytest.approx(modelbench.ntf_gain(modelbench.MODES[3]), abs=1e-4)
     assert bound == modelbench.RECOVERY_BOUND
+    assert (step, after) == (modelbench.OVERLOAD_CYCLES, modelbench.RECOVERY_CYCLES)
