@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification and the plan and worked concrete cases through it with numbers and short
 behavioural runs of the loop. A second reading of the plan and the specification added the
 cases S1 and S2, a review of the first cut at transistor level added P1 to P5, and a review of
-the drawn and modelled design added Q1 to Q6. The review of the third-order mode added T3 to T7
-(T1 and T2 concern the decimation filter, not built yet), and a review of the reproducible
+the drawn and modelled design added Q1 to Q6. The review of the third-order mode added T1 to T7
+(T1 and T2 concern the decimation filter), and a review of the reproducible
 second-order sign-off added Q7 to Q9. The table
 keeps each failing case, how severe it is, what was changed, and
 which bench, test or run in this project covers it now.
@@ -261,10 +261,12 @@ which bench, test or run in this project covers it now.
      - high
      - The states are scaled so that x1, x2 and y stay within 0.5 V a side at +0.5 dBFS at every
        corner, the lowest tones included, after two recorded rescales (design failures, "Third-order
-       swing 0.605 V a side at ss_cold"): 0.41, 0.47 and 0.37 V. The clamps reach the third
-       integrator's full current at 0.64 to 0.74 V a side and are never reached on the grid.
+       swing 0.605 V a side at ss_cold"): 0.39, 0.45 and 0.38 V in the CI run of d20a6ee. The
+       clamps reach the third integrator's full current at 0.64 to 0.74 V a side and are never
+       reached on the grid.
      - swing row (model) and recovery row (transistors, 12 to 37 cycles) at every corner; the
-       planted fault that wires the clamps to their own side (250 cycles at tt).
+       planted fault that wires the clamps to their own side (150 cycles, the whole record, at
+       every corner).
    * - T5
      - 3 ps rms of jitter costs 1.5 dB in the third-order mode, not 0.5 dB.
      - medium
@@ -305,6 +307,7 @@ which bench, test or run in this project covers it now.
      - A second mode of the same cost would double CI to about 160 CPU-minutes.
      - medium
      - The two modes' configurations run side by side, the third-order fault aims at the
-       400-cycle recovery bench, and .ci/run prints its wall time and `times`: 27.7 minutes and
-       161.9 CPU-minutes on 8 cores on 2026-12-24.
+       300-cycle recovery bench, the Rz fault at a row at tt alone, and .ci/run prints its wall
+       time and `times`: 25.9 minutes and 165.5 CPU-minutes on 8 cores with the decimator's
+       flow (clean clone of d20a6ee, 2026-12-24).
      - .ci/run's own report.

@@ -67,28 +67,28 @@ means signed off.
 Every row of the specification is met in both modes at tt, ss_cold (ss, 1.71 V, -40 C, RC high)
 and ff_hot (ff, 1.89 V, 85 C, RC low), with the comparator-to-DAC path extracted and the OTAs, the
 bias, the trimmed loop filter and the wires between cells as schematics with estimated loads.
-The figures below come from `bash .ci/run` on a clean clone of 7109820 on 2026-12-24 (the
+The figures below come from `bash .ci/run` on a clean clone of d20a6ee on 2026-12-24 (the
 configurations signoff/kemdelta.toml and signoff/kemdelta3.toml), with offset from the 30-sample
 mismatch run at tt. The kemdelta datasheet gives every figure with its source and run, the long
 runs on the loop model and the curves.
 
 | row | limit | second order, tt / ss_cold / ff_hot | third order, tt / ss_cold / ff_hot | source |
 |---|---|---|---|---|
-| SNDR at -3 dBFS, mean of 308 tones across the band (dB) | at least 66 (stretch 72) | 66.23 / 66.18 / 66.20 | 78.55 / 79.15 / 78.06 | model |
-| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | 0.12 / 0.17 / 0.15 | 0.05 / -0.29 / 0.32 | model |
-| model NTF against transistors near fs/4 (dB) | at most 2 | 0.03 / 0.06 / 0.03 | 0.005 / 0.011 / 0.008 | model, transistors |
+| SNDR at -3 dBFS, mean of 308 tones across the band (dB) | at least 66 (stretch 72) | 66.24 / 66.15 / 66.21 | 78.56 / 79.14 / 78.02 | model |
+| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | 0.11 / 0.19 / 0.14 | 0.04 / -0.27 / 0.35 | model |
+| model NTF against transistors near fs/4 (dB) | at most 2 | 0.03 / 0.06 / 0.03 | 0.006 / 0.011 / 0.008 | model, transistors |
 | input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 29.8 / 28.1 / 30.6 | 38.5 / 35.9 / 40.7 | noise |
 | excess loop delay, extracted path (ns) | at most 3 (stretch 2) | 1.681 / 1.862 / 1.519 | 1.826 / 2.043 / 1.636 | eld |
-| OTA1 phase margin in the loop (deg) | at least 55 | 69.4 / 75.2 / 60.9 | 67.2 / 73.1 / 58.5 | stability |
+| OTA1 phase margin in the loop (deg) | at least 55 | 69.4 / 75.1 / 60.9 | 67.2 / 73.1 / 58.5 | stability |
 | OTA2 phase margin in the loop (deg) | at least 45 | 58.4 / 66.4 / 49.0 | 84.2 / 87.5 / 77.7 | stability |
 | OTA3 phase margin in the loop (deg) | at least 45 | | 62.5 / 70.4 / 52.9 | stability |
 | CMFB1 / CMFB2 / CMFB3 phase margin, worst at ff_hot (deg) | at least 45 | 55.1 / 55.4 / | 54.1 / 54.4 / 54.3 | stability |
 | bias start-up after the ramp (us) | at most 5 | 0 / 0 / 0 | 0 / 0 / 0 | startup |
 | input-referred offset sigma, 30 samples at tt (mV) | at most 5 | 3.48 | 3.94 | offset |
 | power, supply and references, tt (mW) | at most 12 | 6.14 | 8.79 | power |
-| signal gain at -3 dBFS, 1024 bits, tt (dB) | -0.3 to 0.3 | 0.042 | 0.042 | function |
+| signal gain at -3 dBFS, 1024 bits, tt (dB) | -0.3 to 0.3 | 0.040 | 0.043 | function |
 | realised NTF near fs/4, 256 cycles (dB) | 4 to 8, third order 1.5 to 5.5 | 6.01 / 6.49 / 5.75 | 3.50 / 3.68 / 3.36 | ntf |
-| largest integrator swing at +0.5 dBFS, per side (V, the project's own row) | at most 0.5 | | 0.41 / 0.47 / 0.37 | model |
+| largest integrator swing at +0.5 dBFS, per side (V, the project's own row) | at most 0.5 | | 0.39 / 0.45 / 0.38 | model |
 | overload recovery, cycles after +3 dBFS (the project's own row) | at most 100 | | 12 / 37 / 16 | recovery |
 
 The third-order mode misses the 2 ns stretch delay at ss_cold, because DAC1's wide resistors add
@@ -165,14 +165,16 @@ shared beside it, on 8 cores on 2026-12-24, gave:
 | e455f5a (nothing beside it) | 31.8 minutes | 186.9 minutes | 920 s + 872 s | 1542 s + 190 s |
 | ff9df8d (no flow yet; two flow runs and a spectrum beside it) | 29.1 minutes | about 165 minutes | 1186 s + 306 s | 1424 s + 191 s |
 | 7109820 (with the decimator's flow, nothing beside it) | 30.1 minutes | 196.3 minutes | 1198 s + 339 s | 1475 s + 210 s |
+| d20a6ee (nothing beside it) | 25.9 minutes | 165.5 minutes | 1055 s + 320 s | 1248 s + 168 s |
 
 In the last run the 199 tests passed, every configuration ended in SIGNOFF PASS, and every planted
 fault was caught (two in the second-order configuration, one in the third-order one, one in the
-decimator's and one in dac_switch's). The decimator's sign-off took 799 s of rows and 43 s of
-faults. The ntf decks now run at reltol 1e-3 (design failures, "Simulator timing error on the DAC
-edges at the default tolerance"), which took the modulators' share from 186.9 to about 165
-CPU-minutes, but the decimator's flow adds about 20, so CI is still past the 30 minutes and 180
-CPU-minutes it must hold on 8 cores, and the budget stays on the pending list.
+decimator's and one in dac_switch's). The decimator's sign-off took 769 s of rows and 42 s of
+faults. CI now holds the 30 minutes and 180 CPU-minutes on 8 cores with 4 minutes and 14.5
+CPU-minutes to spare, where the run of 7109820 missed both. Between the two runs the offset benches' balance
+search, the whole-modulator decks' time step, the recovery record, the Rz fault's row and the
+flow's placement changed, and the design failures ("CI past its budget with the decimator's
+flow") give each change with the figures it was checked against.
 
 ## Ports
 

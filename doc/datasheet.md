@@ -107,30 +107,29 @@ supply current includes the testbench's load flip-flop, as the power row does.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot (ff, 1.89 V,
 85 C, RC low). The source column says where each figure comes from: the loop model, whose
 parameters come from transistor runs of the blocks at the same corner, or the transistor
-benches on the extracted comparator-to-DAC path with the other blocks as schematics. Unless a row
-says otherwise, the figures are from `signoff run signoff/kemdelta.toml` on 2026-12-23. The SNDR,
-SNDR-loss and NTF rows come from `make model` on 2026-12-24, after the tone grid and the ntf
-bench's tolerance changed.
+benches on the extracted comparator-to-DAC path with the other blocks as schematics. The figures
+are from `bash .ci/run` on a clean clone of d20a6ee (2026-12-24), configuration
+signoff/kemdelta.toml.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, mean of 308 tones from 20.6 to 489 kHz, 65,536 cycles (dB) | at least 66 (stretch 72) | 66.21 | 66.17 | 66.19 | model |
-| standard error of that mean over the tones (dB) | | 0.075 | 0.069 | 0.076 | model |
-| mean of the tones below 250 kHz (dB) | | 65.63 | 65.65 | 65.60 | model |
-| worst tone, bin of 65,536 (dB) | | 60.86, 215 | 61.23, 215 | 60.93, 211 | model |
-| SNDR loss against the ideal loop, same tones (dB) | at most 0.5 | 0.14 | 0.18 | 0.16 | model |
-| model NTF near fs/4 against the transistors (dB) | at most 2 | 0.02 | 0.10 | 0.12 | model and transistors |
-| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.09 | 6.65 | 5.66 | transistors |
-| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.041 | | | transistors |
-| input-referred noise, 1 kHz to 500 kHz (uVrms) | at most 100 | 31.5 | 29.7 | 32.3 | transistors, a .noise estimate |
+| SNDR, -3 dBFS, mean of 308 tones from 20.6 to 489 kHz, 65,536 cycles (dB) | at least 66 (stretch 72) | 66.24 | 66.15 | 66.21 | model |
+| standard error of that mean over the tones (dB) | | 0.075 | 0.070 | 0.074 | model |
+| mean of the tones below 250 kHz (dB) | | 65.64 | 65.61 | 65.65 | model |
+| worst tone, bin of 65,536 (dB) | | 61.22, 211 | 61.34, 211 | 61.14, 215 | model |
+| SNDR loss against the ideal loop, same tones (dB) | at most 0.5 | 0.11 | 0.19 | 0.14 | model |
+| model NTF near fs/4 against the transistors (dB) | at most 2 | 0.03 | 0.06 | 0.03 | model and transistors |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.01 | 6.49 | 5.75 | transistors |
+| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.040 | | | transistors |
+| input-referred noise, 1 kHz to 500 kHz (uVrms) | at most 100 | 29.8 | 28.1 | 30.6 | transistors, a .noise estimate |
 | excess loop delay, clock edge to DAC current (ns) | at most 3 (stretch 2) | 1.681 | 1.862 | 1.519 | transistors |
 | OTA1 / OTA2 phase margin in the loop (deg) | at least 55 / 45 | 69.4 / 58.4 | 75.1 / 66.4 | 60.9 / 49.0 | transistors |
 | CMFB1 / CMFB2 phase margin (deg) | at least 45 | 62.9 / 62.9 | 68.5 / 68.7 | 55.1 / 55.4 | transistors |
 | bias start-up after the supply ramp (us) | at most 5 | 0 | 0 | 0 | transistors |
-| input-referred offset sigma, 30 samples (mV) | at most 5 | 3.61 | | | transistors |
+| input-referred offset sigma, 30 samples (mV) | at most 5 | 3.48 | | | transistors |
 | power, supply and references (mW) | at most 12 at tt | 6.14 | | | transistors |
 
-Every row of the specification is met. The SNDR row is met by about 0.2 dB at each corner,
+Every row of the specification is met. The SNDR row is met by 0.15 to 0.24 dB at the corners,
 which is the second-order loop's own ceiling: the ideal loop gives 66.35 dB on the same tones.
 Moving one loop-filter coefficient by 1e-6 of its value moves the mean by 0.03 dB, so the figure
 does not depend on the last digits of the block runs. The stretch SNDR of 72 dB needs a
@@ -144,9 +143,9 @@ single-bit second-order loop sets the ceiling. The ideal loop averages 66.35 dB 
 66.9 dB for tones above 167 kHz. Between about 80 kHz and 167 kHz the quantiser's third harmonic
 lies inside the band, where the NTF has already raised the noise, and it takes the SNDR down to
 about 61 dB near 164 kHz. Above 500/3 kHz the harmonic leaves the band and the SNDR steps back up.
-A tone below 250 kHz therefore gets 65.6 dB on average (65.63 dB at tt, 65.65 dB at ss_cold,
-65.60 dB at ff_hot), against band means of 66.21, 66.17 and 66.19 dB, and the model loses 0.14 to
-0.18 dB against the ideal loop.
+A tone below 250 kHz therefore gets 65.6 dB on average (65.64 dB at tt, 65.61 dB at ss_cold,
+65.65 dB at ff_hot in the CI run of d20a6ee), against band means of 66.24, 66.15 and 66.21 dB,
+and the model loses 0.11 to 0.19 dB against the ideal loop.
 
 ![SNDR against tone frequency at tt](sndr_frequency.png)
 Devices are silent in ngspice's transient, so the transistor records hold quantisation noise and
@@ -226,19 +225,17 @@ decimation filter's output in this mode, against 393216 in the second-order mode
 
 ### Rows of the mode
 
-From `bash .ci/run` on a clean clone of 7109820 (2026-12-24), configuration signoff/kemdelta3.toml;
-the ntf decks ran at reltol 1e-3 there, and every other figure equals that of the earlier run of
-a88b993.
+From `bash .ci/run` on a clean clone of d20a6ee (2026-12-24), configuration signoff/kemdelta3.toml.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, mean of 308 tones (dB) | at least 66 (stretch 72) | 78.55 | 79.15 | 78.06 | model |
-| worst tone (dB) | | 77.21 | 77.98 | 76.60 | model |
+| SNDR, -3 dBFS, mean of 308 tones (dB) | at least 66 (stretch 72) | 78.56 | 79.14 | 78.02 | model |
+| worst tone (dB) | | 77.53 | 78.14 | 76.88 | model |
 | ideal loop with the same input noise / without noise (dB) | | 78.60 / 80.96 | 78.86 / 80.96 | 78.37 / 80.96 | model |
-| SNDR loss against the ideal loop with noise (dB) | at most 0.5 | 0.05 | -0.29 | 0.32 | model |
-| model NTF against the transistors near fs/4 (dB) | at most 2 | 0.005 | 0.011 | 0.008 | model and transistors |
+| SNDR loss against the ideal loop with noise (dB) | at most 0.5 | 0.04 | -0.27 | 0.35 | model |
+| model NTF against the transistors near fs/4 (dB) | at most 2 | 0.006 | 0.011 | 0.008 | model and transistors |
 | realised NTF near fs/4, 256 cycles (dB) | 1.5 to 5.5 | 3.50 | 3.68 | 3.36 | transistors |
-| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.042 | | | transistors |
+| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.043 | | | transistors |
 | input-referred noise (uVrms) | at most 100 | 38.5 | 35.9 | 40.7 | transistors, a .noise estimate |
 | loop delay, worst DAC (ns) | at most 3 (stretch 2) | 1.826 | 2.043 | 1.636 | transistors |
 | OTA1 / OTA2 / OTA3 phase margin (deg) | 55 / 45 / 45 | 67.2 / 84.2 / 62.5 | 73.1 / 87.5 / 70.4 | 58.5 / 77.7 / 52.9 | transistors |
@@ -246,11 +243,11 @@ a88b993.
 | bias start-up (us) | at most 5 | 0 | 0 | 0 | transistors |
 | offset sigma, 30 samples (mV) | at most 5 | 3.94 | | | transistors |
 | power (mW) | at most 12 at tt | 8.79 | | | transistors |
-| largest swing of x1, x2 and y at +0.5 dBFS, per side (V) | at most 0.5 | 0.41 | 0.47 | 0.37 | model |
+| largest swing of x1, x2 and y at +0.5 dBFS, per side (V) | at most 0.5 | 0.39 | 0.45 | 0.38 | model |
 | overload recovery after +3 dBFS (cycles) | at most 100 | 12 | 37 | 16 | transistors |
 
-Schreier's figure of merit, SNDR + 10 log10(bandwidth / power), is 78.55 + 10 log10(500 kHz /
-8.79 mW) = 126.1 dB for this mode at tt, against 66.23 + 10 log10(500 kHz / 6.14 mW) = 115.3 dB
+Schreier's figure of merit, SNDR + 10 log10(bandwidth / power), is 78.56 + 10 log10(500 kHz /
+8.79 mW) = 126.1 dB for this mode at tt, against 66.24 + 10 log10(500 kHz / 6.14 mW) = 115.3 dB
 for the second-order mode (same CI run). The SNDR includes the thermal noise, which costs about
 2.4 dB against the noiseless ideal loop, as the noise budget expects.
 
@@ -348,17 +345,18 @@ no mismatch). The reset test resets the RTL five times at different points of th
 finds no unknown output bit after any release, pcm at 0 and valid low throughout each reset,
 and the same words after each restart as from a fresh start.
 
-The stock OpenROAD flow on sky130hd (`make flow`, flow/run.sh, 2026-12-24) closes the 50 MHz
-clock at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate:
+The stock OpenROAD flow on sky130hd closes the 50 MHz clock at the slow (ss, 1.60 V, 100 C) and
+fast (ff, 1.95 V, -40 C) libraries with a 5 % derate. The figures below are from the flow bench
+of `bash .ci/run` on a clean clone of d20a6ee (2026-12-24), at 30 % core utilization:
 
 | figure | value |
 |---|---|
-| detailed-routing violations | 0 |
-| setup / hold slack, slow corner (ns) | 5.42 / 0.29 |
-| setup / hold slack, fast corner (ns) | 6.90 / 0.10 |
-| standard-cell area, fill and tap cells left out (um2) | 104,942 |
-| cells, fill and tap left out | 11,623 (1,634 flip-flops) |
-| power at the fast corner, OpenSTA's default activity (mW) | 36.4 |
+| detailed-routing violations, antenna nets | 0, 0 |
+| setup / hold slack, slow corner (ns) | 5.02 / 0.62 |
+| setup / hold slack, fast corner (ns) | 6.89 / 0.15 |
+| standard-cell area, fill and tap cells left out (um2) | 105,965 |
+| cells, fill and tap left out | 11,713 (1,634 flip-flops) |
+| power at the fast corner, OpenSTA's default activity (mW) | 39.7 |
 
 The power is the flow's estimate with a default switching activity on every net, not a figure
 from the bench's bitstreams, and about 70 % of it is the multiplier's logic. Most of the area is

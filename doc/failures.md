@@ -377,3 +377,30 @@ operating point would find the balance. Newton, gmin and source stepping all fai
 transient operating point settled on a solution with OTA1 at its rail (y at -1.46 V and
 +0.86 V for the two signs), even with node sets at the balanced states. The offset benches keep
 the bisection, which gives the same figures to the last digit (two samples at tt, 2026-12-24).
+Its operating points were later cut by false-position steps (see "CI past its budget with the
+decimator's flow").
+
+## CI past its budget with the decimator's flow
+With the decimator's flow added, `bash .ci/run` on a clean clone of 7109820 took 30.1 minutes and
+196.3 CPU-minutes on 8 cores, past the 30 minutes and 180 CPU-minutes it must hold. The largest
+costs were the model benches with the Rz fault's three reruns, the offset samples' operating
+points (42 to 48 a sample), the recovery bench with its fault, the whole-modulator transients and
+the flow's detailed routing. Five changes cut them, each checked against that run's figures with
+`signoff sim` at the corners named (2026-12-24):
+
+| change | check | saving |
+|---|---|---|
+| The balance search bisects only while an end of its window has y at a rail, then takes false-position steps inside y's linear range (about 150 uV of input wide at tt) until y is within 1 mV | offset sigma 3.935981 and 3.482242 mV before and after, largest move of one sample 30 nV (30 samples, both modes) | 30 and 32 operating points a sample instead of 48 and 42, 579 and 248 CPU-s for the 30 samples |
+| ntf, function and power decks at a 0.5 ns maximum step instead of 0.2 ns | ntf within 0.002 dB at every corner of both modes, gain 0.0424 to 0.0428 and 0.0415 to 0.0404 dB, power 8.78732 to 8.78624 and 6.13925 to 6.13682 mW | about a fifth of each run |
+| The recovery record ends 150 cycles after the overload instead of 250 | counts 12, 37 and 16 unchanged | a quarter of the bench and of its fault |
+| The Rz fault is aimed at sndr_loss_tt, the same figure at tt alone | the fault reads 1.07 dB against 0.5 | two of the fault's three model benches |
+| The decimator's flow at 30 % utilization with 4 and 2 sites of padding instead of 40 % with 2 and 1 | no violation, slack positive at both corners, fast-corner hold slack 0.152 ns against 0.099 | 19.2 CPU-minutes against 21.2 |
+
+The recovery deck keeps its 0.2 ns step, since at 0.5 ns the ss_cold count moved from 37 to 14
+cycles. The count follows the loop's chaotic path after the overload, so a coarser step gives
+another path rather than a less accurate one. The balance search also serves the model benches'
+loop-filter and noise runs, and the loop model moved within its chaos: the second-order SNDR reads
+66.24, 66.15 and 66.21 dB against 66.23, 66.18 and 66.20, and the third-order swing at ss_cold
+0.453 V against 0.472. The whole of `.ci/run` then took 25.9 minutes and 165.5 CPU-minutes on a
+clean clone of d20a6ee (2026-12-24).
+
