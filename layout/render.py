@@ -6,25 +6,10 @@ Run it as `make pictures` after `make layout`.
 import os
 import sys
 
-import klayout.lay as lay
+from picture import save_picture
 
 CELLS = ["comparator", "sr_latch", "retime", "dac_driver", "dac_switch", "dac_resistor",
          "dac_resistor3"]
-LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-
-
-def render(cell, gds, png, width=800):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.load_layout(gds, True)
-    view.load_layer_props(LAYER_PROPERTIES)
-    view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
-    view.save_image(png, width, min(height, 1600))
 
 
 def main(cells):
@@ -33,7 +18,7 @@ def main(cells):
         if not os.path.exists(gds):
             sys.exit(f"{gds} is missing; run make layout first")
         png = os.path.join("doc", f"layout_{cell}.png")
-        render(cell, gds, png)
+        save_picture(gds, png, width=800)
         print(f"{png}: {os.path.getsize(png) // 1024} kB")
 
 
