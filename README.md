@@ -288,7 +288,7 @@ and the model about 2 minutes.
 | folder | contents |
 |---|---|
 | cells/ | one block a file, as SPICE subcircuits: ota1, ota2, bias, loop_filter, trim_replica, comparator, sr_latch, retime, dac_driver, dac_switch, dac_resistor, modulator |
-| layout/ | one Magic Tcl script for each drawn cell, the drawing procedures that the latch and driver share, and the picture script |
+| layout/ | one Magic Tcl script for each drawn cell, the drawing procedures that the latch and driver share, and the picture scripts with the KLayout view that the decimator's picture shares |
 | benches/ | ngspice testbenches, one for each figure (the third-order mode's end in 3), shared fragments in benches/include, and the crossing corners (crossings.toml, crossings3.toml) for make crossings |
 | kemdelta/ | Python measurement code (spectra, SNDR, realised NTF, waveform reader, bench post-processing), the loop coefficient equations that size Rz and Rd2, the loop model, its parameter fits and bench, and the datasheet's plots |
 | tests/ | tests of the measurement code, the inputs they write in tests/cases, and the planted faults in tests/faults |
