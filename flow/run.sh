@@ -8,7 +8,6 @@ work=$root/build/flow
 config=$root/flow/decimator/config.mk
 results=$work/results/sky130hd/decimator/base
 logs=$work/logs/sky130hd/decimator/base
-lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 fail() {
   echo "flow: $*" >&2
@@ -57,11 +56,17 @@ read_figure() {
   echo "$value"
 }
 
+# each corner's Liberty, as the flow's configuration names it
+corner_lib() {
+  local name=${1^^}_LIB_FILES lib
+  lib=$(make -s -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" \
+    "print-$name" | sed -n "s/^$name: //p")
+  [[ -f $lib ]] || fail "$name in $config is not one Liberty file: '$lib'"
+  echo "$lib"
+}
+
 for corner in slow fast; do
-  case $corner in
-    slow) lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-    fast) lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
-  esac
+  lib=$(corner_lib "$corner")
   log=$work/sta_$corner.log
   FLOW_RESULTS=$results CORNER_LIB=$lib FLOW_SDC=$root/flow/decimator/constraint.sdc \
     timeout 600 openroad -no_init -no_splash -threads 2 -exit flow/report.tcl > "$log" 2>&1 \
