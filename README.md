@@ -40,7 +40,8 @@ peak input reads 393216 in the second-order mode and 278046 in the third-order m
 saturate at ±(2^19 - 1). A word comes out 474 clocks (9.48 us) after the input that it reflects.
 kemdelta/decimator.py is its bit-true model and designs the FIR, signoff/decimator.toml signs it
 off (an Icarus bench against the model, a reset test and the stock OpenROAD flow on sky130hd at the
-slow and fast corners, 104,942 um2 of cells), and the kemdelta datasheet gives its figures.
+slow and fast corners, 105,965 um2 of cells in the CI run of d20a6ee), and the kemdelta datasheet
+gives its figures.
 
 ## Setup
 
@@ -171,10 +172,10 @@ In the last run the 199 tests passed, every configuration ended in SIGNOFF PASS,
 fault was caught (two in the second-order configuration, one in the third-order one, one in the
 decimator's and one in dac_switch's). The decimator's sign-off took 769 s of rows and 42 s of
 faults. CI now holds the 30 minutes and 180 CPU-minutes on 8 cores with 4 minutes and 14.5
-CPU-minutes to spare, where the run of 7109820 missed both. Between the two runs the offset benches' balance
-search, the whole-modulator decks' time step, the recovery record, the Rz fault's row and the
-flow's placement changed, and the design failures ("CI past its budget with the decimator's
-flow") give each change with the figures it was checked against.
+CPU-minutes to spare, where the run of 7109820 missed both. Between the two runs the offset
+benches' balance search, the whole-modulator decks' time step, the recovery record, the Rz
+fault's row and the flow's placement changed, and the design failures ("CI past its budget with
+the decimator's flow") give each change with the figures it was checked against.
 
 ## Ports
 
