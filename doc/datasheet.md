@@ -335,9 +335,9 @@ and accumulator are carry-save, through one Wallace tree, so that no carry runs 
 
 The SNDR loss compares each tone's bitstream with its words over 0 to 500 kHz, both Hann-windowed
 over the same 40,960 clocks of the noiseless ideal loop at -3 dBFS, where the quantisation
-noise alone sets the SNDR and any alias shows most. A sinc^4
-CIC would fold the third-order loop's noise near 2 MHz into the band (design review, T1), and
-the sinc^5 keeps that alias 60 dB down.
+noise alone sets the SNDR and any alias shows most. A sinc^4 CIC would fold the third-order
+loop's noise near 2 MHz into the band (design review, T1), and the sinc^5 keeps that alias 60 dB
+down.
 
 The self-checking Icarus bench compares every word of the RTL with the model's: both modes'
 bitstreams, fixed random streams, long runs of ones and zeros and a full-scale step (1736 words,
