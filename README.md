@@ -167,15 +167,19 @@ shared beside it, on 8 cores on 2026-12-24, gave:
 | ff9df8d (no flow yet; two flow runs and a spectrum beside it) | 29.1 minutes | about 165 minutes | 1186 s + 306 s | 1424 s + 191 s |
 | 7109820 (with the decimator's flow, nothing beside it) | 30.1 minutes | 196.3 minutes | 1198 s + 339 s | 1475 s + 210 s |
 | d20a6ee (nothing beside it) | 25.9 minutes | 165.5 minutes | 1055 s + 320 s | 1248 s + 168 s |
+| 441ba7f (nothing beside it) | 22.8 minutes | 142.5 minutes | 907 s + 292 s | 1085 s + 154 s |
 
-In the last run the 199 tests passed, every configuration ended in SIGNOFF PASS, and every planted
-fault was caught (two in the second-order configuration, one in the third-order one, one in the
-decimator's and one in dac_switch's). The decimator's sign-off took 769 s of rows and 42 s of
-faults. CI now holds the 30 minutes and 180 CPU-minutes on 8 cores with 4 minutes and 14.5
-CPU-minutes to spare, where the run of 7109820 missed both. Between the two runs the offset
-benches' balance search, the whole-modulator decks' time step, the recovery record, the Rz
-fault's row and the flow's placement changed, and the design failures ("CI past its budget with
-the decimator's flow") give each change with the figures it was checked against.
+In the last two runs the 199 tests passed, every configuration ended in SIGNOFF PASS, and every
+planted fault was caught (two in the second-order configuration, one in the third-order one, one
+in the decimator's and one in dac_switch's). Between them only the flow script's way of finding
+its Liberty files and documents changed, and every figure is the same, yet the second took 14 %
+less CPU time (the flow alone 1002 CPU-s against 1173), so the machine's speed moves CI's cost by
+that much from run to run. Even the slower run holds the 30 minutes and 180 CPU-minutes on 8
+cores with 4 minutes and 14.5 CPU-minutes to spare, where the run of 7109820 missed both. From
+that run to d20a6ee the offset benches' balance search, the whole-modulator decks' time step, the
+recovery record, the Rz fault's row and the flow's placement changed, and the design failures
+("CI past its budget with the decimator's flow") give each change with the figures it was
+checked against.
 
 ## Ports
 
