@@ -27,15 +27,48 @@ xtip2 trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=
 xtin3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtip3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* input resistors, four units of the trim replica's resistor a side
+* input resistors, five units of the trim replica's resistor a side: Rin = 1.25 Rd1 puts the
+* DAC level 1.9 dB above full scale, which keeps the third harmonic of a -3 dBFS tone out of the
+* noise floor
 xrinp0 inp rinp_1 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 xrinp1 rinp_1 rinp_2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 xrinp2 rinp_2 rinp_3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
-xrinp3 rinp_3 vg1p vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrinp3 rinp_3 rinp_4 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrinp4 rinp_4 vg1p vss sky130_fd_pr__res_high_po_1p41 l=20.5
 xrinn0 inn rinn_1 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 xrinn1 rinn_1 rinn_2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 xrinn2 rinn_2 rinn_3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
-xrinn3 rinn_3 vg1n vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrinn3 rinn_3 rinn_4 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrinn4 rinn_4 vg1n vss sky130_fd_pr__res_high_po_1p41 l=20.5
+
+* Resonator, Rres = 1.52 MOhm from y back to the first summing node, crossed so that it
+* subtracts. It puts the NTF's zero pair at 289 kHz. Thirteen narrow 116.9 kOhm units a side.
+xrresp0 yn rresp_1 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp1 rresp_1 rresp_2 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp2 rresp_2 rresp_3 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp3 rresp_3 rresp_4 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp4 rresp_4 rresp_5 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp5 rresp_5 rresp_6 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp6 rresp_6 rresp_7 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp7 rresp_7 rresp_8 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp8 rresp_8 rresp_9 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp9 rresp_9 rresp_10 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp10 rresp_10 rresp_11 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp11 rresp_11 rresp_12 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresp12 rresp_12 vg1p vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn0 yp rresn_1 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn1 rresn_1 rresn_2 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn2 rresn_2 rresn_3 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn3 rresn_3 rresn_4 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn4 rresn_4 rresn_5 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn5 rresn_5 rresn_6 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn6 rresn_6 rresn_7 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn7 rresn_7 rresn_8 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn8 rresn_8 rresn_9 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn9 rresn_9 rresn_10 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn10 rresn_10 rresn_11 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn11 rresn_11 rresn_12 vss sky130_fd_pr__res_high_po_0p35 l=116.54
+xrresn12 rresn_12 vg1n vss sky130_fd_pr__res_high_po_0p35 l=116.54
 
 * C1 = 4 pF (16 + trim)/22, one unit 182 fF. Each bit is switched on the virtual-ground side, and an
 * off unit is held at vcm through a weak device so that it barely loads x1.
@@ -187,13 +220,13 @@ xc2p3u4 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
 xc2p3u5 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
 xc2p3u6 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
 xc2p3u7 s2p3 z2p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
-* Rz = 688 Ohm for the 1.681 ns loop delay of the extracted path at tt (eld bench, retimed) and
-* the NTF's double pole at 0.15, four 2.75 kOhm units in parallel so that the body sets most of
-* its value
-xrzp0 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75
-xrzp1 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75
-xrzp2 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75
-xrzp3 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.75
+* Rz = 691 Ohm for the 1.681 ns loop delay of the extracted path at tt (eld bench, retimed), the
+* NTF's double pole at 0.15 and its zero pair at 289 kHz, four 2.77 kOhm units in parallel so that
+* the body sets most of its value
+xrzp0 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.80
+xrzp1 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.80
+xrzp2 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.80
+xrzp3 z2p yn vss sky130_fd_pr__res_high_po_1p41 l=10.80
 
 * C2 from vg2n to z2n, Rz on to yp
 xc2nf0 vg2n z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
@@ -239,13 +272,13 @@ xc2n3u4 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
 xc2n3u5 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
 xc2n3u6 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
 xc2n3u7 s2n3 z2n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
-* Rz = 688 Ohm for the 1.681 ns loop delay of the extracted path at tt (eld bench, retimed) and
-* the NTF's double pole at 0.15, four 2.75 kOhm units in parallel so that the body sets most of
-* its value
-xrzn0 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75
-xrzn1 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75
-xrzn2 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75
-xrzn3 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.75
+* Rz = 691 Ohm for the 1.681 ns loop delay of the extracted path at tt (eld bench, retimed), the
+* NTF's double pole at 0.15 and its zero pair at 289 kHz, four 2.77 kOhm units in parallel so that
+* the body sets most of its value
+xrzn0 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.80
+xrzn1 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.80
+xrzn2 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.80
+xrzn3 z2n yp vss sky130_fd_pr__res_high_po_1p41 l=10.80
 
 * Wire and MIM bottom-plate loads, estimated and not extracted
 cwvg1p vg1p vss 5f

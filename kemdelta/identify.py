@@ -95,12 +95,13 @@ class FilterFit:
     ac_error_db: float      # largest magnitude error from 1 kHz to 10 MHz
 
 
-def loop_filter(folder, period=PERIOD):
+def loop_filter(folder, period=PERIOD, resonator=0.0):
     """LoopFilter fitted to the loop-filter deck's ac responses and DAC pulses.
 
     The pulses set the integrator gains, Rz and the lags, which decide y at the next sampling
-    instants; the ac points from 1 kHz to 10 MHz set the leaks. The input's gain is DAC1's
-    times the mean ratio of their ac responses over the same points.
+    instants; the ac points from 1 kHz to 10 MHz, which hold the resonator's peak, set the leaks
+    and the resonator, whose fit starts from the design's r. The input's gain is DAC1's times the
+    mean ratio of their ac responses over the same points.
     """
     folder = Path(folder)
     frequency, input_ac = _ac(folder, "in")
@@ -117,7 +118,7 @@ def loop_filter(folder, period=PERIOD):
     def build(theta):
         return model.LoopFilter(b_in=theta[0], b1=theta[0], b2=theta[1], leak1=math.exp(theta[2]),
                                 leak2=math.exp(theta[3]), z=theta[4], lag1=math.exp(theta[5]),
-                                lag2=math.exp(theta[6]))
+                                lag2=math.exp(theta[6]), r=theta[7])
 
     def residuals(theta):
         candidate = build(theta)
@@ -130,11 +131,12 @@ def loop_filter(folder, period=PERIOD):
 
     # A few starts for the two lags, within bounds, since one start can settle on a lag that
     # the pulses cannot see.
-    lower = [-1.0, -1.0, math.log(1e-7), math.log(1e-7), -1.0, math.log(1.0), math.log(1.0)]
-    upper = [1.0, 1.0, math.log(0.1), math.log(0.1), 1.0, math.log(1e4), math.log(1e4)]
+    lower = [-1.0, -1.0, math.log(1e-7), math.log(1e-7), -1.0, math.log(1.0), math.log(1.0), 0.0]
+    upper = [1.0, 1.0, math.log(0.1), math.log(0.1), 1.0, math.log(1e4), math.log(1e4), 0.1]
     best = None
     for lag1, lag2 in ((150.0, 35.0), (50.0, 20.0), (500.0, 80.0), (100.0, 100.0)):
-        start = np.array([0.1, 0.15, math.log(3e-4), math.log(6e-4), 0.08, math.log(lag1), math.log(lag2)])
+        start = np.array([0.1, 0.15, math.log(3e-4), math.log(6e-4), 0.08, math.log(lag1), math.log(lag2),
+                          resonator])
         found = least_squares(residuals, start, bounds=(lower, upper))
         if best is None or found.cost < best.cost:
             best = found

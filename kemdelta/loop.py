@@ -77,6 +77,120 @@ def rz_and_rd2(tau, g=0.10, rin=20e3, c1=4.0e-12, r21=20e3, c2=2.5e-12, period=T
     return g * k.k0 * rd2, rd2
 
 
+# Second-order loop with a resonator
+#
+# NTF = (1 - 2 cos(theta) z^-1 + z^-2) / (1 - p z^-1)^2, with the zero pair at theta = pi/(50 sqrt(3))
+# (289 kHz, fb/sqrt(3), where it leaves the least in-band noise) and the double pole p. A resistor
+# Rres from y back to the first summing node makes the zeros:
+#
+#     x1' = b1 d - r y
+#     w'  = x1 + b2 d
+#     y   = w + z (x1 + b2 d)
+#
+# in clock periods, with x1 scaled so that w' = x1 (b1 = a1 a21 = T/(Rd1 C1) T/(R21 C2)),
+# b2 = T/(Rd2 C2), r = a21 T/(Rres C1) and z = Rz C2/T. b1 stays 0.10 as in the zero-free loop, and
+# g, b2 and z follow from the NTF and the delay. With theta = 0 this is ideal(tau, pole).
+
+THETA2 = math.pi / 50 / math.sqrt(3)
+
+
+def discrete_loop2(count, pole, theta=THETA2):
+    """First count samples of the impulse response of (D - N)/N for the second-order NTF N/D."""
+    c = math.cos(theta)
+    numerator = (1.0, -2 * c, 1.0)
+    denominator = (1.0, -2 * pole, pole * pole)
+    top = [d - n for d, n in zip(denominator, numerator)]
+    out = []
+    for k in range(count):
+        value = top[k] if k < 3 else 0.0
+        value -= sum(numerator[j] * out[k - j] for j in range(1, 3) if k >= j)
+        out.append(value)
+    return out
+
+
+@dataclasses.dataclass(frozen=True)
+class Filter2:
+    """Coefficients per clock period of the second-order loop filter with its resonator."""
+    b1: float
+    b2: float
+    r: float
+    z: float
+
+    def matrices(self):
+        """A, B (both DACs switching together), C and the direct term of (x1, w)."""
+        import numpy as np
+        a = np.array([[-self.r * self.z, -self.r],
+                      [1.0, 0.0]])
+        b = np.array([self.b1 - self.r * self.z * self.b2, self.b2])
+        c = np.array([self.z, 1.0])
+        return a, b, c, self.z * self.b2
+
+    def sampled_pulse(self, tau, count):
+        """y at the clock edges 1 .. count after a DAC pulse of 1 V from tau to 1 + tau."""
+        return _sampled_pulse(self.matrices(), tau, count)
+
+
+def _sampled_pulse(matrices, tau, count):
+    import numpy as np
+    from scipy.linalg import expm
+    a, b, c, direct = matrices
+    size = len(a)
+    augmented = np.zeros((size + 1, size + 1))
+    augmented[:size, :size] = a
+    augmented[:size, size] = b
+
+    def move(state, length, drive):
+        return (expm(augmented * length) @ np.append(state, drive))[:size]
+
+    state = move(np.zeros(size), 1 - tau, 1.0)
+    samples = [c @ state + direct]
+    state = move(state, tau, 1.0)
+    state = move(state, 1 - tau, 0.0)
+    samples.append(c @ state)
+    for _ in range(count - 2):
+        state = move(state, 1.0, 0.0)
+        samples.append(c @ state)
+    return np.array(samples)
+
+
+def second_order(tau, pole, theta=THETA2, b1=0.10):
+    """g and the Filter2 whose sampled NRZ pulse response is g times the discrete loop's."""
+    import numpy as np
+    from scipy.optimize import least_squares
+    if not 0 <= tau < 1:
+        raise ValueError(f"tau = {tau} periods is outside 0 to 1")
+    target = np.array(discrete_loop2(9, pole, theta)[1:])
+
+    def build(p):
+        g, b2, z = p
+        return g, Filter2(b1, b2, resonator(1.0, z, theta), z)
+
+    def residual(p):
+        g, filter_ = build(p)
+        return filter_.sampled_pulse(tau, len(target)) - g * target
+
+    k = ideal(tau, pole)
+    gain = b1 / k.k2
+    z = (gain * k.k1 - math.sqrt((gain * k.k1) ** 2 - 4 * b1 * gain * k.k0)) / (2 * b1)
+    # Rz damps the resonator a little (Q about 300), so the match is close but not exact.
+    found = least_squares(residual, [gain, gain * k.k1 - b1 * z, z], xtol=1e-15, ftol=1e-15)
+    if np.abs(found.fun).max() > 1e-4 * found.x[0] * np.abs(target).max():
+        raise ValueError(f"no second-order loop filter matches the NTF for tau = {tau}")
+    return build(found.x)
+
+
+def elements2(tau, pole, theta=THETA2, rd1=20e3, c1=4.0e-12, r21=20e3, c2=2.5e-12, level=1.25, period=T):
+    """Element values (Ohm, F) of the second-order loop: Rin, Rd2, Rz and Rres, the rest given.
+
+    level is the DAC level referred to the input over the full scale, Rin = level Rd1.
+    """
+    a1 = period / (rd1 * c1)
+    a21 = period / (r21 * c2)
+    g, f = second_order(tau, pole, theta, a1 * a21)
+    rres = a21 * period / (f.r * c1) if f.r else math.inf
+    return {"g": g, "rin": level * rd1, "rd2": period / (f.b2 * c2), "rz": f.z * period / c2, "rres": rres}
+
+
 # Third-order mode
 #
 # NTF = (1 - z^-1)(1 - 2 cos(theta) z^-1 + z^-2) / D(z), zeros at DC and at theta = sqrt(3/5) pi/50

@@ -12,7 +12,7 @@ from kemdelta import loop
 class LoopFilter:
     """Time is in clock periods T. The loop filter is the state-space system
 
-        x1' = -leak1 x1 + b_in u + b1 d1          first integrator (OTA1, C1)
+        x1' = -leak1 x1 + b_in u + b1 d1 - r y    first integrator (OTA1, C1), resonator Rres from y
         x1l' = lag1 (x1 - x1l)                    OTA1's closed-loop lag
         w' = -leak2 w + x1l + b2 d2               charge on C2
         y' = lag2 (w + z (x1l + b2 d2) - y)       Rz in series with C2, then OTA2's lag
@@ -29,13 +29,14 @@ class LoopFilter:
     z: float
     lag1: float
     lag2: float
+    r: float = 0.0
 
     STATES = ("x1", "x1l", "w", "y")
 
     def matrices(self):
         """A, B (columns u, d1, d2) and C of the state (x1, x1l, w, y)."""
         a = np.array([
-            [-self.leak1, 0, 0, 0],
+            [-self.leak1, 0, 0, -self.r],
             [self.lag1, -self.lag1, 0, 0],
             [0, 1, -self.leak2, 0],
             [0, self.lag2 * self.z, self.lag2, -self.lag2],
@@ -54,26 +55,34 @@ class LoopFilter:
         s = np.asarray(s, dtype=complex)
         second = (1 / (s + self.leak2) + self.z) * self.lag2 / (s + self.lag2)
         first = 1 / (s + self.leak1) * self.lag1 / (s + self.lag1)
-        return self.b_in * first * second, self.b1 * first * second, self.b2 * second
+        closed = second / (1 + self.r * first * second)
+        return self.b_in * first * closed, self.b1 * first * closed, self.b2 * closed
 
     def coefficients(self, vref):
         """Realised g k2, g k1 and g k0 per DAC unit, with the lags and leaks left out."""
         return (vref * self.b1, vref * (self.b1 * self.z + self.b2), vref * self.b2 * self.z)
 
 
-def ideal_filter(tau, vref=1.0, g=0.10, pole=0.0):
-    """The design's loop filter for a delay of tau periods and an NTF pole, with near-ideal OTAs.
+def ideal_filter(tau, vref=1.0, g=0.10, pole=0.0, theta=0.0, level=1.0):
+    """The design's loop filter for a delay of tau periods, NTF pole and zero pair, near-ideal OTAs.
 
-    As in the circuit, a1 a21 stays g for any pole, so the comparator's gain is g / k2. The leaks
-    (1e-6 and 2e-6 per period, about 120 dB of DC gain) and lags (1000 and 2000 per period, 8 and
-    16 GHz) are not zero only so that A keeps four distinct eigenvalues.
+    As in the circuit, a1 a21 stays g for any pole or zero, so the comparator's gain is about
+    g / k2. theta places the NTF's zero pair (kemdelta.loop.second_order), and level is the DAC
+    level referred to the input, Rin / Rd1. The leaks (1e-6 and 2e-6 per period, about 120 dB of
+    DC gain) and lags (1000 and 2000 per period, 8 and 16 GHz) are not zero only so that A keeps
+    four distinct eigenvalues.
     """
-    k = loop.ideal(tau, pole)
-    gain = g / k.k2 / vref
-    b1 = gain * k.k2
-    z = _solve_z(b1, gain * k.k1, gain * k.k0)
-    b2 = gain * k.k1 - b1 * z
-    return LoopFilter(b_in=b1, b1=b1, b2=b2, leak1=1e-6, leak2=2e-6, z=z, lag1=1000.0, lag2=2000.0)
+    if theta:
+        _, design = loop.second_order(tau, pole, theta, g)
+        b1, b2, z, r = design.b1 / vref, design.b2 / vref, design.z, design.r
+    else:
+        k = loop.ideal(tau, pole)
+        gain = g / k.k2 / vref
+        b1 = gain * k.k2
+        z = _solve_z(b1, gain * k.k1, gain * k.k0)
+        b2 = gain * k.k1 - b1 * z
+        r = 0.0
+    return LoopFilter(b_in=b1 / level, b1=b1, b2=b2, leak1=1e-6, leak2=2e-6, z=z, lag1=1000.0, lag2=2000.0, r=r)
 
 
 def _solve_z(b1, k1, k0):

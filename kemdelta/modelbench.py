@@ -16,9 +16,12 @@ from kemdelta import decks, identify, loop, model, post, spectrum, waves
 
 PERIOD = 20e-9
 
-# the extracted delay at tt that Rz is sized for, and the NTF's double pole, so the ideal loop's
+# the extracted delay at tt that Rz is sized for, the NTF's double pole and zero pair, and the DAC
+# level over full scale (Rin / Rd1), so the ideal loop's
 DESIGN_DELAY = 1.681e-9
 DESIGN_POLE = 0.15
+DESIGN_THETA = loop.THETA2
+DESIGN_LEVEL = 1.25
 
 # the delay that the third-order mode's Rz is sized for
 DESIGN_DELAY3 = 1.681e-9
@@ -65,7 +68,7 @@ EIGHT = Tones((41, 119, 197, 277, 353, 431, 509, 587),
 # the first clock edge
 NTF_CYCLES = 256
 NTF_SETTLE = 64
-NTF_G = loop.quantiser_gain(DESIGN_POLE)
+NTF_G = loop.second_order(DESIGN_DELAY / PERIOD, DESIGN_POLE, DESIGN_THETA)[0]
 NTF_SEED = 101
 
 # the 8192-cycle transistor records' cases, and the seeds that show their scatter
@@ -164,7 +167,9 @@ def measure_corner(folder, environ, mode=MODES[2]):
     dac1, dac2 = identify.delay_law(folder / "delay_law" / "delay_law.txt", vdd, after_high, after_low, PERIOD)
 
     response = decks.run(DECKS["loop_filter"], folder / "loop_filter", environ)
-    fit = identify.loop_filter(folder / "loop_filter", PERIOD)
+    tau = DESIGN_DELAY / PERIOD
+    design = _ideal_filter2(tau, vref)
+    fit = identify.loop_filter(folder / "loop_filter", PERIOD, resonator=design.r)
 
     noise = decks.run(DECKS["noise"], folder / "noise", environ)
     vn = _need(noise, "vn_uvrms", "noise") * 1e-6
@@ -173,8 +178,7 @@ def measure_corner(folder, environ, mode=MODES[2]):
     quantiser = model.Quantiser(after_high, after_low, dac1, dac2, vref)
     filter_ = fit.filter
     gk2, gk1, gk0 = filter_.coefficients(vref)
-    tau = DESIGN_DELAY / PERIOD
-    plan = model.ideal_filter(tau, vref, pole=DESIGN_POLE).coefficients(vref)
+    plan = design.coefficients(vref)
 
     printed["trim_code"] = _need(response, "trim_code", "loop_filter")
     printed["threshold_after_high_mv"] = after_high * 1e3
@@ -187,6 +191,7 @@ def measure_corner(folder, environ, mode=MODES[2]):
     printed["b1"] = filter_.b1
     printed["b2"] = filter_.b2
     printed["rz_c2_over_t"] = filter_.z
+    printed["r"] = filter_.r
     printed["integrator1_gain_db"] = 20 * math.log10(abs(filter_.b1 * vref) / filter_.leak1)
     printed["integrator2_gain_db"] = 20 * math.log10(abs(filter_.b2 * vref) / filter_.leak2)
     printed["ota1_lag_mhz"] = filter_.lag1 / (2 * math.pi * PERIOD) / 1e6
@@ -197,8 +202,8 @@ def measure_corner(folder, environ, mode=MODES[2]):
     printed["vn_uvrms"] = vn * 1e6
     printed["noise_per_period_uv"] = noise_rms * 1e6
     # design values, printed as text so that no constant reads as a measured figure
-    design = f"g k2 {plan[0]:.5g}, g k1 {plan[1]:.5g}, g k0 {plan[2]:.5g}"
-    return Corner(filter_, quantiser, noise_rms, printed, design)
+    text = f"g k2 {plan[0]:.5g}, g k1 {plan[1]:.5g}, g k0 {plan[2]:.5g}, r {design.r:.5g}, b_in {design.b_in:.5g}"
+    return Corner(filter_, quantiser, noise_rms, printed, text)
 
 
 def _measure_corner3(folder, environ):
@@ -261,12 +266,16 @@ def _need(found, name, deck):
     return found[name]
 
 
+def _ideal_filter2(tau, vref):
+    return model.ideal_filter(tau, vref, pole=DESIGN_POLE, theta=DESIGN_THETA, level=DESIGN_LEVEL)
+
+
 def ideal_loop(vref, mode=MODES[2]):
     tau = mode.design_delay / PERIOD
     law = model.DelayLaw.constant(tau)
     if mode.order == 3:
         return model.ideal_filter3(tau, vref), model.Quantiser(0.0, 0.0, law, law, law, vref)
-    return model.ideal_filter(tau, vref, pole=DESIGN_POLE), model.Quantiser(0.0, 0.0, law, law, vref)
+    return _ideal_filter2(tau, vref), model.Quantiser(0.0, 0.0, law, law, vref)
 
 
 @functools.lru_cache

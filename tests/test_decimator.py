@@ -111,7 +111,7 @@ def test_decimate_refuses_what_is_not_bits():
 
 def test_codes_of_one_volt():
     codes = decimator.codes_1v()
-    assert codes[2] == 393216
+    assert codes[2] == round(decimator.dc_gain() / 1.25) == 314573
     assert codes[3] == round(decimator.dc_gain() / math.sqrt(2)) == 278046
 
 

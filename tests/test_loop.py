@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from kemdelta import loop
@@ -76,3 +77,39 @@ def test_pole_lowers_the_out_of_band_gain_and_keeps_the_first_integrators():
     assert a1 * rz / r21 + period / (rd2 * c2) == pytest.approx(gain * k.k1, rel=1e-9)
     assert rz / rd2 == pytest.approx(gain * k.k0, rel=1e-9)
     assert rd2 < loop.rz_and_rd2(tau)[1]
+
+
+# second-order loop with the resonator
+
+@pytest.mark.parametrize("tau", [0.0, 0.046, 0.084])
+def test_second_order_without_zero_pair_is_the_ideal_loop(tau):
+    g, design = loop.second_order(tau, 0.15, theta=0.0)
+    k = loop.ideal(tau, 0.15)
+    assert g == pytest.approx(0.10 / k.k2, rel=1e-9)
+    assert design.r == 0
+    assert (design.b1, design.b1 * design.z + design.b2, design.b2 * design.z) == pytest.approx(
+        (g * k.k2, g * k.k1, g * k.k0), rel=1e-7)
+
+
+def test_second_order_pulse_response_is_the_discrete_loop():
+    # (D - N)/N with N = 1 - 2 cos(theta) z^-1 + z^-2 rings at theta, so its samples are not the
+    # straight line of the zero-free loop. Rz damps the resonator a little, so the match drifts
+    # apart slowly.
+    tau = 1.681 / 20
+    g, design = loop.second_order(tau, 0.15)
+    target = np.array(loop.discrete_loop2(21, 0.15)[1:])
+    assert design.sampled_pulse(tau, 8) == pytest.approx(g * target[:8], rel=1e-4)
+    assert design.sampled_pulse(tau, 20) == pytest.approx(g * target, rel=1e-3)
+    flat = np.array(loop.discrete_loop2(21, 0.15, theta=0.0)[1:])
+    assert abs(target[-1] - flat[-1]) > 0.05 * flat[-1]
+
+
+def test_second_order_elements():
+    # Rres sets the zero pair at fb/sqrt(3), about 289 kHz, through r a21 = theta^2
+    found = loop.elements2(1.681 / 20, 0.15)
+    assert loop.THETA2 * 50e6 / (2 * np.pi) == pytest.approx(288.7e3, rel=1e-3)
+    assert found["rres"] == pytest.approx(1.52e6, rel=2e-3)
+    assert found["rz"] == pytest.approx(691, abs=1)
+    assert found["rd2"] == pytest.approx(43.2e3, rel=1e-3)
+    assert found["rin"] == 25e3
+    assert loop.elements2(1.681 / 20, 0.15, theta=0.0)["rres"] == float("inf")

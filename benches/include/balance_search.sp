@@ -22,8 +22,9 @@ let balance_y = 10
 let balance_step = 0
 
 * Bisection while an end of the window has y at a rail, then false position once both ends
-* lie inside y's linear range (about 150 uV of input wide), until y is within 1 mV of zero.
-* 1 mV of y is about 0.05 uV at the input.
+* lie inside y's linear range, until y is within 1 mV of zero. In the second-order loop filter the
+* resonator closes a DC loop from y to the first summing node, so there 1 mV of y is 16 uV at the
+* input (Rin/Rres).
 while balance_step < 24 & abs(balance_y) > 1e-3
   if abs(balance_ylo) < 1 & abs(balance_yhi) < 1
     let balance_vin = balance_lo - (balance_hi - balance_lo)*balance_ylo/(balance_yhi - balance_ylo)
