@@ -90,7 +90,7 @@ runs on the loop model and the curves.
 | signal gain at -3 dBFS, 1024 bits, tt (dB) | -0.3 to 0.3 | 0.040 | 0.043 | function |
 | realised NTF near fs/4, 256 cycles (dB) | 4 to 8, third order 1.5 to 5.5 | 6.01 / 6.49 / 5.75 | 3.50 / 3.68 / 3.36 | ntf |
 | largest integrator swing at +0.5 dBFS, per side (V, the project's own row) | at most 0.5 | | 0.39 / 0.45 / 0.38 | model |
-| overload recovery, cycles after +3 dBFS (the project's own row) | at most 100 | | 12 / 37 / 16 | recovery |
+| overload recovery, cycles after +3 dBFS steps to -6 dBFS until y stays within 0.35 V differential (the project's own row); the count follows the loop's path and moves with the time step (37 or 14 at ss_cold), so rely on the 100 cycles | at most 100 | | 12 / 37 / 16 | recovery |
 
 The third-order mode misses the 2 ns stretch delay at ss_cold, because DAC1's wide resistors add
 0.14 ns to its current. DAC3, whose path Rz compensates, reads 1.68 ns at tt. Its SNDR carries

@@ -252,9 +252,12 @@ for the second-order mode (same CI run). The SNDR includes the thermal noise, wh
 2.4 dB against the noiseless ideal loop, as the noise budget expects.
 
 The input range ends where the loop stops being stable. In the overload bench a +3 dBFS tone
-saturates the loop (y reaches the clamps), and after the input steps to -6 dBFS y is back inside
-its normal swing within 12 to 37 cycles. Inputs up to 0 dBFS are inside the stable range, and
-+0.5 dBFS keeps every state within 0.5 V a side.
+saturates the loop (y reaches the clamps), and after the input steps to -6 dBFS the bench counts
+the cycles until y stays within 0.35 V differential: 12, 37 and 16 at tt, ss_cold and ff_hot. The
+count follows the loop's chaotic path and moves with the simulator's time step (37 cycles at
+ss_cold with a 0.2 ns maximum step, 14 with 0.5 ns), so the figure to rely on when blanking the
+output after an overload is the row's 100 cycles. Inputs up to 0 dBFS are inside the stable range,
+and +0.5 dBFS keeps every state within 0.5 V a side.
 
 `make long MODE=3` (262,144 cycles, the same 308 tones, 2026-12-24) gives 78.53, 79.12 and
 78.02 dB at tt, ss_cold and ff_hot, with worst tones of 77.31, 78.04 and 76.50 dB. `make
