@@ -7,7 +7,7 @@ behavioural runs of the loop. A second reading of the plan and the specification
 cases S1 and S2, a review of the first cut at transistor level added P1 to P5, and a review of
 the drawn and modelled design added Q1 to Q6. The review of the third-order mode added T1 to T7
 (T1 and T2 concern the decimation filter), and a review of the reproducible
-second-order sign-off added Q7 to Q9. The table
+second-order sign-off added Q7 to Q9. Reading the SNDR row per tone added Q10. The table
 keeps each failing case, how severe it is, what was changed, and
 which bench, test or run in this project covers it now.
 
@@ -28,10 +28,8 @@ which bench, test or run in this project covers it now.
      - Two changes inside the architecture. The NTF takes a double pole at 0.15
        ((1 - z^-1)^2 / (1 - 0.15 z^-1)^2, out-of-band gain 3.0), worth about 1.2 dB in the
        ideal loop, through Rd2 alone (43.2 kOhm). A retiming latch takes the input-dependent
-       decision time out of the DAC edge. Over the 308-tone grid of Q1 the model gives 66.21,
-       66.17 and 66.19 dB at tt, ss_cold and ff_hot, and the ideal loop 66.35 dB on the same
-       tones, so the row holds by about 0.2 dB, the loop's own ceiling. The 72 dB stretch needs
-       a third-order loop.
+       decision time out of the DAC edge. That held the mean over the 308-tone grid of Q1, but
+       not the worst tone (Q10).
      - model bench at every corner (sndr row); the attempts are in the design failures.
    * - R2
      - Each OTA's closed-loop lag adds loop delay that Rz does not see. With
@@ -311,3 +309,8 @@ which bench, test or run in this project covers it now.
        time and `times`: 25.9 minutes and 165.5 CPU-minutes on 8 cores with the decimator's
        flow (clean clone of d20a6ee, 2026-12-24).
      - .ci/run's own report.
+   * - Q10
+     - Tones of 80 to 167 kHz at -3 dBFS read about 61 dB, their third harmonic in band.
+     - high
+     - Resonator zeros at 289 kHz and DAC level 1.25 times full scale give 67.0 to 67.6 dB.
+     - model bench, sndr row

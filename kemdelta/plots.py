@@ -74,9 +74,10 @@ def ntf(transistor, model):
     frequency = np.linspace(0.001, 0.5, 200)
     inverse = np.exp(-2j * np.pi * frequency)
     pole = modelbench.DESIGN_POLE
-    design = np.abs((1 - inverse) ** 2 / (1 - pole * inverse) ** 2) ** 2
+    zeros = 1 - 2 * np.cos(modelbench.DESIGN_THETA) * inverse + inverse ** 2
+    design = np.abs(zeros / (1 - pole * inverse) ** 2) ** 2
     axis.plot(frequency, 10 * np.log10(design), color="grey", ls="--", lw=0.8,
-              label=f"(1 - z^-1)^2 / (1 - {pole:g} z^-1)^2")
+              label=f"design, zeros at 289 kHz, double pole at {pole:g}")
     axis.set_xlabel("frequency / fs")
     axis.set_ylabel("|NTF|^2 (dB)")
     axis.set_title("Realised NTF at tt, averaged over 64-bin groups", fontsize=10)

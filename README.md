@@ -12,16 +12,19 @@ comparator and an SR latch quantise the second integrator's output on the rising
 retiming latch passes the decision on at a fixed delay from a delayed clock, and two NRZ
 resistive DACs feed the bit back to both summing nodes. The clock-to-DAC delay is compensated by
 a resistor Rz in series with the second integrating capacitor. The DAC2 current then also reaches
-the comparator through Rz as a direct path, and the noise transfer function is
-(1 - z^-1)^2 / (1 - 0.15 z^-1)^2 with the excess loop delay included.
+the comparator through Rz as a direct path. A resonator resistor Rres from y back to the first
+summing node moves the NTF's two zeros from DC to 289 kHz, so the noise transfer function is
+(1 - 2 cos(theta) z^-1 + z^-2) / (1 - 0.15 z^-1)^2 with theta = pi/(50 sqrt(3)) and the excess
+loop delay included. The DAC level lies 1.9 dB above the 1 V full scale (Rin = 1.25 Rd1).
 
 ```
  inp/inn ─Rin─┬─────────┐              ┌─R21─┬────────────┐
               │  ┌─C1─┐ │              │     │ ┌─C2──Rz─┐ │
-              └──┤OTA1├─┴── x1 ────────┘  ┌──┴─┤  OTA2  ├─┴── y ──► StrongARM ──► SR latch ──┬──► dout
-   DAC1 ─Rd1─────┘    └─────────────────  │    └────────┘             ▲ clk                 │
-   DAC2 ─Rd2──────────────────────────────┘                                                 │
-        ▲ switches on vrefp/vrefn ◄── drivers ◄── retiming latch (delayed clk) ◄──────────────────┘
+              ├──┤OTA1├─┴── x1 ────────┘  ┌──┴─┤  OTA2  ├─┴── y ─┬──► StrongARM ──► SR latch ──┬──► dout
+   DAC1 ─Rd1──┤  └────┘                   │    └────────┘        │         ▲ clk               │
+   y ─Rres────┘ (crossed) ◄───────────────┼──────────────────────┘                             │
+   DAC2 ─Rd2──────────────────────────────┘                                                    │
+        ▲ switches on vrefp/vrefn ◄── drivers ◄── retiming latch (delayed clk) ◄───────────────┘
    bias: beta multiplier with start-up ─► OTA1, OTA2     vcm = (vrefp + vrefn)/2 by divider
 ```
 
@@ -36,8 +39,8 @@ A decimation filter in SystemVerilog (rtl/) turns either mode's bitstream into 2
 1.25 MS/s on the same 50 MHz clock: a sinc^5 CIC decimating by 20, then a 40-tap
 droop-compensating FIR decimating by 2 on one multiplier-accumulator. Its ports are clk, rst_n,
 din (the modulator's dout), pcm[19:0] and valid. A bitstream of all ones reads +393216, so a 1 V
-peak input reads 393216 in the second-order mode and 278046 in the third-order mode, and the words
-saturate at ±(2^19 - 1). A word comes out 474 clocks (9.48 us) after the input that it reflects.
+peak input reads 314573 (393216/1.25) in the second-order mode and 278046 (393216/sqrt(2)) in the
+third-order mode, and the words saturate at ±(2^19 - 1). A word comes out 474 clocks (9.48 us) after the input that it reflects.
 kemdelta/decimator.py is its bit-true model and designs the FIR, signoff/decimator.toml signs it
 off (an Icarus bench against the model, a reset test and the stock OpenROAD flow on sky130hd at the
 slow and fast corners, 105,965 um2 of cells in the CI run of d20a6ee), and the kemdelta datasheet
@@ -192,20 +195,32 @@ testbench and checks its pins against the top level's port order.
 
 ## Loop coefficients
 
-The circuit realises g·L(s) with L(s) = k2/(sT)^2 + k1/(sT) + k0. With the excess loop delay a
-fraction tau of the clock period T, the NTF is exactly (1 - z^-1)^2 / (1 - p z^-1)^2 for
-k2 = (1 - p)^2, k1 = k2 (tau + 1/2) + 1 - p^2 and k0 = 2 (1 - p) - k1 (1 - tau) - k2 (1 - tau)^2/2.
-With p = 0 these are the familiar k2 = 1, k1 = 1.5 + tau and k0 = tau (1.5 + tau/2). kemdelta
-uses p = 0.15. A single-bit loop sees no gain at the comparator, and at -3 dBFS it does about
-1.2 dB better with the NTF's out-of-band gain at 3.0 than at 4.
+Without the resonator the circuit realises g·L(s) with L(s) = k2/(sT)^2 + k1/(sT) + k0. With the
+excess loop delay a fraction tau of the clock period T, the NTF is exactly
+(1 - z^-1)^2 / (1 - p z^-1)^2 for k2 = (1 - p)^2, k1 = k2 (tau + 1/2) + 1 - p^2 and
+k0 = 2 (1 - p) - k1 (1 - tau) - k2 (1 - tau)^2/2. With p = 0 these are the familiar k2 = 1,
+k1 = 1.5 + tau and k0 = tau (1.5 + tau/2). kemdelta uses p = 0.15. A single-bit loop sees no gain
+at the comparator, and at -3 dBFS it does about 1.2 dB better with the NTF's out-of-band gain at
+3.0 than at 4.
 
-The elements are Rin = Rd1 = 20 kOhm, C1 = 4.0 pF, R21 = 20 kOhm and C2 = 2.5 pF, so
-a1 a21 = 0.10 and the comparator sees g = 0.10/(1 - p)^2 = 0.138 V of y per DAC unit. Rd2 and Rz
-then follow from g k1 = a1 Rz/R21 + T/(Rd2 C2) and g k0 = Rz/Rd2. The eld bench measures 1.681 ns
-from the clock edge to the DAC current at tt on the extracted path with the retiming latch (run of
-2026-12-23, tau = 0.084), which gives Rd2 = 43.2 kOhm and Rz = 688 Ohm
-(`python3 -c "from kemdelta import loop; print(loop.rz_and_rd2(1.681/20, pole=0.15))"`). Rz is
-four res_high_po units of 2.75 kOhm in parallel.
+That loop leaves the worst tones near 61 dB. At -3 dBFS the single-bit quantiser makes a third
+harmonic, and for tones from about 80 to 167 kHz it lies inside the band, where (1 - z^-1)^2 has
+already raised the noise. Two changes lift those tones. The resonator puts the NTF's zero pair
+at fb/sqrt(3) (theta = pi/(50 sqrt(3)), 289 kHz), which lowers the in-band noise by about 3.5 dB,
+and the DAC level 1.25 times full scale keeps the harmonic under the floor. In the ideal loop on
+the model bench's tone grid this gives 67.14 dB on the worst tone and 69.03 dB on the mean, where
+the zeros at DC gave 60.98 and 66.35 dB. kemdelta.loop.second_order finds g, Rd2 and Rz for the
+NTF with the zero pair by matching the sampled NRZ pulse response to the discrete loop, and with
+theta = 0 it gives the equations above.
+
+The elements are Rd1 = 20 kOhm, Rin = 1.25 Rd1 = 25 kOhm, C1 = 4.0 pF, R21 = 20 kOhm and
+C2 = 2.5 pF, so a1 a21 = 0.10, and the comparator sees g = 0.1385 V of y per DAC unit. The eld
+bench measures 1.681 ns from the clock edge to the DAC current at tt on the extracted path with
+the retiming latch (run of 2026-12-23, tau = 0.084), which gives Rd2 = 43.2 kOhm, Rz = 691 Ohm and
+Rres = 1.52 MOhm (`python3 -c "from kemdelta import loop; print(loop.elements2(1.681/20, 0.15))"`).
+Rz is four res_high_po units of 2.77 kOhm in parallel, and Rres thirteen narrow 116.9 kOhm units
+in series on each side. Rz damps the resonator a little (Q about 300), so the match is within
+1e-4 rather than exact.
 
 The OTAs' closed-loop lag is not in Rz. The loop model fits OTA2's lag at 266 to 409 MHz over the
 corners, and the realised NTF near fs/4 reads 5.99 dB at tt in the transistor run, against 5.87 dB

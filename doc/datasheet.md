@@ -2,7 +2,7 @@
 
 kemdelta is a second-order, single-bit, continuous-time delta-sigma modulator on SKY130's 1.8 V
 devices. It digitises a 500 kHz band at a 50 MHz clock (OSR 50) for a piezoelectric readout
-channel, and its input is a pair of 20 kOhm resistors that the charge amplifier drives directly,
+channel, and its input is a pair of 25 kOhm resistors that the charge amplifier drives directly,
 with no anti-alias filter in front.
 
 ## Design
@@ -16,13 +16,17 @@ the same delay whatever the comparator's input (1.681 ns at tt from the clock ed
 current). Two NRZ resistive DACs return the bit to both summing nodes, from vrefp and vrefn
 through their switches. A beta-multiplier bias with start-up feeds the OTAs.
 
-The loop delay is compensated by Rz = 688 Ohm in series with the second integrating capacitor,
-which forms a direct path from DAC2 to the comparator. The loop is designed for the noise transfer
-function (1 - z^-1)^2 / (1 - 0.15 z^-1)^2 at the extracted delay. Its out-of-band gain of 3.0,
-against 4 for the plain double zero, is worth about 1.2 dB of SNDR at -3 dBFS for a single-bit
-loop. The elements are Rin = Rd1 = 20 kOhm, C1 = 4.0 pF, R21 = 20 kOhm, C2 = 2.5 pF,
-Rd2 = 43.2 kOhm and Rz = 688 Ohm. The comparator sees 0.138 V of y per DAC unit, and the
-design equations are in kemdelta/loop.py.
+The loop delay is compensated by Rz = 691 Ohm in series with the second integrating capacitor,
+which forms a direct path from DAC2 to the comparator. A resonator resistor Rres = 1.52 MOhm,
+crossed so that it subtracts, returns y to the first summing node and moves the NTF's two zeros
+from DC to 289 kHz (fb/sqrt(3)). The loop is designed for the noise transfer function
+(1 - 2 cos(theta) z^-1 + z^-2) / (1 - 0.15 z^-1)^2, with theta = pi/(50 sqrt(3)), at the
+extracted delay. The double pole brings the out-of-band gain to 3.0, and the zero pair lowers the
+in-band noise by about 3.5 dB against a double zero at DC. The DAC level is 1.25 times the 1 V full
+scale (Rin = 1.25 Rd1), which keeps the third harmonic of a -3 dBFS tone under the noise.
+The elements are Rin = 25 kOhm, Rd1 = 20 kOhm, C1 = 4.0 pF, R21 = 20 kOhm, C2 = 2.5 pF,
+Rd2 = 43.2 kOhm, Rz = 691 Ohm and Rres = 1.52 MOhm. The comparator sees 0.1385 V of y per DAC
+unit, and the design equations are in kemdelta/loop.py.
 
 The comparator, SR latch, retiming latch, DAC driver, DAC switches and DAC resistors are drawn
 (see "Layout of the comparator-to-DAC path"), and every bench that contains them simulates their
@@ -33,20 +37,20 @@ are schematics with estimated loads.
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | analog in | differential input, 1 V peak differential full scale, common mode 0.6 to 1.2 V; 20 kOhm to a virtual ground on each side |
+| inp, inn | analog in | differential input, 1 V peak differential full scale, common mode 0.6 to 1.2 V; 25 kOhm to a virtual ground on each side |
 | clk | in | 50 MHz, 50 % duty; the comparator decides on the rising edge |
 | vrefp, vrefn | in | DAC reference, 1.4 V and 0.4 V; their midpoint is the OTAs' common-mode reference |
 | trim3..trim0 | in | RC trim code, static, 0 to 15, 6 nominal (trim0 is the LSB) |
 | rtest_a, rtest_b | analog | test pins of the replica resistor |
 | ctest_a, ctest_b | analog | test pins of the replica MIM capacitor |
-| dout | out | bitstream from the SR latch, 1 when y is positive (the DAC then subtracts +full scale); valid from about 1 ns after a rising edge to the next rising edge, so sample it on the falling edge |
+| dout | out | bitstream from the SR latch, 1 when y is positive (the DAC then subtracts its level, 1.25 times full scale); valid from about 1 ns after a rising edge to the next rising edge, so sample it on the falling edge |
 | vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
 
 ## Pin characteristics
 
 The pins bench runs the transistor modulator with the -3 dBFS tone for 128 cycles after 64
 settling cycles, on the same testbench as the power row, and then ramps clk and the trim pins
-slowly from 0 to vdd. The figures are from `signoff sim signoff/kemdelta.toml pins` on 2026-12-24
+slowly from 0 to vdd. The figures are from `signoff sim signoff/kemdelta.toml pins` on 2026-12-25
 at each corner (`make pins CORNER=...`).
 
 | pin | figure | tt | ss_cold | ff_hot |
@@ -56,15 +60,15 @@ at each corner (`make pins CORNER=...`).
 | clk | VIL / VIH (V) | 0.83 / 1.02 | 0.83 / 0.98 | 0.79 / 1.08 |
 | trim0..trim3 | threshold (V) | 0.876 to 0.884 | 0.865 to 0.878 | 0.896 to 0.902 |
 | trim0..trim3 | VIL / VIH (V) | 0.77 / 0.96 | 0.81 / 0.93 | 0.73 / 1.03 |
-| trim0 / trim1 / trim2 / trim3 | input capacitance, pin low (fF) | 8.9 / 15.3 / 27.5 / 52.3 | 8.9 / 15.3 / 27.7 / 52.8 | 8.9 / 15.3 / 27.3 / 51.9 |
-| trim0 / trim1 / trim2 / trim3 | input capacitance, pin high (fF) | 10.7 / 20.4 / 40.1 / 79.2 | 9.9 / 18.9 / 37.0 / 73.0 | 11.4 / 21.7 / 42.6 / 84.0 |
+| trim0 / trim1 / trim2 / trim3 | input capacitance, pin low (fF) | 8.9 / 15.3 / 27.5 / 52.3 | 8.9 / 15.3 / 27.7 / 52.8 | 9.0 / 15.5 / 27.8 / 53.0 |
+| trim0 / trim1 / trim2 / trim3 | input capacitance, pin high (fF) | 10.6 / 20.3 / 39.9 / 78.8 | 9.9 / 18.8 / 36.8 / 72.7 | 11.4 / 21.7 / 42.5 / 83.9 |
 | dout | output resistance 100 mV from the rail, pull-up / pull-down (kOhm) | 2.24 / 0.88 | 2.41 / 0.85 | 2.10 / 0.87 |
 | dout | output current at vdd/2, source / sink (uA) | 268 / 426 | 212 / 366 | 319 / 499 |
 | dout | rise / fall time, 10 to 90 %, into 20 fF and a dfxtp_1 (ps) | 206 / 154 | 229 / 162 | 187 / 138 |
-| vrefp / vrefn | mean current into the pin, -3 dBFS (uA) | 50.2 / -50.2 | 45.4 / -46.2 | 56.7 / -56.4 |
-| vrefp / vrefn | charge per DAC edge, mean / largest (fC) | 120 / 141, -117 / -129 | 106 / 124, -108 / -114 | 134 / 150, -133 / -147 |
-| vrefp / vrefn | decoupling for 1 mV per edge (pF) | 141 / 129 | 124 / 114 | 150 / 147 |
-| vdd | mean supply current, -3 dBFS (mA) | 3.36 | 2.22 | 4.87 |
+| vrefp / vrefn | mean current into the pin, -3 dBFS (uA) | 50.7 / -50.7 | 46.1 / -46.2 | 57.2 / -57.0 |
+| vrefp / vrefn | charge per DAC edge, mean / largest (fC) | 120 / 143, -117 / -136 | 106 / 139, -105 / -117 | 136 / 153, -135 / -149 |
+| vrefp / vrefn | decoupling for 1 mV per edge (pF) | 143 / 136 | 139 / 117 | 153 / 149 |
+| vdd | mean supply current, -3 dBFS (mA) | 3.36 | 2.22 | 4.88 |
 
 clk and the trim pins are CMOS inputs. clk drives the comparator's clock buffer and the first
 inverter of the retiming delay chain, and its capacitance includes the inverters' Miller charge
@@ -80,14 +84,14 @@ dout is a small inverter meant for a flip-flop next to the pin. Its drive figure
 copies of the drawn SR latch with the output held by a source, and its edges slow about in
 proportion to a heavier load.
 
-vrefp sources and vrefn sinks the same mean current, 45 to 57 uA, through the DAC resistors and
+vrefp sources and vrefn sinks the same mean current, 46 to 57 uA, through the DAC resistors and
 the common-mode divider. Each DAC edge also draws a short pulse of about 120 fC from vrefp, which
 returns almost entirely into vrefn, and at -3 dBFS about half the cycles have an edge. The largest
-edge charge at any corner is 150 fC, so 150 pF from each reference to vss holds it within 1 mV per
+edge charge at any corner is 153 fC, so 155 pF from each reference to vss holds it within 1 mV per
 edge. This assumes that the capacitor alone supplies each edge's charge, which is over within about
 10 ns, that the reference restores it before the next clock edge, and that the capacitor's series
 resistance and inductance are small. The capacitance scales inversely with the ripple allowed, so
-0.1 mV takes 1.5 nF. Because the charge drawn from vrefp returns into vrefn, a 150 pF capacitor
+0.1 mV takes 1.55 nF. Because the charge drawn from vrefp returns into vrefn, a 155 pF capacitor
 across the two pins also holds their difference, which sets the DAC level, within 1 mV. The mean
 supply current includes the testbench's load flip-flop, as the power row does.
 
@@ -97,7 +101,7 @@ supply current includes the testbench's load flip-flop, as the power row does.
 |---|---|
 | supply vdd | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
-| clock | 50 MHz, rms jitter of 5 ps or less (0.28 dB of SNDR loss with the retiming chain's own jitter) |
+| clock | 50 MHz, rms jitter of 3 ps or less (about 0.6 dB of SNDR loss with the retiming chain's own jitter) |
 | DAC reference | vrefp = 1.4 V, vrefn = 0.4 V |
 | input common mode | 0.6 to 1.2 V (see the application notes) |
 | input signal | 1 V peak differential full scale, band 1 kHz to 500 kHz |
@@ -108,44 +112,49 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, RC high) and ff_ho
 85 C, RC low). The source column says where each figure comes from: the loop model, whose
 parameters come from transistor runs of the blocks at the same corner, or the transistor
 benches on the extracted comparator-to-DAC path with the other blocks as schematics. The figures
-are from `bash .ci/run` on a clean clone of d20a6ee (2026-12-24), configuration
-signoff/kemdelta.toml.
+are from RUN_NAME, configuration signoff/kemdelta.toml.
+
+The SNDR row holds for every -3 dBFS tone in the band, so it is judged on the worst tone of the
+model bench's grid: every odd bin from 27 to 641 of a 65,536-cycle record (20.6 to 489 kHz, 308
+tones). The worst tone is at least 66 dB at every corner, so the row is met, with 1.0 to 1.6 dB to
+spare. The band mean is given beside it only as a summary.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, mean of 308 tones from 20.6 to 489 kHz, 65,536 cycles (dB) | at least 66 (stretch 72) | 66.24 | 66.15 | 66.21 | model |
-| standard error of that mean over the tones (dB) | | 0.075 | 0.070 | 0.074 | model |
-| mean of the tones below 250 kHz (dB) | | 65.64 | 65.61 | 65.65 | model |
-| worst tone, bin of 65,536 (dB) | | 61.22, 211 | 61.34, 211 | 61.14, 215 | model |
-| SNDR loss against the ideal loop, same tones (dB) | at most 0.5 | 0.11 | 0.19 | 0.14 | model |
-| model NTF near fs/4 against the transistors (dB) | at most 2 | 0.03 | 0.06 | 0.03 | model and transistors |
-| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.01 | 6.49 | 5.75 | transistors |
-| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.040 | | | transistors |
-| input-referred noise, 1 kHz to 500 kHz (uVrms) | at most 100 | 29.8 | 28.1 | 30.6 | transistors, a .noise estimate |
+| SNDR of the worst -3 dBFS tone of 308 from 20.6 to 489 kHz, bin of 65,536 (dB) | at least 66 (stretch 72) | 67.02, 217 | 67.55, 211 | 67.10, 213 | model |
+| mean SNDR of the 308 tones, and its standard error (dB) | | 68.85, 0.022 | 68.80, 0.021 | 68.73, 0.025 | model |
+| mean of the tones below 250 kHz (dB) | | 68.76 | 68.73 | 68.61 | model |
+| SNDR loss against the ideal loop, mean of the same tones (dB) | at most 0.5 | 0.17 | 0.22 | 0.29 | model |
+| model NTF near fs/4 against the transistors (dB) | at most 2 | 0.05 | 0.09 | 0.04 | model and transistors |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8 | 6.01 | 6.48 | 5.74 | transistors |
+| signal gain at -3 dBFS, 1024 bits (dB) | -0.3 to 0.3 at tt | 0.019 | | | transistors |
+| input-referred noise, 1 kHz to 500 kHz (uVrms) | at most 100 | 34.4 | 32.3 | 35.2 | transistors, a .noise estimate |
 | excess loop delay, clock edge to DAC current (ns) | at most 3 (stretch 2) | 1.681 | 1.862 | 1.519 | transistors |
-| OTA1 / OTA2 phase margin in the loop (deg) | at least 55 / 45 | 69.4 / 58.4 | 75.1 / 66.4 | 60.9 / 49.0 | transistors |
-| CMFB1 / CMFB2 phase margin (deg) | at least 45 | 62.9 / 62.9 | 68.5 / 68.7 | 55.1 / 55.4 | transistors |
+| OTA1 / OTA2 phase margin in the loop (deg) | at least 55 / 45 | 69.3 / 58.3 | 75.1 / 66.3 | 60.9 / 48.9 | transistors |
+| CMFB1 / CMFB2 phase margin (deg) | at least 45 | 62.8 / 62.9 | 68.5 / 68.7 | 55.0 / 55.4 | transistors |
 | bias start-up after the supply ramp (us) | at most 5 | 0 | 0 | 0 | transistors |
-| input-referred offset sigma, 30 samples (mV) | at most 5 | 3.48 | | | transistors |
-| power, supply and references (mW) | at most 12 at tt | 6.14 | | | transistors |
+| input-referred offset sigma, 30 samples (mV) | at most 5 | 4.58 | | | transistors |
+| power, supply and references (mW) | at most 12 at tt | 6.15 | | | transistors |
 
-Every row of the specification is met. The SNDR row is met by 0.15 to 0.24 dB at the corners,
-which is the second-order loop's own ceiling: the ideal loop gives 66.35 dB on the same tones.
-Moving one loop-filter coefficient by 1e-6 of its value moves the mean by 0.03 dB, so the figure
-does not depend on the last digits of the block runs. The stretch SNDR of 72 dB needs a
-third-order loop.
+Every row of the specification is met. The ideal loop with the same NTF gives 67.14 dB on its
+worst tone and 69.02 dB on the mean, so the corners lose 0.17 to 0.29 dB of the mean, and the
+worst tone moves within the loop's chaos, by up to 0.4 dB either way. Moving one loop-filter
+coefficient by 1e-6 of its value moves the mean by 0.01 dB and the worst tone by up to 0.12 dB
+(tests/test_sensitivity.py for b2, and runs moving b2, z, r and b_in at tt on 2026-12-25). The stretch SNDR of 72 dB is met only
+by the third-order mode. The input-referred offset has less margin than before the DAC level
+moved above full scale, since OTA1's offset and the resistors' mismatch are referred to the input
+through Rin/Rd1.
 
 ### SNDR against tone frequency
 
 The curve below gives the SNDR of a -3 dBFS tone at every odd bin from 20.6 kHz to 489 kHz, for
-the loop model at tt and for the ideal loop with the same NTF (model bench, 2026-12-24). The
-single-bit second-order loop sets the ceiling. The ideal loop averages 66.35 dB over the band and
-66.9 dB for tones above 167 kHz. Between about 80 kHz and 167 kHz the quantiser's third harmonic
-lies inside the band, where the NTF has already raised the noise, and it takes the SNDR down to
-about 61 dB near 164 kHz. Above 500/3 kHz the harmonic leaves the band and the SNDR steps back up.
-A tone below 250 kHz therefore gets 65.6 dB on average (65.64 dB at tt, 65.61 dB at ss_cold,
-65.65 dB at ff_hot in the CI run of d20a6ee), against band means of 66.24, 66.15 and 66.21 dB,
-and the model loses 0.11 to 0.19 dB against the ideal loop.
+the loop model at tt and for the ideal loop with the same NTF (model bench at tt, `signoff sim`,
+2026-12-25). Between about 80 kHz and 167 kHz the quantiser's third harmonic lies inside the band,
+and the lowest tones lie there, from 67.02 dB at 165.6 kHz at tt, while no tone outside that
+range reads under 67.97 dB. The zero pair at 289 kHz keeps the NTF
+low near the band edge, where the harmonic falls, and the DAC level 1.25 times full scale keeps the
+harmonic itself under the noise. With the zeros at DC and the DAC level at full scale the same
+tones read about 61 dB (design failures, "Worst tone near 61 dB against the 66 dB SNDR row").
 
 ![SNDR against tone frequency at tt](sndr_frequency.png)
 Devices are silent in ngspice's transient, so the transistor records hold quantisation noise and
@@ -155,20 +164,22 @@ which costs about 0.1 dB.
 ### Long runs
 
 These are make targets on the loop model over the same 308-tone grid, each with its own block runs
-at the corner, run on 2026-12-24.
+at the corner, run on 2026-12-25.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| peak SNDR (dB), at dBFS | 66.21 at -3 | 66.17 at -3 | 66.19 at -3 | `make amplitude` |
-| dynamic range (dB) | 71.4 | 71.7 | 71.3 | `make amplitude` |
-| overload, 6 dB under the peak (dBFS) | -0.5 | -0.5 | -0.5 | `make amplitude` |
-| SNDR, 262,144 cycles, mean of the grid (dB) | 66.20 | 66.16 | 66.18 | `make long` |
-| worst tone of the grid, bin of 262,144 (dB) | 61.06, 869 | 61.35, 869 | 60.89, 869 | `make long` |
-| rms clock jitter for 1 dB of SNDR loss (ps) | 12.0 | | | `make jitter` |
+| peak SNDR, mean of the grid (dB), at dBFS | 69.78 at -1 | 69.73 at -1 | 69.72 at -1 | `make amplitude` |
+| dynamic range (dB) | 72.8 | 70.4 | 73.2 | `make amplitude` |
+| overload, 6 dB under the peak (dBFS) | none up to 0 | none up to 0 | none up to 0 | `make amplitude` |
+| SNDR at 0 dBFS, mean of the grid (dB) | 69.50 | 69.38 | 69.42 | `make amplitude` |
+| worst tone of the grid, bin of 262,144 (dB) | 67.17, 869 | 67.85, 813 | 66.57, 861 | `make long` |
+| SNDR, 262,144 cycles, mean of the grid (dB) | 68.79 | 68.80 | 68.69 | `make long` |
+| rms clock jitter for 1 dB of SNDR loss (ps) | 6.4 | | | `make jitter` |
 
 The dynamic range extends the small-signal law (SNDR = amplitude + DR) from the points at -20 dBFS
-and below. At tt SNDR falls by 4.0 dB at -1 dBFS and by 11.6 dB at -0.5 dBFS, so the usable input
-ends near -1 dBFS.
+and below. The SNDR stays within 0.35 dB of its peak up to 0 dBFS at every corner, so the usable
+input reaches full scale. The longer records put the worst tone 0.15 to 0.53 dB from the 65,536-cycle
+figures, the chaotic scatter of one tone, and at ff_hot 0.57 dB above the row's limit.
 
 ### Transistor spectrum and the model
 
@@ -221,7 +232,7 @@ All three capacitors carry the same 4-bit trim, with one code. The clamps, two d
 devices back to back across the second and third integrators, pass 0.06 nA at the normal swing
 and reach the third integrator's full input current at 0.64 to 0.74 V a side (clamp bench inside
 the model bench). Because the DAC level is sqrt(2) V, a 1 V peak input will read 278046 (393216/sqrt(2)) at the
-decimation filter's output in this mode, against 393216 in the second-order mode.
+decimation filter's output in this mode, against 314573 in the second-order mode.
 
 ### Rows of the mode
 
@@ -318,14 +329,14 @@ kemdelta/decimator.py is its bit-true model, which also designs the FIR.
 | valid | out | high for one clock with each new word |
 
 A bitstream of all ones reads +393216 (0.75 of 2^19) and all zeros -393216, so a 1 V peak input
-reads 393216 in the second-order mode and 278046 (393216/sqrt(2)) in the third-order mode, whose
-DAC level is sqrt(2) V. The 2.5 dB of headroom above the DAC level covers the FIR's 8.6 %
+reads 314573 (393216/1.25) in the second-order mode, whose DAC level is 1.25 V, and 278046
+(393216/sqrt(2)) in the third-order mode, whose DAC level is sqrt(2) V. The 2.5 dB of headroom above the DAC level covers the FIR's 8.6 %
 overshoot on a full-scale step, and beyond it the words saturate rather than wrap.
 
 The FIR compensates the CIC's droop and was designed by an iterated weighted least-squares fit
 (`python3 -m kemdelta.decimator coefficients` writes rtl/fir_coefficients.sv). Its multiplier
 and accumulator are carry-save, through one Wallace tree, so that no carry runs across the
-44-bit accumulator within a clock. The bit-true model gives, from `make decimator` (2026-12-24):
+44-bit accumulator within a clock. The bit-true model gives, from `make decimator` (2026-12-25):
 
 | figure | value |
 |---|---|
@@ -333,7 +344,7 @@ and accumulator are carry-save, through one Wallace tree, so that no carry runs 
 | FIR stopband, 750 kHz to 1.25 MHz (dB) | 72.0 |
 | worst alias into the band, CIC and FIR (dB) | 60.1 |
 | SNDR lost through the decimator, third-order bitstream, mean of 64 tones (dB) | 0.056 (worst tone 0.24) |
-| SNDR lost, second-order bitstream (dB) | -0.0001 (worst tone 0.03) |
+| SNDR lost, second-order bitstream (dB) | 0.0006 (worst tone 0.03) |
 | latency, din step to the valid of the word at half the step (clocks) | 474 (9.48 us) |
 
 The SNDR loss compares each tone's bitstream with its words over 0 to 500 kHz, both Hann-windowed
@@ -372,22 +383,24 @@ Rotating the delay line past fixed taps would remove the multiplexers, and we ha
 
 ### Input common mode
 
-With Rin = Rd1, the first integrator's virtual grounds sit halfway between the input common mode
-and 0.9 V, so a charge amplifier at 0.6 V puts them at 0.75 V. `make input_cm` runs the transistor
-modulator's 256-cycle NTF bench and the stability bench at input common modes of 0.6, 0.75, 0.9,
-1.05 and 1.2 V at the three corners. On 2026-12-23, with the ntf bench at reltol 1e-3 and the
-model on eight tones (neither was run again since), every row held at every point: the NTF
-read 5.5 to 7.4 dB, and the smallest margins were CMFB1's 45.8 degrees at ff_hot and 0.6 V and
-OTA1's 58.3 degrees at ff_hot and 1.2 V. The loop model at 0.6 V gave 66.06 dB at tt and 66.16 dB at
-ss_cold. The input common mode must therefore lie between 0.6 and 1.2 V; below 0.6 V OTA1's tail
-device and CMFB1's margin run out first. The sweep's table is in "Input common-mode range".
+With Rin = 1.25 Rd1, the first integrator's virtual grounds sit at 0.9 V plus 0.44 of the input
+common mode's distance from 0.9 V, so a charge amplifier at 0.6 V puts them at 0.77 V. `make
+input_cm` runs the transistor modulator's 256-cycle NTF bench and the stability bench at input
+common modes of 0.6, 0.75, 0.9, 1.05 and 1.2 V at the three corners. On 2026-12-25 every row held
+at every point. The NTF read 5.74 to 6.49 dB, and the smallest margins were CMFB1's 47.9 degrees at
+ff_hot and 0.6 V and OTA1's 58.7 degrees at ff_hot and 1.2 V. The loop model at 0.6 V put the worst
+tone at 66.85 dB at tt and 67.36 dB at ss_cold. The input common mode must therefore lie between
+0.6 and 1.2 V. Below 0.6 V, OTA1's tail device and CMFB1's margin run out first. The sweep's
+table is in "Input common-mode range".
 
 ### Clock and its jitter
 
 The NRZ DACs take their edges from the clock, so the clock's jitter adds white noise at the input
-that the loop does not shape. In the model, white rms jitter on the clock edges costs 0.04 dB at
-2 ps, 0.14 dB at 5 ps, 0.69 dB at 10 ps and 2.3 dB at 20 ps, and 12.0 ps costs 1 dB (`make
-jitter`, tt, 308 tones, 2026-12-24).
+that the loop does not shape. In the model, white rms jitter on the clock edges costs 0.14 dB at
+2 ps, 0.59 dB at 5 ps, 2.0 dB at 10 ps and 5.2 dB at 20 ps, and 6.4 ps costs 1 dB (`make jitter`,
+tt, 308 tones, 2026-12-25). The loop's own noise is lower with the NTF's zero pair, and the
+signal sits 1.9 dB further under the DAC level, so the same jitter costs more than it did with the
+zeros at DC and the DAC level at full scale.
 
 The retiming latch takes the DAC edges from a delayed clock, whose inverter chain adds jitter of
 its own. The retime_jitter bench estimates it from .noise on the extracted chain, dividing each
@@ -395,8 +408,9 @@ stage's output noise at its trip point by its edge slope: 3.9 ps rms at tt, 4.4 
 and 2.8 ps at ff_hot (`signoff sim signoff/retime.toml retime_jitter`, 2026-12-24). That
 estimate holds each stage at its full small-signal gain for longer than an edge lasts, so it is
 an upper bound, and the same bench's estimate from each device's current noise over the stage
-delay gives only 0.41 to 0.46 ps. We count the bound. Added in quadrature to a 5 ps clock it
-gives 6.7 ps at the DAC edge and about 0.28 dB of loss, and for 1 dB the clock may have 11.2 ps.
+delay gives only 0.41 to 0.46 ps. We count the bound. Added in quadrature to a 3 ps clock it
+gives 4.9 ps at the DAC edge and about 0.6 dB of loss, and for 1 dB the clock may have 5.4 ps. The
+sndr row is judged without clock jitter, and its worst tone has 1.0 dB to spare at tt.
 The comparator decides on the rising edge and the DAC edges follow it by 1.5 to 1.9 ns, so dout
 must be sampled on the falling edge.
 

@@ -404,3 +404,39 @@ loop-filter and noise runs, and the loop model moved within its chaos: the secon
 0.453 V against 0.472. The whole of `.ci/run` then took 25.9 minutes and 165.5 CPU-minutes on a
 clean clone of d20a6ee (2026-12-24).
 
+
+## Worst tone near 61 dB against the 66 dB SNDR row
+The SNDR row holds for every -3 dBFS tone in the band, and the model bench judged it on the mean
+of its 308 tones. Judged on the worst tone of that grid, the second-order loop read 61.19, 61.42
+and 61.30 dB at tt, ss_cold and ff_hot (model bench, `signoff sim` at each corner, 2026-12-25),
+and the ideal loop 60.98 dB. At -3 dBFS the single-bit quantiser makes a third harmonic, and for
+tones from about 80 to 167 kHz it falls inside the band, where (1 - z^-1)^2 has already raised
+the noise. On the worst tones the harmonics carry 72 to 75 % of the in-band error, and the noise
+alone would give about 67 dB.
+
+Four changes were tried on an ideal discrete-time loop in error-feedback form, over the same
+tones and phases, before any circuit moved:
+
+| attempt | worst tone (dB) | band mean (dB) |
+|---|---|---|
+| NTF poles: double real poles 0 to 0.45, complex pairs of radius 0.15 to 0.45 at 0.5 and 1 rad, DAC level at full scale | 58.9 to 61.5 | 63.9 to 66.3 |
+| DAC level 1.1 to 1.41 times full scale, zeros at DC, the same poles | 58.9 to 63.8 | 61.3 to 66.2 |
+| uniform dither at the comparator, 0.1 to 1 of the DAC unit, pole 0.15 | 60.8 down to 54.3 | 66.1 down to 57.3 |
+| zero pair at fb/sqrt(3) with pole 0.15, DAC level 1.0 / 1.15 to 1.4 | 64.5 / 66.6 to 67.5 | 70.0 / 68.3 to 69.4 |
+
+With the zeros at DC every case trades the mean for the worst tone, as expected of this loop.
+The zero pair lowers the in-band noise by about 3.5 dB, and a DAC level somewhat above full scale
+then keeps the harmonic under the floor. The design takes pole 0.15, theta = pi/(50 sqrt(3))
+(289 kHz) and a DAC level of 1.25, so that Rin is five units of the trim replica's resistor against
+Rd1's four. The continuous-time ideal loop with those values gives 67.14 dB on the worst tone and
+69.03 dB on the mean. The zero pair comes from a 1.52 MOhm resonator from y back to the first
+summing node, crossed so that it subtracts, and Rz moves from 688 to 691 Ohm. Rd2 and every drawn
+cell stay as they are.
+
+The model bench then gave 67.02, 67.55 and 67.10 dB on the worst tone, and an SNDR loss against
+the new ideal loop of 0.20, 0.22 and 0.29 dB (`signoff sim` at each corner, 2026-12-25). The
+planted Rz fault still fails sndr_loss_tt, with 1.78 dB. The change has costs. The input-referred
+offset sigma grew from 3.48 to 4.58 mV at tt against the 5 mV row, because OTA1's offset and the
+input and DAC resistors' mismatch are referred to the input through Rin/Rd1. The noise grew from
+29.8 to 34.4 uVrms, a 1 V input now reads 314573 at the decimator's output, and the floor below
+100 kHz rises to about -88 dBc per bin, since the NTF is no longer lowest at DC.
