@@ -96,7 +96,8 @@ def sndr_frequency(path=SIM / "model/spec/model/tt/corner.json", name="sndr_freq
     for label, values, colour in loops:
         if len(values) != len(bins):
             raise ValueError(f"{path} holds {len(values)} {label} values for {len(bins)} tones")
-        axis.plot(frequency, values, lw=0.8, color=colour, label=f"{label}, mean {np.mean(values):.2f} dB")
+        axis.plot(frequency, values, lw=0.8, color=colour,
+                  label=f"{label}, worst {np.min(values):.2f} dB, mean {np.mean(values):.2f} dB")
     for limit in limits:
         axis.axhline(limit, color="grey", ls="--", lw=0.8)
     axis.set_xlabel("tone frequency (kHz)")
@@ -111,12 +112,14 @@ def amplitude(sim=SIM, name="sndr_amplitude.png", limits=(66,)):
     for corner in CORNERS:
         data = json.loads(_need(sim / f"amplitude/spec/amplitude/{corner}/amplitude.json").read_text())
         table = np.array(data["dbfs_mean_worst"])
-        axis.plot(table[:, 0], table[:, 1], marker=".", label=f"{corner} (mean of {len(data['tone_bins'])} tones)")
+        line, = axis.plot(table[:, 0], table[:, 2], marker=".", label=f"{corner}, worst tone")
+        axis.plot(table[:, 0], table[:, 1], ls="--", lw=0.8, color=line.get_color(),
+                  label=f"{corner}, mean of {len(data['tone_bins'])} tones")
     for limit in limits:
         axis.axhline(limit, color="grey", ls="--", lw=0.8)
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR (dB)")
-    axis.set_title("Loop model: SNDR against amplitude, 65,536 cycles", fontsize=10)
+    axis.set_title("Loop model: SNDR against amplitude, worst and mean tone, 65,536 cycles", fontsize=10)
     axis.legend(fontsize=8)
     _save(figure, name)
 

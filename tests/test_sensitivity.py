@@ -43,7 +43,7 @@ def test_grid_mean_holds_when_b2_moves_by_1e_6():
     move = moved.mean() - base.mean()
     error = np.std(moved - base, ddof=1) / np.sqrt(len(base))
     print(f"grid mean {base.mean():.4f} dB, {moved.mean():.4f} dB with b2 moved by 1e-6: "
-          f"a move of {move:+.4f} dB, standard error {error:.4f} dB; worst tone {base.min():.4f} and {moved.min():.4f}
-                                                                                          dB")
+          f"a move of {move:+.4f} dB, standard error {error:.4f} dB; "
+          f"worst tone {base.min():.4f} and {moved.min():.4f} dB")
     assert base.mean() == pytest.approx(TT_SNDR_DB, abs=MAX_MOVE_DB)
     assert abs(move) <= MAX_MOVE_DB

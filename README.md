@@ -35,16 +35,16 @@ with Rz in series with the third integrating capacitor and clamps across the sec
 integrators. Its DAC level lies 3 dB above full scale (Rin = sqrt(2) Rd1), and a new drawn cell,
 dac_resistor3, holds Rd1, Rd2 and Rd3. The element values come from kemdelta.loop.elements3.
 
-A decimation filter in SystemVerilog (rtl/) turns either mode's bitstream into 20-bit words at
-1.25 MS/s on the same 50 MHz clock: a sinc^5 CIC decimating by 20, then a 40-tap
-droop-compensating FIR decimating by 2 on one multiplier-accumulator. Its ports are clk, rst_n,
-din (the modulator's dout), pcm[19:0] and valid. A bitstream of all ones reads +393216, so a 1 V
-peak input reads 314573 (393216/1.25) in the second-order mode and 278046 (393216/sqrt(2)) in the
-third-order mode, and the words saturate at ±(2^19 - 1). A word comes out 474 clocks (9.48 us) after the input that it reflects.
-kemdelta/decimator.py is its bit-true model and designs the FIR, signoff/decimator.toml signs it
-off (an Icarus bench against the model, a reset test and the stock OpenROAD flow on sky130hd at the
-slow and fast corners, 105,965 um2 of cells in the CI run of d20a6ee), and the kemdelta datasheet
-gives its figures.
+A decimation filter in SystemVerilog (rtl/) turns either mode's bitstream into 20-bit words at 1.25
+MS/s on the same 50 MHz clock: a sinc^5 CIC decimating by 20, then a 40-tap droop-compensating FIR
+decimating by 2 on one multiplier-accumulator. Its ports are clk, rst_n, din (the modulator's dout),
+pcm[19:0] and valid. A bitstream of all ones reads +393216, so a 1 V peak input reads 314573
+(393216/1.25) in the second-order mode and 278046 (393216/sqrt(2)) in the third-order mode, and the
+words saturate at ±(2^19 - 1). A word comes out 474 clocks (9.48 us) after the input that it
+reflects. kemdelta/decimator.py is its bit-true model and designs the FIR, signoff/decimator.toml
+signs it off (an Icarus bench against the model, a reset test and the stock OpenROAD flow on
+sky130hd at the slow and fast corners, 105,965 um2 of cells in the CI run of d20a6ee), and the
+kemdelta datasheet gives its figures.
 
 ## Setup
 
@@ -68,53 +68,60 @@ means signed off.
 
 ## Results
 
-Every row of the specification is met in both modes at tt, ss_cold (ss, 1.71 V, -40 C, RC high)
-and ff_hot (ff, 1.89 V, 85 C, RC low), with the comparator-to-DAC path extracted and the OTAs, the
-bias, the trimmed loop filter and the wires between cells as schematics with estimated loads.
-The figures below come from `bash .ci/run` on a clean clone of d20a6ee on 2026-12-24 (the
+Every binding row of the specification is met in both modes at tt, ss_cold (ss, 1.71 V, -40 C, RC
+high) and ff_hot (ff, 1.89 V, 85 C, RC low), with the comparator-to-DAC path extracted and the OTAs,
+the bias, the trimmed loop filter and the wires between cells as schematics with estimated loads.
+The SNDR row holds for every -3 dBFS tone in the band, so it is judged on the worst tone of the
+model bench's grid, every odd bin from 27 to 641 of a 65,536-cycle record (20.6 to 489 kHz, 308
+tones). The worst tone is at least 66 dB at every corner in both modes, so the row is met, in the
+second-order mode with 1.0 to 1.6 dB to spare. The figures below come from CI_RUN (the
 configurations signoff/kemdelta.toml and signoff/kemdelta3.toml), with offset from the 30-sample
-mismatch run at tt. The kemdelta datasheet gives every figure with its source and run, the long
-runs on the loop model and the curves.
+mismatch run at tt. The kemdelta datasheet gives every figure with its source and run, the long runs
+on the loop model and the curves.
 
 | row | limit | second order, tt / ss_cold / ff_hot | third order, tt / ss_cold / ff_hot | source |
 |---|---|---|---|---|
-| SNDR at -3 dBFS, mean of 308 tones across the band (dB) | at least 66 (stretch 72) | 66.24 / 66.15 / 66.21 | 78.56 / 79.14 / 78.02 | model |
-| SNDR loss against the ideal loop (dB, the project's own row) | at most 0.5 | 0.11 / 0.19 / 0.14 | 0.04 / -0.27 / 0.35 | model |
-| model NTF against transistors near fs/4 (dB) | at most 2 | 0.03 / 0.06 / 0.03 | 0.006 / 0.011 / 0.008 | model, transistors |
-| input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 29.8 / 28.1 / 30.6 | 38.5 / 35.9 / 40.7 | noise |
+| SNDR at -3 dBFS, worst of 308 tones across the band (dB) | at least 66 (stretch 72) | 67.02 / 67.55 / 67.10 | 77.53 / 78.14 / 76.88 | model |
+| (beside it: mean of the 308 tones, dB) | | 68.85 / 68.80 / 68.73 | 78.56 / 79.14 / 78.02 | model |
+| SNDR loss against the ideal loop, mean of the tones (dB, the project's own row) | at most 0.5 | 0.17 / 0.22 / 0.29 | 0.04 / -0.27 / 0.35 | model |
+| model NTF against transistors near fs/4 (dB) | at most 2 | 0.05 / 0.09 / 0.04 | 0.006 / 0.011 / 0.008 | model, transistors |
+| input-referred noise, 1 kHz to 500 kHz (uVrms, a .noise estimate) | at most 100 | 34.4 / 32.3 / 35.2 | 38.5 / 35.9 / 40.7 | noise |
 | excess loop delay, extracted path (ns) | at most 3 (stretch 2) | 1.681 / 1.862 / 1.519 | 1.826 / 2.043 / 1.636 | eld |
-| OTA1 phase margin in the loop (deg) | at least 55 | 69.4 / 75.1 / 60.9 | 67.2 / 73.1 / 58.5 | stability |
-| OTA2 phase margin in the loop (deg) | at least 45 | 58.4 / 66.4 / 49.0 | 84.2 / 87.5 / 77.7 | stability |
+| OTA1 phase margin in the loop (deg) | at least 55 | 69.3 / 75.1 / 60.9 | 67.2 / 73.1 / 58.5 | stability |
+| OTA2 phase margin in the loop (deg) | at least 45 | 58.3 / 66.3 / 48.9 | 84.2 / 87.5 / 77.7 | stability |
 | OTA3 phase margin in the loop (deg) | at least 45 | | 62.5 / 70.4 / 52.9 | stability |
-| CMFB1 / CMFB2 / CMFB3 phase margin, worst at ff_hot (deg) | at least 45 | 55.1 / 55.4 / | 54.1 / 54.4 / 54.3 | stability |
+| CMFB1 / CMFB2 / CMFB3 phase margin, worst at ff_hot (deg) | at least 45 | 55.0 / 55.4 / | 54.1 / 54.4 / 54.3 | stability |
 | bias start-up after the ramp (us) | at most 5 | 0 / 0 / 0 | 0 / 0 / 0 | startup |
-| input-referred offset sigma, 30 samples at tt (mV) | at most 5 | 3.48 | 3.94 | offset |
-| power, supply and references, tt (mW) | at most 12 | 6.14 | 8.79 | power |
-| signal gain at -3 dBFS, 1024 bits, tt (dB) | -0.3 to 0.3 | 0.040 | 0.043 | function |
-| realised NTF near fs/4, 256 cycles (dB) | 4 to 8, third order 1.5 to 5.5 | 6.01 / 6.49 / 5.75 | 3.50 / 3.68 / 3.36 | ntf |
+| input-referred offset sigma, 30 samples at tt (mV) | at most 5 | 4.58 | 3.94 | offset |
+| power, supply and references, tt (mW) | at most 12 | 6.15 | 8.79 | power |
+| signal gain at -3 dBFS, 1024 bits, tt (dB) | -0.3 to 0.3 | 0.019 | 0.043 | function |
+| realised NTF near fs/4, 256 cycles (dB) | 4 to 8, third order 1.5 to 5.5 | 6.01 / 6.48 / 5.74 | 3.50 / 3.68 / 3.36 | ntf |
 | largest integrator swing at +0.5 dBFS, per side (V, the project's own row) | at most 0.5 | | 0.39 / 0.45 / 0.38 | model |
 | overload recovery, cycles after +3 dBFS steps to -6 dBFS until y stays within 0.35 V differential (the project's own row); the count follows the loop's path and moves with the time step (37 or 14 at ss_cold), so rely on the 100 cycles | at most 100 | | 12 / 37 / 16 | recovery |
 
-The third-order mode misses the 2 ns stretch delay at ss_cold, because DAC1's wide resistors add
-0.14 ns to its current. DAC3, whose path Rz compensates, reads 1.68 ns at tt. Its SNDR carries
-about 2.4 dB of thermal noise against the noiseless ideal loop's 80.96 dB, as the plan's noise
-budget expects, so its SNDR-loss row compares with the ideal loop under the same input noise.
+The stretch SNDR of 72 dB is met only by the third-order mode. The third-order mode misses the
+2 ns stretch delay at ss_cold, because DAC1's wide resistors add 0.14 ns to its current. DAC3,
+whose path Rz compensates, reads 1.68 ns at tt. Its SNDR carries about 2.4 dB of thermal noise
+against the noiseless ideal loop's 80.96 dB, as the plan's noise budget expects, so its SNDR-loss
+row compares with the ideal loop under the same input noise.
 
-The sndr row judges the mean over every odd bin from 27 to 641 of a 65,536-cycle record (20.6 to
-489 kHz), so that one machine's rounding cannot move it across its limit. Its standard error over
-the tones is 0.07 to 0.08 dB, and moving one loop-filter coefficient by 1e-6 of its value moves it
-by 0.03 dB (tests/test_sensitivity.py). The row holds by about 0.2 dB, and the ideal loop gives
-66.35 dB on the same tones, so that is the second-order loop's own ceiling. Tones below 250 kHz
-average 65.6 dB, and the worst tone, near 164 kHz where the third harmonic folds into the band,
-gets 60.9 to 61.2 dB. The design failures record the two changes that brought the model there:
-the NTF's double pole and the retiming latch. Other figures that the benches print:
+In the second-order mode the lowest tones lie from about 80 to 167 kHz, where the single-bit
+quantiser's third harmonic falls inside the band. The ideal loop with the same NTF gives 67.14 dB
+on its worst tone and 69.02 dB on the mean, so the worst tone's 1.0 to 1.6 dB of margin is the
+loop's own, and it moves within the loop's chaos by up to 0.4 dB either way between corners.
+Moving one loop-filter coefficient by 1e-6 of its value moves the worst tone by up to 0.12 dB
+and the mean by 0.01 dB (tests/test_sensitivity.py). The input-referred offset holds by 0.42 mV:
+with the DAC level above full scale, OTA1's offset and the resistors' mismatch are referred to
+the input through Rin/Rd1 = 1.25. The design failures record the changes that brought the model
+there: the NTF's double pole, the retiming latch, and the zero pair with the DAC level above full
+scale. Other figures that the benches print:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
 | trim code (residual at 27 C, %) | 6 (0.00) | 1 (-0.77) | 13 (-1.11) | every loop bench |
 | OTA1 / OTA2 loop unity-gain frequency (MHz) | 707 / 559 | 533 / 462 | 891 / 645 | stability |
-| OTA1 / OTA2 closed-loop lag fitted by the model (MHz) | 1099 / 317 | 542 / 266 | 1230 / 409 | model |
-| mean SNDR of the tones below 250 kHz / worst tone (dB) | 65.63 / 60.86 | 65.65 / 61.23 | 65.60 / 60.93 | model |
+| OTA1 / OTA2 closed-loop lag fitted by the model (MHz) | 820 / 324 | 463 / 274 | 1076 / 412 | model |
+| mean SNDR of the tones below 250 kHz (dB) | 68.76 | 68.73 | 68.61 | model |
 | loop delay at 0.1 mV / 300 mV (ns) | 1.681 / 1.681 | 1.862 / 1.862 | 1.521 / 1.520 | eld |
 | comparator / SR latch delay (ns) | 0.374 / 0.170 | 0.424 / 0.190 | 0.344 / 0.153 | eld |
 | clock to retimed output / driver / switch and resistor (ns) | 1.342 / 0.222 / 0.118 | 1.480 / 0.245 / 0.137 | 1.219 / 0.203 / 0.099 | eld |
@@ -287,7 +294,8 @@ in the datasheet. `make spectrum MODE=3` is reported there with the circuit it r
 ## The loop model
 
 kemdelta/model.py is the loop as a linear state-space system between events: the two integrators
-with Rz in series with C2, each OTA's finite gain as a leak and its closed-loop lag as one pole,
+with Rz in series with C2, the resonator's feedback from y to the first summing node, each OTA's
+finite gain as a leak and its closed-loop lag as one pole,
 driven by the input and the two DACs. Between clock and DAC edges the inputs are constant or a
 sine, so the state moves exactly in the eigenbasis of the state matrix. At each clock edge the
 comparator samples y against its threshold, which depends on the last decision, and each DAC
@@ -296,10 +304,11 @@ bench (kemdelta/modelbench.py, bench model in the sign-off configuration) runs t
 corner first through signoff's header and netlist: the delay-law bench on the extracted path, the
 loop filter's ac and pulse responses from each DAC to y (to which the filter is fitted, within
 0.1 % at the sampling instants), the noise bench, the comparator's offset bench and its own
-256-cycle transistor NTF run. It prints every parameter that it uses, then the mean SNDR over a
-fixed grid of 308 tones (every odd bin from 27 to 641 of a 65,536-cycle record, 20.6 to 489 kHz,
-phases from the golden-ratio sequence), with its standard error, the worst tone and the mean below
-250 kHz, the same for the ideal loop, and the NTF against the transistor run. All tones run as one
+256-cycle transistor NTF run. It prints every parameter that it uses, then the SNDR of the worst
+tone of a fixed grid of 308 tones (every odd bin from 27 to 641 of a 65,536-cycle record, 20.6 to
+489 kHz, phases from the golden-ratio sequence), which the sndr row judges, with the mean and its
+standard error and the mean below 250 kHz beside it, the same for the ideal loop, and the NTF
+against the transistor run. All tones run as one
 NumPy array through a single time loop. At one corner the block runs take about 9 minutes of CPU
 and the model about 2 minutes.
 

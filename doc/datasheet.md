@@ -136,14 +136,14 @@ spare. The band mean is given beside it only as a summary.
 | input-referred offset sigma, 30 samples (mV) | at most 5 | 4.58 | | | transistors |
 | power, supply and references (mW) | at most 12 at tt | 6.15 | | | transistors |
 
-Every row of the specification is met. The ideal loop with the same NTF gives 67.14 dB on its
-worst tone and 69.02 dB on the mean, so the corners lose 0.17 to 0.29 dB of the mean, and the
-worst tone moves within the loop's chaos, by up to 0.4 dB either way. Moving one loop-filter
-coefficient by 1e-6 of its value moves the mean by 0.01 dB and the worst tone by up to 0.12 dB
-(tests/test_sensitivity.py for b2, and runs moving b2, z, r and b_in at tt on 2026-12-25). The stretch SNDR of 72 dB is met only
-by the third-order mode. The input-referred offset has less margin than before the DAC level
-moved above full scale, since OTA1's offset and the resistors' mismatch are referred to the input
-through Rin/Rd1.
+Every binding row of the specification is met, and the stretch rows are missed as the pending list
+gives. The ideal loop with the same NTF gives 67.14 dB on its worst tone and 69.02 dB on the mean,
+so the corners lose 0.17 to 0.29 dB of the mean, and the worst tone moves within the loop's chaos,
+by up to 0.4 dB either way. Moving one loop-filter coefficient by 1e-6 of its value moves the mean
+by 0.01 dB and the worst tone by up to 0.12 dB (tests/test_sensitivity.py for b2, and runs moving
+b2, z, r and b_in at tt on 2026-12-25). The stretch SNDR of 72 dB is met only by the third-order
+mode. The input-referred offset has less margin than before the DAC level moved above full scale,
+since OTA1's offset and the resistors' mismatch are referred to the input through Rin/Rd1.
 
 ### SNDR against tone frequency
 
@@ -236,12 +236,14 @@ decimation filter's output in this mode, against 314573 in the second-order mode
 
 ### Rows of the mode
 
-From `bash .ci/run` on a clean clone of d20a6ee (2026-12-24), configuration signoff/kemdelta3.toml.
+From CI_RUN, configuration signoff/kemdelta3.toml. The SNDR row is judged on the worst tone of
+the same 308-tone grid as the second-order mode's, and the worst tone clears both the 66 dB row
+and the 72 dB stretch at every corner.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, mean of 308 tones (dB) | at least 66 (stretch 72) | 78.56 | 79.14 | 78.02 | model |
-| worst tone (dB) | | 77.53 | 78.14 | 76.88 | model |
+| SNDR of the worst -3 dBFS tone of 308 (dB) | at least 66 (stretch 72) | 77.53 | 78.14 | 76.88 | model |
+| mean SNDR of the 308 tones (dB) | | 78.56 | 79.14 | 78.02 | model |
 | ideal loop with the same input noise / without noise (dB) | | 78.60 / 80.96 | 78.86 / 80.96 | 78.37 / 80.96 | model |
 | SNDR loss against the ideal loop with noise (dB) | at most 0.5 | 0.04 | -0.27 | 0.35 | model |
 | model NTF against the transistors near fs/4 (dB) | at most 2 | 0.006 | 0.011 | 0.008 | model and transistors |
@@ -257,9 +259,9 @@ From `bash .ci/run` on a clean clone of d20a6ee (2026-12-24), configuration sign
 | largest swing of x1, x2 and y at +0.5 dBFS, per side (V) | at most 0.5 | 0.39 | 0.45 | 0.38 | model |
 | overload recovery after +3 dBFS (cycles) | at most 100 | 12 | 37 | 16 | transistors |
 
-Schreier's figure of merit, SNDR + 10 log10(bandwidth / power), is 78.56 + 10 log10(500 kHz /
-8.79 mW) = 126.1 dB for this mode at tt, against 66.24 + 10 log10(500 kHz / 6.14 mW) = 115.3 dB
-for the second-order mode (same CI run). The SNDR includes the thermal noise, which costs about
+Schreier's figure of merit, SNDR + 10 log10(bandwidth / power) with the power in watts, taken on
+the worst -3 dBFS tone, is 77.53 + 10 log10(500 kHz / 8.79 mW) = 155.1 dB for this mode at tt,
+against 67.02 + 10 log10(500 kHz / 6.15 mW) = 146.1 dB for the second-order mode (same CI run). The SNDR includes the thermal noise, which costs about
 2.4 dB against the noiseless ideal loop, as the noise budget expects.
 
 The input range ends where the loop stops being stable. In the overload bench a +3 dBFS tone
@@ -289,7 +291,7 @@ alone cost about 3 dB here, and its current-noise estimate of 0.42 ps about 0.05
 | SNDR at -6 / -1 dBFS (dB) | 75.61 / 80.26 | 76.22 / 80.76 | 75.12 / 79.80 |
 
 No amplitude up to 0 dBFS falls 6 dB under the peak, so the sweep finds no overload point, and
-the mode's usable input reaches full scale, where the second-order mode ends near -1 dBFS.
+the mode's usable input reaches full scale, as the second-order mode's does.
 
 ![SNDR against amplitude, third-order mode](sndr_amplitude3.png)
 

@@ -404,7 +404,6 @@ loop-filter and noise runs, and the loop model moved within its chaos: the secon
 0.453 V against 0.472. The whole of `.ci/run` then took 25.9 minutes and 165.5 CPU-minutes on a
 clean clone of d20a6ee (2026-12-24).
 
-
 ## Worst tone near 61 dB against the 66 dB SNDR row
 The SNDR row holds for every -3 dBFS tone in the band, and the model bench judged it on the mean
 of its 308 tones. Judged on the worst tone of that grid, the second-order loop read 61.19, 61.42
@@ -434,9 +433,21 @@ summing node, crossed so that it subtracts, and Rz moves from 688 to 691 Ohm. Rd
 cell stay as they are.
 
 The model bench then gave 67.02, 67.55 and 67.10 dB on the worst tone, and an SNDR loss against
-the new ideal loop of 0.20, 0.22 and 0.29 dB (`signoff sim` at each corner, 2026-12-25). The
+the new ideal loop of 0.17, 0.22 and 0.29 dB (`signoff sim` at each corner, 2026-12-25). The
 planted Rz fault still fails sndr_loss_tt, with 1.78 dB. The change has costs. The input-referred
 offset sigma grew from 3.48 to 4.58 mV at tt against the 5 mV row, because OTA1's offset and the
 input and DAC resistors' mismatch are referred to the input through Rin/Rd1. The noise grew from
 29.8 to 34.4 uVrms, a 1 V input now reads 314573 at the decimator's output, and the floor below
-100 kHz rises to about -88 dBc per bin, since the NTF is no longer lowest at DC.
+100 kHz rises to about -88 dBc per bin, since the NTF is no longer lowest at DC. The loop is
+more sensitive to clock jitter: 1 dB of loss now comes at 6.4 ps rms (`make jitter`, 2026-12-25)
+against 12.0 ps before, so the clock's jitter in the operating conditions is now 3 ps or less.
+
+## Two tests failed on a machine with AVX-512
+On this machine two tests failed at ae1a331, where they had passed on the machine of its CI run:
+the digest of two stretches of the loop model, and the third-order clamp swing. The loop model
+is chaotic, and NumPy chose its AVX-512 kernels here, whose last bits of rounding differ from the
+AVX2 kernels, so the trajectories parted after a few hundred cycles. Pinning NumPy's vector code
+to the AVX2 level (NPY_DISABLE_CPU_FEATURES and OPENBLAS_CORETYPE, set in kemdelta/__init__.py
+before NumPy loads, and tests/conftest.py imports kemdelta first) made both tests pass again on this
+machine, with the values that they hold from earlier runs.
+
