@@ -119,7 +119,7 @@ scale. Other figures that the benches print:
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
 | trim code (residual at 27 C, %) | 6 (0.00) | 1 (-0.77) | 13 (-1.11) | every loop bench |
-| OTA1 / OTA2 loop unity-gain frequency (MHz) | 707 / 559 | 533 / 462 | 891 / 645 | stability |
+| OTA1 / OTA2 loop unity-gain frequency (MHz) | 706 / 558 | 533 / 461 | 890 / 643 | stability |
 | OTA1 / OTA2 closed-loop lag fitted by the model (MHz) | 820 / 324 | 463 / 274 | 1076 / 412 | model |
 | mean SNDR of the tones below 250 kHz (dB) | 68.76 | 68.73 | 68.61 | model |
 | loop delay at 0.1 mV / 300 mV (ns) | 1.681 / 1.681 | 1.862 / 1.862 | 1.521 / 1.520 | eld |

@@ -172,13 +172,17 @@ at the corner, run on 2026-12-25.
 | dynamic range (dB) | 72.8 | 70.4 | 73.2 | `make amplitude` |
 | overload, 6 dB under the peak (dBFS) | none up to 0 | none up to 0 | none up to 0 | `make amplitude` |
 | SNDR at 0 dBFS, mean of the grid (dB) | 69.50 | 69.38 | 69.42 | `make amplitude` |
+| worst tone of the grid at -1 / 0 dBFS (dB) | 63.78 / 60.69 | 64.66 / 60.79 | 64.25 / 60.38 | `make amplitude` |
 | worst tone of the grid, bin of 262,144 (dB) | 67.17, 869 | 67.85, 813 | 66.57, 861 | `make long` |
 | SNDR, 262,144 cycles, mean of the grid (dB) | 68.79 | 68.80 | 68.69 | `make long` |
 | rms clock jitter for 1 dB of SNDR loss (ps) | 6.4 | | | `make jitter` |
 
 The dynamic range extends the small-signal law (SNDR = amplitude + DR) from the points at -20 dBFS
-and below. The SNDR stays within 0.35 dB of its peak up to 0 dBFS at every corner, so the usable
-input reaches full scale. The longer records put the worst tone 0.15 to 0.53 dB from the 65,536-cycle
+and below. The mean stays within 0.35 dB of its peak up to 0 dBFS at every corner, so the loop
+does not overload below full scale. The worst tone does not follow the mean above -3 dBFS: the
+third harmonic grows with the amplitude, and the worst tone falls to 63.8 to 64.7 dB at -1 dBFS
+and 60.4 to 60.8 dB at 0 dBFS. The 66 dB of the SNDR row is a -3 dBFS figure, and a tone above
+-2 dBFS can read less. The longer records put the worst tone 0.15 to 0.53 dB from the 65,536-cycle
 figures, the chaotic scatter of one tone, and at ff_hot 0.57 dB above the row's limit.
 
 ### Transistor spectrum and the model
