@@ -97,13 +97,17 @@ THETA2 = math.pi / 50 / math.sqrt(3)
 def discrete_loop2(count, pole, theta=THETA2):
     """First count samples of the impulse response of (D - N)/N for the second-order NTF N/D."""
     c = math.cos(theta)
-    numerator = (1.0, -2 * c, 1.0)
-    denominator = (1.0, -2 * pole, pole * pole)
+    return _discrete_loop((1.0, -2 * c, 1.0), (1.0, -2 * pole, pole * pole), count)
+
+
+def _discrete_loop(numerator, denominator, count):
+    """First count samples of the impulse response of (D - N)/N, the discrete loop filter of NTF N/D."""
+    order = len(numerator) - 1
     top = [d - n for d, n in zip(denominator, numerator)]
     out = []
     for k in range(count):
-        value = top[k] if k < 3 else 0.0
-        value -= sum(numerator[j] * out[k - j] for j in range(1, 3) if k >= j)
+        value = top[k] if k <= order else 0.0
+        value -= sum(numerator[j] * out[k - j] for j in range(1, order + 1) if k >= j)
         out.append(value)
     return out
 
@@ -222,14 +226,7 @@ def numerator3(theta=THETA):
 
 def discrete_loop3(count, theta=THETA):
     """First count samples of the impulse response of (D - N)/N, the discrete loop filter."""
-    numerator = numerator3(theta)
-    top = [d - n for d, n in zip(DENOMINATOR3, numerator)]
-    out = []
-    for k in range(count):
-        value = top[k] if k < 4 else 0.0
-        value -= sum(numerator[j] * out[k - j] for j in range(1, 4) if k >= j)
-        out.append(value)
-    return out
+    return _discrete_loop(numerator3(theta), DENOMINATOR3, count)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -255,26 +252,7 @@ class Filter3:
 
     def sampled_pulse(self, tau, count):
         """y at the clock edges 1 .. count after a DAC pulse of 1 V from tau to 1 + tau."""
-        import numpy as np
-        from scipy.linalg import expm
-        a, b, c, direct = self.matrices()
-        augmented = np.zeros((4, 4))
-        augmented[:3, :3] = a
-        augmented[:3, 3] = b
-
-        def move(state, length, drive):
-            grown = expm(augmented * length) @ np.append(state, drive)
-            return grown[:3]
-
-        state = move(np.zeros(3), 1 - tau, 1.0)
-        samples = [c @ state + direct]
-        state = move(state, tau, 1.0)
-        state = move(state, 1 - tau, 0.0)
-        samples.append(c @ state)
-        for _ in range(count - 2):
-            state = move(state, 1.0, 0.0)
-            samples.append(c @ state)
-        return np.array(samples)
+        return _sampled_pulse(self.matrices(), tau, count)
 
 
 def resonator(c32, z, theta=THETA):

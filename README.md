@@ -276,9 +276,9 @@ time of one recorded run on 8 cores shared with other runs.
 | target | what it runs | time | run |
 |---|---|---|---|
 | `make model` | the loop model bench at the three corners, with its block runs | 12 minutes | 2026-12-24 |
-| `make amplitude` | model SNDR from -80 to 0 dBFS at the three corners | 19 minutes | 2026-12-24 |
+| `make amplitude` | model SNDR from -80 to 0 dBFS at the three corners | 28 minutes | 2026-12-25 |
 | `make long` | 262,144-cycle model records of the tone grid at the three corners | 8 minutes | 2026-12-24 |
-| `make jitter` | model SNDR against rms clock jitter at tt | 9 minutes | 2026-12-24 |
+| `make jitter` | model SNDR against rms clock jitter at tt | 17 minutes | 2026-12-25 |
 | `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 18 minutes | 2026-12-24 |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes | 2026-12-23 |
 | `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | 197 minutes | 2026-12-24 |
