@@ -74,10 +74,10 @@ the bias, the trimmed loop filter and the wires between cells as schematics with
 The SNDR row holds for every -3 dBFS tone in the band, so it is judged on the worst tone of the
 model bench's grid, every odd bin from 27 to 641 of a 65,536-cycle record (20.6 to 489 kHz, 308
 tones). The worst tone is at least 66 dB at every corner in both modes, so the row is met, in the
-second-order mode with 1.0 to 1.6 dB to spare. The figures below come from CI_RUN (the
-configurations signoff/kemdelta.toml and signoff/kemdelta3.toml), with offset from the 30-sample
-mismatch run at tt. The kemdelta datasheet gives every figure with its source and run, the long runs
-on the loop model and the curves.
+second-order mode with 1.0 to 1.6 dB to spare. The figures below come from `bash .ci/run` on a clean
+clone of 75bc153 (2026-12-25) (the configurations signoff/kemdelta.toml and signoff/kemdelta3.toml),
+with offset from the 30-sample mismatch run at tt. The kemdelta datasheet gives every figure with
+its source and run, the long runs on the loop model and the curves.
 
 | row | limit | second order, tt / ss_cold / ff_hot | third order, tt / ss_cold / ff_hot | source |
 |---|---|---|---|---|
@@ -168,7 +168,7 @@ builds the layouts and then runs `signoff run` on every configuration in signoff
 the decimator's and one for each drawn cell. The two modes run side by side on every core at a
 lower priority, the decimator's flow beside them on two threads, and the script ends by printing
 its wall time and bash's `times`. Runs on clean clones with an empty HOME and a read-only copy of
-shared beside it, on 8 cores on 2026-12-24, gave:
+shared beside it, on 8 cores (the last two on 2026-12-25, the others on 2026-12-24), gave:
 
 | commit | wall time | CPU time (user + system) | second-order sign-off, rows + faults | third-order sign-off, rows + faults |
 |---|---|---|---|---|
@@ -178,18 +178,27 @@ shared beside it, on 8 cores on 2026-12-24, gave:
 | 7109820 (with the decimator's flow, nothing beside it) | 30.1 minutes | 196.3 minutes | 1198 s + 339 s | 1475 s + 210 s |
 | d20a6ee (nothing beside it) | 25.9 minutes | 165.5 minutes | 1055 s + 320 s | 1248 s + 168 s |
 | 441ba7f (nothing beside it) | 22.8 minutes | 142.5 minutes | 907 s + 292 s | 1085 s + 154 s |
+| a1ad8a5 (two transistor spectra beside it; the third-order model bench timed out) | 78.6 minutes | 380.1 minutes | 3412 s + 831 s | 3987 s, failed, + 449 s |
+| 75bc153 (two transistor spectra beside it, every time-out doubled) | 72.1 minutes | 378.6 minutes | 3328 s + 632 s | 3741 s + 322 s |
 
-In the last two runs the 199 tests passed, every configuration ended in SIGNOFF PASS, and every
-planted fault was caught (two in the second-order configuration, one in the third-order one, one
-in the decimator's and one in dac_switch's). Between them only the flow script's way of finding
-its Liberty files and documents changed, and every figure is the same, yet the second took 14 %
-less CPU time (the flow alone 1002 CPU-s against 1173), so the machine's speed moves CI's cost by
-that much from run to run. Even the slower run holds the 30 minutes and 180 CPU-minutes on 8
-cores with 4 minutes and 14.5 CPU-minutes to spare, where the run of 7109820 missed both. From
-that run to d20a6ee the offset benches' balance search, the whole-modulator decks' time step, the
-recovery record, the Rz fault's row and the flow's placement changed, and the design failures
-("CI past its budget with the decimator's flow") give each change with the figures it was
-checked against.
+In the run of 75bc153 the 204 tests passed, every configuration ended in SIGNOFF PASS, and every
+planted fault was caught (two in the second-order configuration, one in the third-order one, one in
+the decimator's and one in dac_switch's). It misses the 30 minutes and 180 CPU-minutes that .ci/run
+must hold on 8 cores, by far. Its machine is of another make than the earlier runs' (two tests'
+digests differed on it, see the design failures), and its eight vCPUs run a bench at about 0.6 of
+its lone speed when all are busy (the third-order stability bench: 32 CPU-s alone, 50 to 61 CPU-s
+each with six copies beside it), and two 8192-cycle transistor spectra ran beside CI. A bench alone
+is no slower than before (the second-order model bench at tt: 9.3 CPU-minutes alone, against about
+11 in the earlier runs), and the third-order mode, whose circuit did not change, slowed as much as
+the second-order mode, so the cost is the machine's under load rather than the new loop's. A run on
+a quiet machine of this kind has not been made. In the run of a1ad8a5 the third-order model bench at
+tt passed its 60-minute time-out after 50 minutes of block runs, so both modes' configurations now
+double every time-out (patience = 2).
+
+The earlier runs held the budget from d20a6ee on, after the changes that the design failures give
+("CI past its budget with the decimator's flow"); between d20a6ee and 441ba7f only the flow
+script's way of finding its Liberty files changed, and the second took 14 % less CPU time with the
+same figures, so the machine's speed moves CI's cost by that much from run to run.
 
 ## Ports
 

@@ -108,11 +108,11 @@ supply current includes the testbench's load flip-flop, as the power row does.
 
 ## Performance
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot (ff, 1.89 V,
-85 C, RC low). The source column says where each figure comes from: the loop model, whose
-parameters come from transistor runs of the blocks at the same corner, or the transistor
-benches on the extracted comparator-to-DAC path with the other blocks as schematics. The figures
-are from RUN_NAME, configuration signoff/kemdelta.toml.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, RC high) and ff_hot (ff, 1.89 V, 85 C,
+RC low). The source column says where each figure comes from: the loop model, whose parameters come
+from transistor runs of the blocks at the same corner, or the transistor benches on the extracted
+comparator-to-DAC path with the other blocks as schematics. The figures are from `bash .ci/run` on a
+clean clone of 75bc153 (2026-12-25), configuration signoff/kemdelta.toml.
 
 The SNDR row holds for every -3 dBFS tone in the band, so it is judged on the worst tone of the
 model bench's grid: every odd bin from 27 to 641 of a 65,536-cycle record (20.6 to 489 kHz, 308
@@ -240,9 +240,9 @@ decimation filter's output in this mode, against 314573 in the second-order mode
 
 ### Rows of the mode
 
-From CI_RUN, configuration signoff/kemdelta3.toml. The SNDR row is judged on the worst tone of
-the same 308-tone grid as the second-order mode's, and the worst tone clears both the 66 dB row
-and the 72 dB stretch at every corner.
+From `bash .ci/run` on a clean clone of 75bc153 (2026-12-25), configuration signoff/kemdelta3.toml.
+The SNDR row is judged on the worst tone of the same 308-tone grid as the second-order mode's, and
+the worst tone clears both the 66 dB row and the 72 dB stretch at every corner.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -263,10 +263,11 @@ and the 72 dB stretch at every corner.
 | largest swing of x1, x2 and y at +0.5 dBFS, per side (V) | at most 0.5 | 0.39 | 0.45 | 0.38 | model |
 | overload recovery after +3 dBFS (cycles) | at most 100 | 12 | 37 | 16 | transistors |
 
-Schreier's figure of merit, SNDR + 10 log10(bandwidth / power) with the power in watts, taken on
-the worst -3 dBFS tone, is 77.53 + 10 log10(500 kHz / 8.79 mW) = 155.1 dB for this mode at tt,
-against 67.02 + 10 log10(500 kHz / 6.15 mW) = 146.1 dB for the second-order mode (same CI run). The SNDR includes the thermal noise, which costs about
-2.4 dB against the noiseless ideal loop, as the noise budget expects.
+Schreier's figure of merit, SNDR + 10 log10(bandwidth / power) with the power in watts, taken on the
+worst -3 dBFS tone, is 77.53 + 10 log10(500 kHz / 8.79 mW) = 155.1 dB for this mode at tt, against
+67.02 + 10 log10(500 kHz / 6.15 mW) = 146.1 dB for the second-order mode (same CI run). The SNDR
+includes the thermal noise, which costs about 2.4 dB against the noiseless ideal loop, as the noise
+budget expects.
 
 The input range ends where the loop stops being stable. In the overload bench a +3 dBFS tone
 saturates the loop (y reaches the clamps), and after the input steps to -6 dBFS the bench counts

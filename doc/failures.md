@@ -451,3 +451,17 @@ to the AVX2 level (NPY_DISABLE_CPU_FEATURES and OPENBLAS_CORETYPE, set in kemdel
 before NumPy loads, and tests/conftest.py imports kemdelta first) made both tests pass again on this
 machine, with the values that they hold from earlier runs.
 
+
+## CI at 72 minutes and 379 CPU-minutes on a machine that slows under load
+`bash .ci/run` on a clean clone of a1ad8a5 (2026-12-25) took 78.6 minutes and 380.1 CPU-minutes,
+and kemdelta3 ended in SIGNOFF FAIL: the third-order model bench at tt passed its 60-minute
+time-out after 50 minutes of block runs, so its four model rows had no value. Two 8192-cycle
+transistor spectra ran beside it. The machine's eight vCPUs run a bench at about 0.6 of its lone
+speed when all are busy: the third-order stability bench takes 32 CPU-s alone and 50 to 61 CPU-s
+each with six copies beside it, and in CI, with about 22 runnable processes, it took 3 to 4
+minutes of wall time. The third-order circuit did not change and slowed as much as the
+second-order one, and the second-order model bench alone took 9.3 CPU-minutes at tt against about
+11 before, so the cost is the machine's under load. Both modes' configurations now double every
+time-out (patience = 2), and the run of 75bc153 passed in 72.1 minutes and 378.6 CPU-minutes,
+still far past the 30 minutes and 180 CPU-minutes. A run without the spectra on this machine has
+not been made, and the budget is not held on it.
