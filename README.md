@@ -150,6 +150,12 @@ seeds moving only the initial state.
 | final circuit, bin 41, reltol 1e-4 (2026-12-24) | 65.37 | 67.38 mean, 0.93 rms, 65.81 lowest, noiseless |
 | final circuit, bin 23, reltol 1e-4 (2026-12-24) | 64.77 | 63.35 mean, 1.00 rms, 61.13 lowest, noiseless |
 
+Every record above was made before the resonator and the DAC level of 1.25 entered the
+second-order loop. On the present circuit the two records were started on 2026-12-25 and had not
+finished after four hours, so the comparison on this circuit is still to be made (pending list);
+the present model's noiseless seeds at tt give 69.39 dB mean, 1.15 rms at bin 41 and 69.14 dB mean,
+1.12 rms at bin 23.
+
 In the third-order mode (`make spectrum MODE=3`, final circuit, bin 41, reltol 1e-4,
 2026-12-24) the record reads 82.88 dB against the noiseless model's 81.56 dB mean, 1.09 rms and
 79.99 lowest over 32 seeds, and its floor below 100 kHz lies 0.55 dB under the model's.
@@ -158,7 +164,8 @@ The record at reltol 1e-3 had a flat floor near -95 dBFS per bin below 100 kHz, 
 the solver's timing error on the DAC edges. At 1e-4 it is gone, the bin 23 record lies inside the
 model's spread and the bin 41 record 0.44 dB under its lowest seed. Below 100 kHz the transistor
 floor still lies 1.8 and 3.2 dB above the model's, a small unshaped error with no cause found
-yet, so the comparison stays on the pending list. The kemdelta datasheet shows both spectra.
+yet, so the comparison stays on the pending list. The kemdelta datasheet shows both spectra of
+that circuit.
 
 ## Continuous integration
 
