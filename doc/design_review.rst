@@ -88,11 +88,12 @@ which bench, test or run in this project covers it now.
      - make crossings (eld, stability, startup, noise and ntf at slow and fast hot at 1.71 V,
        and three crossings of passives against transistors), run again on 2026-12-23 with the
        comparator-to-DAC path extracted, and again on the final circuit with the retiming
-       latch. Every row held there. The worst figures of the last run were 2.30 ns of loop
-       delay (over the 2 ns stretch) and 6.66 dB of NTF (ss_hot_lowv), 59.2 and 47.3 degrees of
-       OTA1 and OTA2 margin (ss_hot_rclow) and 36.7 uVrms of noise (ss_hot_lowv). Slow
-       transistors with low RC land on trim code 14, one step from the end code. Those runs
-       had the ntf bench at reltol 1e-3 and the per-bin estimator that Q7 replaced.
+       latch, and on the present circuit with the resonator (2026-12-25). Every row held there.
+       The worst figures of the last run were 2.30 ns of loop delay (over the 2 ns stretch),
+       40.2 uVrms of noise (ss_hot_lowv), an NTF of at most 6.81 dB, and 59.1 and 47.2 degrees
+       of OTA1 and OTA2 margin and 53.5 and 53.9 degrees of CMFB1 and CMFB2 margin
+       (ss_hot_rclow). Slow transistors with low RC land on trim code 14, one step from the end
+       code.
    * - S1
      - The benches found the trim code on a replica that no cell contained, so a chip's user
        had no way to find it, and the search ran at each corner's temperature, hiding the
