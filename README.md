@@ -146,26 +146,23 @@ seeds moving only the initial state.
 |---|---|---|
 | schematic path, Rz = 306 Ohm, NTF (1 - z^-1)^2, bin 41, reltol 1e-3 | 69.0 | not run |
 | extracted path, Rz = 377 Ohm, NTF (1 - z^-1)^2, bin 41, reltol 1e-3 | 67.0 | 65.75 mean, 1.62 rms, with noise |
-| final circuit, bin 41, reltol 1e-3 (2026-12-23) | 64.33 | 66.96 mean, 0.86 rms, with noise |
-| final circuit, bin 41, reltol 1e-4 (2026-12-24) | 65.37 | 67.38 mean, 0.93 rms, 65.81 lowest, noiseless |
-| final circuit, bin 23, reltol 1e-4 (2026-12-24) | 64.77 | 63.35 mean, 1.00 rms, 61.13 lowest, noiseless |
-
-Every record above was made before the resonator and the DAC level of 1.25 entered the
-second-order loop. On the present circuit the two records were started on 2026-12-25 and had not
-finished after four hours, so the comparison on this circuit is still to be made (pending list);
-the present model's noiseless seeds at tt give 69.39 dB mean, 1.15 rms at bin 41 and 69.14 dB mean,
-1.12 rms at bin 23.
+| retimed circuit, bin 41, reltol 1e-3 (2026-12-23) | 64.33 | 66.96 mean, 0.86 rms, with noise |
+| circuit before the resonator, bin 41, reltol 1e-4 (2026-12-24) | 65.37 | 67.38 mean, 0.93 rms, 65.81 lowest, noiseless |
+| circuit before the resonator, bin 23, reltol 1e-4 (2026-12-24) | 64.77 | 63.35 mean, 1.00 rms, 61.13 lowest, noiseless |
+| resonator and DAC level 1.25, bin 41, reltol 1e-4 (2026-12-25) | 69.69 | 69.39 mean, 1.15 rms, 65.59 lowest, noiseless |
+| resonator and DAC level 1.25, bin 23, reltol 1e-4 (2026-12-25) | 66.86 | 69.14 mean, 1.12 rms, 66.87 lowest, noiseless |
 
 In the third-order mode (`make spectrum MODE=3`, final circuit, bin 41, reltol 1e-4,
 2026-12-24) the record reads 82.88 dB against the noiseless model's 81.56 dB mean, 1.09 rms and
 79.99 lowest over 32 seeds, and its floor below 100 kHz lies 0.55 dB under the model's.
 
 The record at reltol 1e-3 had a flat floor near -95 dBFS per bin below 100 kHz, which came from
-the solver's timing error on the DAC edges. At 1e-4 it is gone, the bin 23 record lies inside the
-model's spread and the bin 41 record 0.44 dB under its lowest seed. Below 100 kHz the transistor
-floor still lies 1.8 and 3.2 dB above the model's, a small unshaped error with no cause found
-yet, so the comparison stays on the pending list. The kemdelta datasheet shows both spectra of
-that circuit.
+the solver's timing error on the DAC edges, and at 1e-4 it was gone. On the present circuit the
+bin 41 record lies inside the model's spread and the bin 23 record at its lowest seed, and the
+floors below 100 kHz agree within 0.4 dB. The zero pair now sets that floor near -88 dBc per bin,
+above the small unshaped error (1.8 and 3.2 dB over the model's floor near -113 dBc) that the
+circuit before the resonator showed, whose cause is not found, so the comparison stays on the
+pending list. The kemdelta datasheet shows the spectrum at bin 41.
 
 ## Continuous integration
 
@@ -297,7 +294,7 @@ time of one recorded run on 8 cores shared with other runs.
 | `make jitter` | model SNDR against rms clock jitter at tt | 17 minutes | 2026-12-25 |
 | `make input_cm` | transistor NTF and stability benches at input common modes of 0.6 to 1.2 V | 18 minutes | 2026-12-24 |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 10 minutes | 2026-12-23 |
-| `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | 197 minutes | 2026-12-24 |
+| `make spectrum` | two 8192-cycle transistor spectra at tt, tones in bins 41 and 23 | about 250 minutes, beside two CI runs | 2026-12-25 |
 | `make pins CORNER=tt` | the pins' electrical data at one corner | 6 minutes | 2026-12-24 |
 | `make plots` | the datasheet's curves, from the runs above | seconds | |
 
