@@ -106,15 +106,11 @@ against the noiseless ideal loop's 80.96 dB, as the plan's noise budget expects,
 row compares with the ideal loop under the same input noise.
 
 In the second-order mode the lowest tones lie from about 80 to 167 kHz, where the single-bit
-quantiser's third harmonic falls inside the band. The ideal loop with the same NTF gives 67.14 dB
-on its worst tone and 69.02 dB on the mean, so the worst tone's 1.0 to 1.6 dB of margin is the
-loop's own, and it moves within the loop's chaos by up to 0.4 dB either way between corners.
-Moving one loop-filter coefficient by 1e-6 of its value moves the worst tone by up to 0.12 dB
-and the mean by 0.01 dB (tests/test_sensitivity.py). The input-referred offset holds by 0.42 mV:
-with the DAC level above full scale, OTA1's offset and the resistors' mismatch are referred to
-the input through Rin/Rd1 = 1.25. The design failures record the changes that brought the model
-there: the NTF's double pole, the retiming latch, and the zero pair with the DAC level above full
-scale. Other figures that the benches print:
+quantiser's third harmonic falls inside the band; the kemdelta datasheet ("Performance") compares
+them with the ideal loop and gives their sensitivity. The input-referred offset holds by 0.42 mV,
+since the DAC level above full scale refers OTA1's offset and the resistors' mismatch to the input
+through Rin/Rd1 = 1.25. The design failures record the changes that brought the model there: the
+NTF's double pole, the retiming latch, and the zero pair with the DAC level above full scale. Other figures that the benches print:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|

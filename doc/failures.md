@@ -465,3 +465,10 @@ second-order one, and the second-order model bench alone took 9.3 CPU-minutes at
 time-out (patience = 2), and the run of 75bc153 passed in 72.1 minutes and 378.6 CPU-minutes,
 still far past the 30 minutes and 180 CPU-minutes. A run without the spectra on this machine has
 not been made, and the budget is not held on it.
+
+## A test that could not be collected, and a figure of merit in the wrong unit
+The sensitivity test's message string was split across two lines when the loop changed (db365ea),
+so pytest stopped at collecting tests/test_sensitivity.py. The string is now two f-strings, and
+the 204 tests pass. Reading the datasheet again, Schreier's figure of merit had been computed with
+the power in milliwatts, 30 dB low (126.1 and 115.3 dB); with watts and the worst tone it reads
+155.1 dB for the third-order mode and 146.1 dB for the second-order mode at tt.
